@@ -1,0 +1,38 @@
+CELLS = bitcell footer precharge sense wdriver dff predec rwldrv wrowdec wwldrv \
+        coldec dout ctrl delayline
+
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLIST_DIR = build/netlist
+NETLISTS = $(CELLS:%=$(NETLIST_DIR)/%.spice)
+
+.PHONY: netlists setup test smoke pattern signoff clean
+
+netlists: $(NETLISTS)
+
+# xschem wants a writable config directory under HOME
+$(NETLIST_DIR)/%.spice: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem $(NETLIST_DIR)
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(CURDIR)/$(NETLIST_DIR) $<
+	@test -s $@ || { echo "$@: empty netlist"; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $* line"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbol"; rm -f $@; exit 1; }
+
+setup:
+	python3 -m pip install -r requirements.txt
+
+test: netlists
+	python3 -m pytest -q tests
+
+smoke: netlists
+	python3 -m topsram8.smoke
+
+pattern: netlists
+	signoff sim signoff/topsram8.toml pattern --corner tt
+
+signoff: netlists
+	signoff run signoff/topsram8.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,65 @@
+import pytest
+
+from topsram8.smoke import read_words
+from topsram8.stimulus import Cycle, edge_ns, pin_levels, sample_ns, waveforms
+
+
+def test_edges_and_sample_points():
+    assert edge_ns(0, 10) == 10
+    assert edge_ns(3, 40) == 160
+    assert sample_ns(2, 10) == pytest.approx(39.9)
+
+
+def test_pin_levels_of_a_read_and_write():
+    levels = pin_levels(Cycle(read=0b100110, write=(0b000001, 0b1010)), trim=5)
+    assert levels["RE"] == 1 and levels["WE"] == 1
+    assert [levels[f"RA{bit}"] for bit in range(6)] == [0, 1, 1, 0, 0, 1]
+    assert [levels[f"WA{bit}"] for bit in range(6)] == [1, 0, 0, 0, 0, 0]
+    assert [levels[f"DIN{bit}"] for bit in range(4)] == [0, 1, 0, 1]
+    assert [levels[f"TRIM{bit}"] for bit in range(3)] == [1, 0, 1]
+
+
+def test_idle_cycle_enables_nothing():
+    levels = pin_levels(Cycle(), trim=0)
+    assert levels["RE"] == 0 and levels["WE"] == 0
+
+
+@pytest.mark.parametrize("cycle, trim", [(Cycle(read=64), 0), (Cycle(write=(3, 16)), 0),
+                                         (Cycle(write=(-1, 0)), 0), (Cycle(), 8)])
+def test_out_of_range_cycles_fail(cycle, trim):
+    with pytest.raises(ValueError):
+        pin_levels(cycle, trim)
+
+
+def test_inputs_change_half_a_period_before_their_edge():
+    points = waveforms([Cycle(), Cycle(write=(0, 1))], period_ns=10, trim=0, vdd=1.2)
+    rise = [time for time, value in points["DIN0"] if value == 1.2]
+    assert rise == [pytest.approx(15.3)]
+    clock_highs = [time for time, value in points["CLK"] if value == 1.2]
+    assert clock_highs[:2] == [pytest.approx(10.3), pytest.approx(15.0)]
+    assert points["WE"][-1] == (pytest.approx(15.3), 1.2)
+
+
+def write_dout(path, rows):
+    text = "time dout0 dout1 dout2 dout3\n"
+    text += "".join(" ".join(str(value) for value in row) + "\n" for row in rows)
+    path.write_text(text)
+
+
+def test_read_words_takes_the_level_before_the_next_edge(tmp_path):
+    # word 0x9 held over cycle 1, then 0x6 just after the edge of cycle 2
+    cycles = [Cycle(), Cycle(read=0)]
+    rows = [(0, 0, 0, 0, 0), (29.8e-9, 1.2, 0, 0, 1.2), (30.0e-9, 1.2, 0, 0, 1.2),
+            (30.2e-9, 0, 1.2, 1.2, 0)]
+    write_dout(tmp_path / "dout.txt", rows)
+    assert read_words(tmp_path / "dout.txt", cycles, 10, 1.2) == {1: 0x9}
+
+
+def test_read_words_fails_on_a_short_or_empty_run(tmp_path):
+    cycles = [Cycle(), Cycle(read=0)]
+    write_dout(tmp_path / "short.txt", [(0, 0, 0, 0, 0), (20e-9, 1.2, 0, 0, 0)])
+    with pytest.raises(ValueError):
+        read_words(tmp_path / "short.txt", cycles, 10, 1.2)
+    write_dout(tmp_path / "empty.txt", [])
+    with pytest.raises(ValueError):
+        read_words(tmp_path / "empty.txt", cycles, 10, 1.2)

@@ -1,0 +1,103 @@
+"""Cycle lists and the ngspice testbench around the macro or the slice."""
+
+from dataclasses import dataclass, field
+
+PINS = (["CLK", "RE", "WE"] + [f"RA{i}" for i in range(6)] + [f"WA{i}" for i in range(6)]
+        + [f"DIN{i}" for i in range(4)] + [f"TRIM{i}" for i in range(3)])
+OUTPUTS = [f"DOUT{i}" for i in range(4)]
+EDGE_NS = 0.3
+SOURCE_OHMS = 500
+LOAD_FF = 20
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+OPTIONS = "method=gear reltol=1e-3 itl4=30 klu"
+
+
+@dataclass
+class Cycle:
+    read: int | None = None
+    write: tuple[int, int] | None = None
+    expect: int | None = None
+    tags: tuple = field(default_factory=tuple)
+
+
+def edge_ns(index, period_ns):
+    """Rising clock edge that samples cycle `index`."""
+    return period_ns * (index + 1)
+
+
+def sample_ns(index, period_ns):
+    """Read data of cycle `index` is taken just before the next edge."""
+    return edge_ns(index + 1, period_ns) - 0.1
+
+
+def pin_levels(cycle, trim):
+    address, data = cycle.write or (0, 0)
+    if not (0 <= (cycle.read or 0) < 64 and 0 <= address < 64 and 0 <= data < 16 and 0 <= trim < 8):
+        raise ValueError(f"cycle out of range: {cycle}, trim {trim}")
+    levels = {"RE": int(cycle.read is not None), "WE": int(cycle.write is not None)}
+    read = cycle.read or 0
+    for bit in range(6):
+        levels[f"RA{bit}"] = (read >> bit) & 1
+        levels[f"WA{bit}"] = (address >> bit) & 1
+    for bit in range(4):
+        levels[f"DIN{bit}"] = (data >> bit) & 1
+    for bit in range(3):
+        levels[f"TRIM{bit}"] = (trim >> bit) & 1
+    return levels
+
+
+def waveforms(cycles, period_ns, trim, vdd):
+    """PWL points for every input pin, with inputs changing half a period before their edge."""
+    last = pin_levels(Cycle(), trim)
+    points = {pin: [(0.0, last.get(pin, 0) * vdd)] for pin in PINS}
+    for index, cycle in enumerate(cycles):
+        change = edge_ns(index, period_ns) - period_ns / 2
+        for pin, level in pin_levels(cycle, trim).items():
+            if level != last[pin]:
+                points[pin].append((change, last[pin] * vdd))
+                points[pin].append((change + EDGE_NS, level * vdd))
+        last = pin_levels(cycle, trim)
+        rise = edge_ns(index, period_ns)
+        points["CLK"] += [(rise, 0.0), (rise + EDGE_NS, vdd),
+                          (rise + period_ns / 2, vdd), (rise + period_ns / 2 + EDGE_NS, 0.0)]
+    return points
+
+
+def pwl(points):
+    return " ".join(f"{time:.4g}n {value:.4g}" for time, value in points)
+
+
+def testbench(cycles, period_ns, trim, vdd, top, saves, initial=None, extra=""):
+    """Deck body: sources, input buffers, the device under test and its output loads."""
+    lines = [f".include {STDCELLS}", "",
+             "* supplies, the drivers on their own so that the macro's energy is read alone",
+             f"VDD VDD 0 {vdd}", f"VDRV VDRV 0 {vdd}", ""]
+    lines.append("* inputs through a source resistance and a kit buffer")
+    for pin, points in waveforms(cycles, period_ns, trim, vdd).items():
+        lines.append(f"V{pin} S{pin} 0 PWL({pwl(points)})")
+        lines.append(f"R{pin} S{pin} B{pin} {SOURCE_OHMS}")
+        lines.append(f"XB{pin} {pin} B{pin} VDRV 0 sg13g2_buf_1")
+    lines += ["", "* device under test",
+              f"XDUT CLK RE WE {' '.join(PINS[3:9])}",
+              f"+ {' '.join(PINS[9:15])}",
+              f"+ {' '.join(PINS[15:])} {' '.join(OUTPUTS)} VDD 0 {top}", ""]
+    lines.append("* each output drives a kit flip-flop and wiring")
+    for name in OUTPUTS:
+        lines.append(f"XL{name} Q{name} QN{name} CLK {name} VDRV VDRV 0 sg13g2_dfrbp_1")
+        lines.append(f"C{name} {name} 0 {LOAD_FF}f")
+    if initial:
+        lines += ["", "* stored data at the start"]
+        lines += [f".ic v({node})={value:.4g}" for node, value in initial.items()]
+    lines += ["", extra, f".save {' '.join(saves)}"]
+    return "\n".join(lines) + "\n"
+
+
+def control(stop_ns, period_ns, options, written, after=""):
+    """The .control block: one thread, tmax scaled with the period, data written as text."""
+    step = period_ns / 40
+    return "\n".join([
+        ".control", "set num_threads=1", f"option {options}",
+        f"tran {step:.4g}n {stop_ns:.4g}n 0 {step:.4g}n",
+        "set wr_singlescale", "set wr_vecnames",
+        f"wrdata {written} all", after, ".endc", ".end"]) + "\n"

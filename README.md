@@ -1,0 +1,103 @@
+# topsram8
+
+topsram8 is a 256-bit SRAM hard macro in IHP SG13G2 for the line buffer of a low-power image processor.
+It holds 64 words of 4 bits in a 16 x 16 array of 8T cells, with one read port and one write port that can both be used in every cycle at 100 MHz from 1.08 to 1.32 V.
+A low-voltage mode runs at 25 MHz down to 1.0 V, with the read strobe trimmed at production.
+
+The read port uses the selective sourceline drive (SSD).
+Every column has its own read sourceline (SL) and a footer of two nMOS switches and an OR gate.
+The footer grounds the SL of the four selected columns and drives the other twelve to VDD - Vth, where a cell on the active row has too little gate drive to pull its RBL down.
+In standby every SL is grounded.
+
+```
+ CLK RE RA[5:0] WE WA[5:0] DIN[3:0]                      TRIM[2:0]
+  |   |    |     |    |       |                              |
+ +v---v----v-----v----v-------v--+   RCK    +----------------v-+
+ | input registers, timing ctrl  |--------->| strobe delay line|--STROBE--+
+ +--+--------+---------+------+--+          +------------------+          |
+    | RA[5:2]| WA[5:2] |RA,WA[1:0]| PCB, SDE                              |
+ +--v------+ +v-------+ +v------+ |                                       |
+ | read row| |write   | |column | |                                       |
+ | decoder,| |row dec,| |decoder| |                                       |
+ | RWL drv | |divided | |RCS,WCS| |                                       |
+ +----+----+ |WWL drv | +---+---+ |                                       |
+      |      +---+----+     |     |                                       |
+ RWL[15:0]  WWL[15:0][3:0]  |     |                                       |
+ +----v----------v----------v-----v------------------------------------+  |
+ | 16 columns: 16 8T cells on RBL, SL, WBL, WBLB                        |  |
+ |  + SSD footer (SL) + precharge (RBL) + sense stage + write driver   |<-+
+ +--------------------------------+-----------------------------------+
+                                  | 16 sense outputs
+                      4 x (4:1 mux + output latch) --> DOUT[3:0]
+```
+
+## Results
+
+Only the short macro run below has been made so far. Every row of the specification is still open, and signoff/pending gives the reason for each.
+
+| Figure | Value | Source | Run |
+|---|---|---|---|
+| Read errors, 4 reads after 4 writes, tt, 1.2 V, 100 MHz | 0 of 16 bits | schematic | `make smoke` |
+| CPU a macro cycle, Gear, reltol 1e-3 | 18.0 s | schematic | `make smoke` |
+| Time points a macro cycle | 96 | schematic | `make smoke` |
+| Strobe delay, codes 0, 3 and 7, tt, 1.2 V | 1.04, 1.15, 1.46 ns | schematic, delay line alone | hand run (doc/failures/delay_line_reservoir.rst) |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | Clock. Every input is sampled at its rising edge. |
+| RE | input | Read enable. |
+| RA[5:0] | input | Read address. RA[5:2] is the row and RA[1:0] the column. |
+| DOUT[3:0] | output | Read data, held until the next read. |
+| WE | input | Write enable. |
+| WA[5:0] | input | Write address, mapped as RA. |
+| DIN[3:0] | input | Write data. |
+| TRIM[2:0] | input | Strobe code, static. 0 is the fastest strobe and 7 the slowest. |
+| VDD, VSS | supply | 1.0 to 1.32 V. |
+
+Bit b of the word at row r and column address c lies in physical column 4b + c, so a read selects columns c, c + 4, c + 8 and c + 12.
+
+## Operation
+
+Every input is registered on the rising edge of CLK.
+The column address, and with it every SL, and the write data switch on that edge.
+The read clock RCK follows CLK after four slow inverters, once the SLs and write bitlines have settled.
+RCK raises the read wordline, releases the precharge of the four selected columns and launches the strobe delay line.
+Each sense stage is a skewed inverter with its trip point above VDD/2, followed by a latch that closes at STROBE.
+A copy of STROBE delayed by about 0.3 ns (STRD) ends the read phase, so the wordline falls and the precharge returns only after the latches have closed.
+The output latch is open from STROBE to STRD.
+
+A write drives the bitlines of the four selected columns full swing from the clock edge.
+The local write wordline of the row and column group then pulses for a self-timed width of about 2 ns.
+The other twelve write drivers hold their last value, and no cell outside the word sees a wordline.
+
+In a cycle with RE low, SDE is asserted and every SL is grounded.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| xschem/ | the 14 leaf cells, sg13_lv devices, each size with its reason |
+| spice/ | column, array, periphery, the macro and the one-column slice; core.spice and slicecore.spice are written by spice/arrays.py |
+| topsram8/ | Python testbench writer and the short macro run |
+| tests/ | pytest suite |
+| signoff/ | sign-off configuration, the project's copy of the locked limits, and the open items |
+| doc/ | design review, CPU cost, notes on design failures |
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, xschem and the IHP SG13G2 PDK under `$PDK_ROOT`.
+Only a last line of SIGNOFF PASS is signed off.
+While rows stand in signoff/pending, `signoff run` ends in SIGNOFF OPEN at best.
+
+Set up and run a fresh machine with one of:
+
+```
+make setup smoke     # the main job for now: ten macro cycles at the typical corner
+make setup test      # the tests
+```
+
+`.ci/run` builds the netlists from the schematics, runs the tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
+With no bench written yet, CI takes a few minutes.
+The specification aims at 30 minutes for CI, which will not hold once the pattern bench runs the whole macro at six conditions (doc/cpu.rst).
