@@ -35,7 +35,7 @@ The plan was reviewed before any circuit was drawn. The table keeps each finding
    * - DR5
      - moderate
      - STROBE latching the sense stage, dropping RWL and returning the precharge on one edge races the latch.
-     - RWL falls and the precharge returns on STRD, a copy of STROBE delayed by about 0.3 ns.
+     - RWL falls and the precharge returns on STRD, a delayed copy of STROBE.
      - In the circuit (ctrl). The latch hold figure of the column bench is not written.
    * - DR6
      - moderate

@@ -65,11 +65,11 @@ The column address, and with it every SL, and the write data switch on that edge
 The read clock RCK follows CLK after four slow inverters, once the SLs and write bitlines have settled.
 RCK raises the read wordline, releases the precharge of the four selected columns and launches the strobe delay line.
 Each sense stage is a skewed inverter with its trip point above VDD/2, followed by a latch that closes at STROBE.
-A copy of STROBE delayed by about 0.3 ns (STRD) ends the read phase, so the wordline falls and the precharge returns only after the latches have closed.
+A copy of STROBE delayed by three inverters (STRD) ends the read phase, so the wordline falls and the precharge returns only after the latches have closed.
 The output latch is open from STROBE to STRD.
 
 A write drives the bitlines of the four selected columns full swing from the clock edge.
-The local write wordline of the row and column group then pulses for a self-timed width of about 2 ns.
+The local write wordline of the row and column group then pulses for a self-timed width set by six long-channel inverters.
 The other twelve write drivers hold their last value, and no cell outside the word sees a wordline.
 
 In a cycle with RE low, SDE is asserted and every SL is grounded.
