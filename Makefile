@@ -1,5 +1,5 @@
-CELLS = bitcell footer precharge sense wdriver dff predec rwldrv wrowdec wwldrv \
-        coldec dout ctrl delayline
+# leaf cells, listed once in the sign-off configuration
+CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/topsram8.toml", "rb"))["library"]["cells"])')
 
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST_DIR = build/netlist

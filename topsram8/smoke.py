@@ -7,12 +7,10 @@ import sys
 import time
 from pathlib import Path
 
+from .ngspice import includes
 from .stimulus import Cycle, OPTIONS, control, edge_ns, sample_ns, testbench
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["bitcell", "footer", "precharge", "sense", "wdriver", "dff", "predec", "rwldrv",
-         "wrowdec", "wwldrv", "coldec", "dout", "ctrl", "delayline"]
-LEVELS = ["column", "core", "slicecore", "periphery", "topsram8", "slice"]
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"
 PERIOD_NS = 10
 VDD = 1.2
@@ -20,12 +18,6 @@ VDD = 1.2
 CYCLES = [Cycle(), Cycle(write=(0, 0xA)), Cycle(write=(5, 0x5)), Cycle(write=(63, 0xF)),
           Cycle(read=0, write=(22, 0x3), expect=0xA), Cycle(read=5, expect=0x5),
           Cycle(read=63, expect=0xF), Cycle(read=22, expect=0x3), Cycle(), Cycle()]
-
-
-def includes():
-    files = [ROOT / "build/netlist" / f"{cell}.spice" for cell in CELLS]
-    files += [ROOT / "spice" / f"{level}.spice" for level in LEVELS]
-    return "".join(f".include {path}\n" for path in files)
 
 
 def read_words(path, cycles, period_ns, vdd):
