@@ -47,20 +47,27 @@ def pin_levels(cycle, trim):
     return levels
 
 
-def waveforms(cycles, period_ns, trim, vdd):
-    """PWL points for every input pin, with inputs changing half a period before their edge."""
-    last = pin_levels(Cycle(), trim)
+def waveforms(cycles, period_ns, trim, vdd, high=0.5):
+    """PWL points for every input pin, with inputs changing half a period before their edge.
+
+    `trim` is one code for the run or a list with one code a cycle; `high` is CLK's share high.
+    """
+    codes = trim if isinstance(trim, (list, tuple)) else [trim] * len(cycles)
+    if len(codes) != len(cycles):
+        raise ValueError("one trim code a cycle")
+    last = pin_levels(Cycle(), codes[0] if codes else 0)
     points = {pin: [(0.0, last.get(pin, 0) * vdd)] for pin in PINS}
     for index, cycle in enumerate(cycles):
         change = edge_ns(index, period_ns) - period_ns / 2
-        for pin, level in pin_levels(cycle, trim).items():
+        levels = pin_levels(cycle, codes[index])
+        for pin, level in levels.items():
             if level != last[pin]:
                 points[pin].append((change, last[pin] * vdd))
                 points[pin].append((change + EDGE_NS, level * vdd))
-        last = pin_levels(cycle, trim)
+        last = levels
         rise = edge_ns(index, period_ns)
         points["CLK"] += [(rise, 0.0), (rise + EDGE_NS, vdd),
-                          (rise + period_ns / 2, vdd), (rise + period_ns / 2 + EDGE_NS, 0.0)]
+                          (rise + period_ns * high, vdd), (rise + period_ns * high + EDGE_NS, 0.0)]
     return points
 
 
@@ -68,13 +75,13 @@ def pwl(points):
     return " ".join(f"{time:.4g}n {value:.4g}" for time, value in points)
 
 
-def testbench(cycles, period_ns, trim, vdd, top, saves, initial=None, extra=""):
+def testbench(cycles, period_ns, trim, vdd, top, saves, initial=None, extra="", high=0.5):
     """Deck body: sources, input buffers, the device under test and its output loads."""
     lines = [f".include {STDCELLS}", "",
              "* supplies, the drivers on their own so that the macro's energy is read alone",
              f"VDD VDD 0 {vdd}", f"VDRV VDRV 0 {vdd}", ""]
     lines.append("* inputs through a source resistance and a kit buffer")
-    for pin, points in waveforms(cycles, period_ns, trim, vdd).items():
+    for pin, points in waveforms(cycles, period_ns, trim, vdd, high).items():
         lines.append(f"V{pin} S{pin} 0 PWL({pwl(points)})")
         lines.append(f"R{pin} S{pin} B{pin} {SOURCE_OHMS}")
         lines.append(f"XB{pin} {pin} B{pin} VDRV 0 sg13g2_buf_1")
