@@ -21,11 +21,12 @@ def wrap(words, width=8):
 
 
 def row_drivers():
-    lines = ["* read wordlines"]
+    lines = ["* read wordlines, Metal3 across 16 columns at 4 um pitch (64 um), 0.19 fF/um"]
     for row in range(ROWS):
         lines.append(f"XR{row} RPA{row % 4} RPB{row // 4} RPH RWL{row} VDD VSS rwldrv")
         lines.append(f"CRWL{row} RWL{row} VSS 12f")
-    lines += ["", "* write rows and local write wordlines"]
+    lines += ["", "* write rows, 20 um to the four local drivers, 0.2 fF/um",
+              "* local write wordlines reach columns g to g + 12 (64 um), 0.19 fF/um"]
     for row in range(ROWS):
         lines.append(f"XWR{row} WPA{row % 4} WPB{row // 4} ROWB{row} VDD VSS wrowdec")
         lines.append(f"CROWB{row} ROWB{row} VSS 4f")
@@ -55,8 +56,10 @@ def outputs(live):
 
 
 def global_lines(missing):
-    # lines that run across the array; a column left out of the slice leaves its gate load behind
-    lines = ["* global lines across 16 columns"]
+    # a column left out of the slice leaves its gate load behind
+    lines = ["* global lines, Metal3 across 16 columns (64 um): 0.16 fF/um for RCS, PCB and WCS with",
+             "* 3 fF of gates a column left out, 0.19 fF/um for SDE, SSL, SSLB and RPH with 1 fF a column,",
+             "* 0.16 fF/um for DQ with 1 fF a group of four columns left out"]
     for group in range(GROUPS):
         for stem in ("RCS", "PCB", "WCS"):
             lines.append(f"C{stem}{group} {stem}{group} VSS {10 + 3 * missing[group]}f")
@@ -74,7 +77,7 @@ def core(name, live):
     lines += [""] + row_drivers() + ["", "* columns"]
     for k in live:
         lines += column(k)
-    lines += ["", "* bitline wires and RBL coupling to the neighbour's WBLB"]
+    lines += ["", "* RBL to the neighbour's WBLB across the column edge, 48 um at 0.63 um, 0.02 fF/um"]
     for k in live:
         neighbour = k - 1
         if neighbour in live:
@@ -82,7 +85,8 @@ def core(name, live):
         else:
             lines.append(f"CX{k} RBL{k} VSS 1f")
     if len(live) < COLUMNS:
-        lines += ["", "* gate load of the 15 columns left out"]
+        lines += ["", "* gate load of the 15 columns left out: 0.5 fF of M8 gate and via a cell on RWL,",
+                  "* 1 fF of two access gates a cell on WWL"]
         for row in range(ROWS):
             lines.append(f"CLR{row} RWL{row} VSS {0.5 * (COLUMNS - len(live)):.1f}f")
             for group in range(GROUPS):

@@ -28,10 +28,14 @@ XP RBL PCB VDD precharge
 XS RBL SSL SSLB SO VDD VSS sense
 XW D EN WBL WBLB VDD VSS wdriver
 
-* wires, 16 cells at 3 um pitch
+* wires, 48 um: 16 rows at 3 um pitch
+* RBL on Metal2, VSS shield at 0.21 um on one side, 0.15 fF/um
 CRBL RBL VSS 7f
+* SL on Metal1 between the cell's VSS and read stack, 0.17 fF/um
 CSL SL VSS 8f
+* WBL and WBLB on Metal2 at 0.21 um from the cell's rails, 0.17 fF/um
 CWBL WBL VSS 8f
 CWBLB WBLB VSS 8f
+* RBL to its own WBL past the shield, 0.63 um apart, 0.02 fF/um
 CRW RBL WBL 1f
 .ends

@@ -29,6 +29,7 @@ XFD0 DIN0 CK CKB DQ0 VDD VSS dff
 XFD1 DIN1 CK CKB DQ1 VDD VSS dff
 XFD2 DIN2 CK CKB DQ2 VDD VSS dff
 XFD3 DIN3 CK CKB DQ3 VDD VSS dff
+* clock to 18 flip-flops, Metal2, 80 um at 0.19 fF/um
 CCK CK VSS 15f
 CCKB CKB VSS 15f
 
@@ -36,7 +37,7 @@ CCKB CKB VSS 15f
 XCTRL CLK REQ WEQ STROBE CK CKB RCK RPH SDE SSL SSLB SLAT SLATB WPH VDD VSS ctrl
 XDL RCK TRIM0 TRIM1 TRIM2 STROBE VDD VSS delayline
 
-* row predecoders
+* row predecoders, each line 30 um to its four row drivers, 0.2 fF/um
 XPRA RAQ2 RAQ3 RPA0 RPA1 RPA2 RPA3 VDD VSS predec
 XPRB RAQ4 RAQ5 RPB0 RPB1 RPB2 RPB3 VDD VSS predec
 XPWA WAQ2 WAQ3 WPA0 WPA1 WPA2 WPA3 VDD VSS predec

@@ -57,12 +57,12 @@ def signoff_header():
 
 def run(deck, workdir, name):
     """Runs one deck in batch mode on one thread; returns the log, raises on any ngspice error."""
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     init = workdir / "init"
     init.mkdir(exist_ok=True)
     (init / ".spiceinit").write_text(os.path.expandvars("\n".join(SPICEINIT)) + "\n")
-    (workdir / f"{name}.sp").write_text(deck)
+    (workdir / f"{name}.sp").write_text(os.path.expandvars(deck))
     env = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(init)}
     result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=workdir,
                             env=env, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)

@@ -1,0 +1,132 @@
+"""Whole-macro pattern: trim on the slice, then the four row-incremental passes over half the words."""
+
+import sys
+import time
+from pathlib import Path
+
+from . import bench, trim
+from .stimulus import Cycle, OUTPUTS, edge_ns, sample_ns
+from .waves import bits, wrong_bits
+
+ROOT = Path(__file__).resolve().parent.parent
+PIXELS = ROOT / "tests/cases/pixel_lines.txt"
+ROWS = 16
+COLUMNS = 16
+
+
+def checkerboard(address):
+    row, column = address >> 2, address & 3
+    return 0xF if (row + column) % 2 else 0x0
+
+
+def inverse(address):
+    return checkerboard(address) ^ 0xF
+
+
+def pixel_lines(path=PIXELS):
+    """Lines A and B, one 4-bit pixel a word."""
+    lines = [line.strip() for line in Path(path).read_text().splitlines()
+             if line.strip() and not line.startswith("#")]
+    if len(lines) != 2 or any(len(line) != 64 for line in lines):
+        raise ValueError(f"{path}: two lines of 64 hex pixels expected")
+    return [[int(digit, 16) for digit in line] for line in lines]
+
+
+def half(part):
+    """Rows of a part, and its words in row-incremental order (row address first)."""
+    if part not in (1, 2):
+        raise ValueError(f"part {part}: 1 or 2")
+    rows = range(8 * (part - 1), 8 * part)
+    return rows, [row * 4 + column for column in range(4) for row in rows]
+
+
+def sequence(part, lines):
+    """Cycles of one part, and the indices of the cycles that read line A while writing line B."""
+    rows, words = half(part)
+    line_a, line_b = lines
+    cycles = [Cycle()]
+
+    # pass 1: checkerboard
+    cycles += [Cycle(write=(word, checkerboard(word))) for word in words]
+
+    # passes 2 to 4: read each word while writing the next pattern into the word read before it
+    reads = ([(word, checkerboard(word)) for word in words] + [(word, inverse(word)) for word in words]
+             + [(word, line_a[word]) for word in words])
+    writes = ([(word, inverse(word)) for word in words] + [(word, line_a[word]) for word in words]
+              + [(word, line_b[word]) for word in words])
+    energy = []
+    for index in range(len(reads) + 1):
+        read = reads[index] if index < len(reads) else None
+        write = writes[index - 1] if index else None
+        cycles.append(Cycle(read=read[0] if read else None, write=write,
+                            expect=read[1] if read else None))
+        if read and write and index >= 2 * len(words) + 1:
+            energy.append(len(cycles) - 1)
+
+    # the other half still holds its inverse checkerboard
+    other = range(8, 16) if part == 1 else range(0, 8)
+    for row in other:
+        word = row * 4 + row % 4
+        cycles.append(Cycle(read=word, expect=inverse(word)))
+    return cycles, energy
+
+
+def initial_state(vdd):
+    """Every cell starts from the inverse checkerboard."""
+    state = {}
+    for column in range(COLUMNS):
+        for row in range(ROWS):
+            state |= bench.cell_nodes(column, row, 1 - (row + column) % 2, vdd)
+    return state
+
+
+def errors_and_reads(waves, cycles, period_ns, vdd):
+    errors = reads = 0
+    for index, cycle in enumerate(cycles):
+        if cycle.expect is None:
+            continue
+        levels = bits(waves, [name.lower() for name in OUTPUTS], sample_ns(index, period_ns) * 1e-9, vdd)
+        errors += wrong_bits(levels, cycle.expect)
+        reads += 1
+    return errors, reads
+
+
+def energy_pj(waves, indices, period_ns, vdd):
+    """Mean energy a cycle drawn from the macro's own supply over the given cycles."""
+    if not indices:
+        raise ValueError("no cycles to take the energy of")
+    total = 0.0
+    for index in indices:
+        start, stop = edge_ns(index, period_ns) * 1e-9, edge_ns(index + 1, period_ns) * 1e-9
+        total += -vdd * waves.integral("i(vdd)", start, stop)
+    return total / len(indices) * 1e12
+
+
+def main():
+    run = bench.from_environment()
+    if run.part is None:
+        sys.exit("pattern: SIGNOFF_PART is not set")
+    started = time.process_time()
+
+    found = trim.production_trim(run)
+    print(f"trim: code {found.code} found at {trim.TRIM_VDD} V, {trim.TRIM_TEMP} C, "
+          f"{1e3 / trim.TRIM_PERIOD_NS:g} MHz; held at {run.vdd:g} V, {run.temp:g} C")
+    print(f"trim: first passing code {found.first_passing}, predicted {found.predicted}, "
+          f"confirmations {found.confirmations}")
+
+    cycles, energy_cycles = sequence(run.part, pixel_lines())
+    saves = [f"v({name})" for name in OUTPUTS] + ["i(vdd)"]
+    waves, log = bench.simulate(run, "topsram8", cycles, found.code, saves, "pattern",
+                                initial=initial_state(run.vdd))
+    errors, reads = errors_and_reads(waves, cycles, run.period_ns, run.vdd)
+    print(f"errors = {errors}")
+    print(f"reads = {reads}")
+    print(f"energy_pj = {energy_pj(waves, energy_cycles, run.period_ns, run.vdd):.4g}")
+    print(f"code = {found.code}")
+    print(f"trim_temp_c = {trim.TRIM_TEMP}")
+    print(f"cycles: {len(cycles)} macro, {found.cycles} slice; "
+          f"cpu {time.process_time() - started + sum(__import__('os').times()[2:4]):.0f} s")
+
+
+if __name__ == "__main__":
+    main()
