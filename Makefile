@@ -29,7 +29,7 @@ smoke: netlists
 	python3 -m topsram8.smoke
 
 pattern: netlists
-	signoff sim signoff/topsram8.toml pattern --corner tt
+	signoff sim signoff/topsram8.toml pattern --corner tt --at part=1,2
 
 signoff: netlists
 	signoff run signoff/topsram8.toml

@@ -3,7 +3,7 @@ import pytest
 from topsram8 import trim
 from topsram8.bench import retarget
 
-STROBES = {code: 1.0 + 0.1 * code for code in range(8)}
+CLOSES = {code: 1.0 + 0.1 * code for code in range(8)}
 
 
 def test_checkerboard_of_the_critical_column():
@@ -12,18 +12,18 @@ def test_checkerboard_of_the_critical_column():
 
 
 def test_prediction_takes_the_first_strobe_after_the_slowest_trip():
-    assert trim.predict({1: 1.05, 3: 1.25}, STROBES) == 3
-    assert trim.predict({1: 1.25, 3: 1.05}, STROBES) == 3
-    assert trim.predict({1: 0.5}, STROBES) == 0
-    assert trim.predict({1: 2.5}, STROBES) == 7
-    assert trim.predict({1: 1.2, 3: None}, STROBES) == 7
+    assert trim.predict({1: 1.05, 3: 1.25}, CLOSES) == 3
+    assert trim.predict({1: 1.25, 3: 1.05}, CLOSES) == 3
+    assert trim.predict({1: 0.5}, CLOSES) == 0
+    assert trim.predict({1: 2.5}, CLOSES) == 7
+    assert trim.predict({1: 1.2, 3: None}, CLOSES) == 7
 
 
 def test_prediction_needs_every_code():
     with pytest.raises(ValueError):
         trim.predict({1: 1.0}, {0: 1.0})
     with pytest.raises(ValueError):
-        trim.predict({}, STROBES)
+        trim.predict({}, CLOSES)
 
 
 def test_slowest_row_in_both_orders():

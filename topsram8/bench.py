@@ -40,7 +40,7 @@ def from_environment():
                process=env["SIGNOFF_PROCESS"], vdd=float(env["SIGNOFF_VDD"]),
                temp=float(env["SIGNOFF_TEMP"]), period_ns=float(env["SIGNOFF_PERIOD_NS"]),
                seed=int(env.get("SIGNOFF_SEED") or 1), folder=Path(env["SIGNOFF_DIR"]),
-               part=int(part) if part else None)
+               part=round(float(part)) if part else None)
 
 
 def retarget(header, vdd, temp, period_ns):

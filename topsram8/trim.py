@@ -17,7 +17,8 @@ ROWS = 16
 CODES = 8
 MOST_CONFIRMATIONS = 8
 
-SAVES = ["v(xdut.xper.rck)", "v(xdut.xper.strobe)", f"v(xdut.xcore.xcol{COLUMN}.xs.sn)", "v(dout3)"]
+SAVES = ["v(xdut.xper.rck)", "v(xdut.ssl)", f"v(xdut.xcore.xcol{COLUMN}.xs.sn)",
+         "v(dout3)"]
 
 
 def stored(row):
@@ -61,7 +62,8 @@ def edges_in(waves, name, level, count, period_ns, rising=True):
 
 def measure(run, header, work_name="trim_measure"):
     """One pass at the trim's conditions: each discharging cell's trip time at the slowest code,
-    and the strobe time of every code, both from the read clock's rise."""
+    and for every code the time at which the sense latches close, both from the read clock's rise.
+    The latches close when SSL falls, a few gates after STROBE."""
     vdd, period = TRIM_VDD, TRIM_PERIOD_NS
     zero_rows = [row for row in range(ROWS) if not stored(row)]
     one_rows = [row for row in range(ROWS) if stored(row)][:CODES - 1]
@@ -70,32 +72,32 @@ def measure(run, header, work_name="trim_measure"):
     waves, log = simulate(run, "slice", cycles, codes, SAVES, work_name,
                           initial=checkerboard(vdd), header=header, vdd=vdd, period_ns=period)
     rck = edges_in(waves, "xdut.xper.rck", vdd / 2, len(cycles), period)
-    strobe = edges_in(waves, "xdut.xper.strobe", vdd / 2, len(cycles), period)
+    close = edges_in(waves, "xdut.ssl", vdd / 2, len(cycles), period, rising=False)
     sense = edges_in(waves, f"xdut.xcore.xcol{COLUMN}.xs.sn", vdd / 2, len(cycles), period)
-    trip, strobe_time = {}, {}
+    trip, close_time = {}, {}
     for index, cycle in enumerate(cycles):
         if cycle.read is None:
             continue
-        if rck[index] is None or strobe[index] is None:
-            raise RuntimeError(f"trim measurement: no read clock or strobe in cycle {index}")
+        if rck[index] is None or close[index] is None:
+            raise RuntimeError(f"trim measurement: no read clock or latch close in cycle {index}")
         row = cycle.read // 4
         if row in zero_rows:
             trip[row] = None if sense[index] is None else sense[index] - rck[index]
-            strobe_time.setdefault(codes[index], strobe[index] - rck[index])
+            close_time.setdefault(codes[index], close[index] - rck[index])
         else:
-            strobe_time[codes[index]] = strobe[index] - rck[index]
-    return trip, strobe_time, log
+            close_time[codes[index]] = close[index] - rck[index]
+    return trip, close_time, log
 
 
-def predict(trip, strobe_time):
-    """Fastest code whose strobe comes after the slowest cell's trip; 7 where a cell never trips."""
-    if not trip or len(strobe_time) != CODES:
+def predict(trip, close_time):
+    """Fastest code whose latch closes after the slowest cell's trip; 7 where a cell never trips."""
+    if not trip or len(close_time) != CODES:
         raise ValueError("trim prediction needs every discharging cell and every code")
     if any(time is None for time in trip.values()):
         return CODES - 1
     slowest = max(trip.values())
     for code in range(CODES):
-        if strobe_time[code] > slowest:
+        if close_time[code] > slowest:
             return code
     return CODES - 1
 
@@ -135,7 +137,7 @@ class Trim:
     first_passing: int | None
     predicted: int
     trip_ns: dict
-    strobe_ns: dict
+    close_ns: dict
     confirmations: list = field(default_factory=list)
     cycles: int = 0
 
@@ -162,12 +164,12 @@ def decide(code, all_right, lower_right, passing, failing):
 def production_trim(run):
     """The code for this die: first passing code at 1.0 V, 25 MHz, 25 C plus one guard step."""
     header = retarget(run.header, TRIM_VDD, TRIM_TEMP, TRIM_PERIOD_NS)
-    trip, strobe_time, _ = measure(run, header)
-    predicted = predict(trip, strobe_time)
+    trip, close_time, _ = measure(run, header)
+    predicted = predict(trip, close_time)
     slow = slowest_row(trip)
     result = Trim(code=CODES - 1, first_passing=None, predicted=predicted,
                   trip_ns={row: None if time is None else time * 1e9 for row, time in trip.items()},
-                  strobe_ns={code: time * 1e9 for code, time in strobe_time.items()},
+                  close_ns={code: time * 1e9 for code, time in close_time.items()},
                   cycles=ROWS - 1)
     passing, failing, code = set(), set(), predicted
     for attempt in range(MOST_CONFIRMATIONS):
