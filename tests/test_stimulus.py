@@ -63,3 +63,9 @@ def test_read_words_fails_on_a_short_or_empty_run(tmp_path):
     write_dout(tmp_path / "empty.txt", [])
     with pytest.raises(ValueError):
         read_words(tmp_path / "empty.txt", cycles, 10, 1.2)
+
+
+def test_edges_keep_their_width_past_one_microsecond():
+    from topsram8.stimulus import pwl
+    text = pwl([(5000.0, 0.0), (5000.3, 1.2)])
+    assert text == "5000.0000n 0 5000.3000n 1.2"

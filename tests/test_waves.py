@@ -62,3 +62,9 @@ def test_garbled_files_fail(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         Waves(tmp_path / "none.txt")
+
+
+def test_source_current_under_its_branch_name(tmp_path):
+    rows = [(0.0, -2e-3), (1e-9, -2e-3)]
+    waves = Waves(write(tmp_path / "b.txt", "time vdd#branch", rows))
+    assert waves.integral("i(vdd)", 0, 1e-9) == pytest.approx(-2e-12)

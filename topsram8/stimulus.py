@@ -72,7 +72,8 @@ def waveforms(cycles, period_ns, trim, vdd, high=0.5):
 
 
 def pwl(points):
-    return " ".join(f"{time:.4g}n {value:.4g}" for time, value in points)
+    # fixed decimals: with significant digits a 0.3 ns edge vanishes past 1 us
+    return " ".join(f"{time:.4f}n {value:.4g}" for time, value in points)
 
 
 def testbench(cycles, period_ns, trim, vdd, top, saves, initial=None, extra="", high=0.5):

@@ -31,7 +31,9 @@ class Waves:
 
     def __getitem__(self, name):
         key = name.lower()
-        for candidate in (key, f"v({key})"):
+        # wrdata names a source's current NAME#branch
+        branch = key[2:-1] + "#branch" if key.startswith("i(") and key.endswith(")") else key
+        for candidate in (key, f"v({key})", branch):
             if candidate in self.columns:
                 return self.columns[candidate]
         raise KeyError(f"{self.path}: no vector {name}")
