@@ -29,10 +29,13 @@ smoke: netlists
 	python3 -m topsram8.smoke
 
 pattern: netlists
-	signoff sim signoff/topsram8.toml pattern --corner tt --at part=1,2
+	signoff sim benches/pattern.toml pattern --corner tt --at part=1,2
 
 signoff: netlists
 	signoff run signoff/topsram8.toml
 
 clean:
 	rm -rf build
+
+strobe: netlists
+	python3 -m topsram8.strobe

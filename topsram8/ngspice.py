@@ -67,8 +67,9 @@ def run(deck, workdir, name):
     result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=workdir,
                             env=env, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     log = (workdir / f"{name}.log").read_text(errors="replace")
-    if result.returncode or re.search(r"^\s*Error|error:|timestep too small|doAnalyses", log,
-                                      re.MULTILINE | re.IGNORECASE):
+    # case matters: a deck may print its own figure named "errors"
+    if result.returncode or re.search(r"^\s*(Error|ERROR)\b|[Tt]imestep too small|doAnalyses|aborted",
+                                      log, re.MULTILINE):
         raise RuntimeError(f"ngspice failed on {workdir / name}.sp, see {name}.log")
     return log
 

@@ -94,30 +94,6 @@ C {lab_pin.sym} 1580 160 0 0 {name=l46 lab=D3}
 C {lab_pin.sym} 1620 190 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1620 160 0 1 {name=l48 lab=VSS}
 T {restores the CLKD edge} 1560 202 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1860 0 0 0 {name=MR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1880 30 0 1 {name=l49 lab=RCKB}
-C {lab_pin.sym} 1840 0 0 0 {name=l50 lab=CLKD}
-C {lab_pin.sym} 1880 -30 0 1 {name=l51 lab=VDD}
-C {lab_pin.sym} 1880 0 0 1 {name=l52 lab=VDD}
-T {NAND2 pull-up, parallel} 1820 42 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2120 0 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2140 30 0 1 {name=l53 lab=RCKB}
-C {lab_pin.sym} 2100 0 0 0 {name=l54 lab=REQ}
-C {lab_pin.sym} 2140 -30 0 1 {name=l55 lab=VDD}
-C {lab_pin.sym} 2140 0 0 1 {name=l56 lab=VDD}
-T {NAND2 pull-up, parallel} 2080 42 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 160 0 0 {name=MR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 130 0 1 {name=l57 lab=RCKB}
-C {lab_pin.sym} 1840 160 0 0 {name=l58 lab=CLKD}
-C {lab_pin.sym} 1880 190 0 1 {name=l59 lab=RK}
-C {lab_pin.sym} 1880 160 0 1 {name=l60 lab=VSS}
-T {series pair, doubled width} 1820 202 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 320 0 0 {name=MR4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 290 0 1 {name=l61 lab=RK}
-C {lab_pin.sym} 1840 320 0 0 {name=l62 lab=REQ}
-C {lab_pin.sym} 1880 350 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 1880 320 0 1 {name=l64 lab=VSS}
-T {series pair, doubled width} 1820 362 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2380 0 0 0 {name=MR5P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2400 30 0 1 {name=l65 lab=RCK}
 C {lab_pin.sym} 2360 0 0 0 {name=l66 lab=RCKB}
@@ -496,3 +472,138 @@ C {lab_pin.sym} 3400 2880 0 0 {name=l310 lab=WPB}
 C {lab_pin.sym} 3440 2910 0 1 {name=l311 lab=VSS}
 C {lab_pin.sym} 3440 2880 0 1 {name=l312 lab=VSS}
 T {drives the pulse decoder} 3380 2922 0 0 0.2 0.2 {}
+T {read clock latch} 220 3100 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3200 0 0 {name=MK1P l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 3230 0 1 {name=l400 lab=E1}
+C {lab_pin.sym} 280 3200 0 0 {name=l401 lab=CLKD}
+C {lab_pin.sym} 320 3170 0 1 {name=l402 lab=VDD}
+C {lab_pin.sym} 320 3200 0 1 {name=l403 lab=VDD}
+T {L=0.5u, sets the set pulse width} 260 3242 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3360 0 0 {name=MK1N l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3390 0 1 {name=l404 lab=VSS}
+C {lab_pin.sym} 280 3360 0 0 {name=l405 lab=CLKD}
+C {lab_pin.sym} 320 3330 0 1 {name=l406 lab=E1}
+C {lab_pin.sym} 320 3360 0 1 {name=l407 lab=VSS}
+T {L=0.5u, sets the set pulse width} 260 3402 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 3200 0 0 {name=MK2P l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 3230 0 1 {name=l408 lab=E2}
+C {lab_pin.sym} 540 3200 0 0 {name=l409 lab=E1}
+C {lab_pin.sym} 580 3170 0 1 {name=l410 lab=VDD}
+C {lab_pin.sym} 580 3200 0 1 {name=l411 lab=VDD}
+T {L=0.5u, sets the set pulse width} 520 3242 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 3360 0 0 {name=MK2N l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 3390 0 1 {name=l412 lab=VSS}
+C {lab_pin.sym} 540 3360 0 0 {name=l413 lab=E1}
+C {lab_pin.sym} 580 3330 0 1 {name=l414 lab=E2}
+C {lab_pin.sym} 580 3360 0 1 {name=l415 lab=VSS}
+T {L=0.5u, sets the set pulse width} 520 3402 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 3200 0 0 {name=MK3P l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 840 3230 0 1 {name=l416 lab=E3}
+C {lab_pin.sym} 800 3200 0 0 {name=l417 lab=E2}
+C {lab_pin.sym} 840 3170 0 1 {name=l418 lab=VDD}
+C {lab_pin.sym} 840 3200 0 1 {name=l419 lab=VDD}
+T {L=0.5u, sets the set pulse width} 780 3242 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 3360 0 0 {name=MK3N l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 3390 0 1 {name=l420 lab=VSS}
+C {lab_pin.sym} 800 3360 0 0 {name=l421 lab=E2}
+C {lab_pin.sym} 840 3330 0 1 {name=l422 lab=E3}
+C {lab_pin.sym} 840 3360 0 1 {name=l423 lab=VSS}
+T {L=0.5u, sets the set pulse width} 780 3402 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 3200 0 0 {name=MKA1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 3230 0 1 {name=l424 lab=SETB}
+C {lab_pin.sym} 1060 3200 0 0 {name=l425 lab=CLKD}
+C {lab_pin.sym} 1100 3170 0 1 {name=l426 lab=VDD}
+C {lab_pin.sym} 1100 3200 0 1 {name=l427 lab=VDD}
+T {NAND3 pull-up, parallel} 1040 3242 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 3200 0 0 {name=MKA2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 3230 0 1 {name=l428 lab=SETB}
+C {lab_pin.sym} 1320 3200 0 0 {name=l429 lab=E3}
+C {lab_pin.sym} 1360 3170 0 1 {name=l430 lab=VDD}
+C {lab_pin.sym} 1360 3200 0 1 {name=l431 lab=VDD}
+T {NAND3 pull-up, parallel} 1300 3242 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3200 0 0 {name=MKA3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 3230 0 1 {name=l432 lab=SETB}
+C {lab_pin.sym} 1580 3200 0 0 {name=l433 lab=REQ}
+C {lab_pin.sym} 1620 3170 0 1 {name=l434 lab=VDD}
+C {lab_pin.sym} 1620 3200 0 1 {name=l435 lab=VDD}
+T {NAND3 pull-up, parallel} 1560 3242 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 3360 0 0 {name=MKB1 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 3390 0 1 {name=l436 lab=K1}
+C {lab_pin.sym} 1060 3360 0 0 {name=l437 lab=CLKD}
+C {lab_pin.sym} 1100 3330 0 1 {name=l438 lab=SETB}
+C {lab_pin.sym} 1100 3360 0 1 {name=l439 lab=VSS}
+T {series triple, tripled width} 1040 3402 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 3520 0 0 {name=MKB2 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 3550 0 1 {name=l440 lab=K2}
+C {lab_pin.sym} 1060 3520 0 0 {name=l441 lab=E3}
+C {lab_pin.sym} 1100 3490 0 1 {name=l442 lab=K1}
+C {lab_pin.sym} 1100 3520 0 1 {name=l443 lab=VSS}
+T {series triple, tripled width} 1040 3562 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 3680 0 0 {name=MKB3 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 3710 0 1 {name=l444 lab=VSS}
+C {lab_pin.sym} 1060 3680 0 0 {name=l445 lab=REQ}
+C {lab_pin.sym} 1100 3650 0 1 {name=l446 lab=K2}
+C {lab_pin.sym} 1100 3680 0 1 {name=l447 lab=VSS}
+T {series triple, tripled width} 1040 3722 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3840 0 0 {name=MLA1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 3870 0 1 {name=l448 lab=RS}
+C {lab_pin.sym} 280 3840 0 0 {name=l449 lab=SETB}
+C {lab_pin.sym} 320 3810 0 1 {name=l450 lab=VDD}
+C {lab_pin.sym} 320 3840 0 1 {name=l451 lab=VDD}
+T {NAND2 pull-up, parallel} 260 3882 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 3840 0 0 {name=MLA2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 3870 0 1 {name=l452 lab=RS}
+C {lab_pin.sym} 540 3840 0 0 {name=l453 lab=RCKB}
+C {lab_pin.sym} 580 3810 0 1 {name=l454 lab=VDD}
+C {lab_pin.sym} 580 3840 0 1 {name=l455 lab=VDD}
+T {NAND2 pull-up, parallel} 520 3882 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4000 0 0 {name=MLA3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 4030 0 1 {name=l456 lab=K3}
+C {lab_pin.sym} 280 4000 0 0 {name=l457 lab=SETB}
+C {lab_pin.sym} 320 3970 0 1 {name=l458 lab=RS}
+C {lab_pin.sym} 320 4000 0 1 {name=l459 lab=VSS}
+T {series pair, doubled width} 260 4042 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4160 0 0 {name=MLA4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 4190 0 1 {name=l460 lab=VSS}
+C {lab_pin.sym} 280 4160 0 0 {name=l461 lab=RCKB}
+C {lab_pin.sym} 320 4130 0 1 {name=l462 lab=K3}
+C {lab_pin.sym} 320 4160 0 1 {name=l463 lab=VSS}
+T {series pair, doubled width} 260 4202 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 3840 0 0 {name=MR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 840 3870 0 1 {name=l464 lab=RCKB}
+C {lab_pin.sym} 800 3840 0 0 {name=l465 lab=RS}
+C {lab_pin.sym} 840 3810 0 1 {name=l466 lab=VDD}
+C {lab_pin.sym} 840 3840 0 1 {name=l467 lab=VDD}
+T {NAND2 pull-up, parallel} 780 3882 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 3840 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 3870 0 1 {name=l468 lab=RCKB}
+C {lab_pin.sym} 1060 3840 0 0 {name=l469 lab=STRDB}
+C {lab_pin.sym} 1100 3810 0 1 {name=l470 lab=VDD}
+C {lab_pin.sym} 1100 3840 0 1 {name=l471 lab=VDD}
+T {NAND2 pull-up, parallel} 1040 3882 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 4000 0 0 {name=MR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 4030 0 1 {name=l472 lab=RK}
+C {lab_pin.sym} 800 4000 0 0 {name=l473 lab=RS}
+C {lab_pin.sym} 840 3970 0 1 {name=l474 lab=RCKB}
+C {lab_pin.sym} 840 4000 0 1 {name=l475 lab=VSS}
+T {series pair, doubled width} 780 4042 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 4160 0 0 {name=MR4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 4190 0 1 {name=l476 lab=VSS}
+C {lab_pin.sym} 800 4160 0 0 {name=l477 lab=STRDB}
+C {lab_pin.sym} 840 4130 0 1 {name=l478 lab=RK}
+C {lab_pin.sym} 840 4160 0 1 {name=l479 lab=VSS}
+T {series pair, doubled width} 780 4202 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 3840 0 0 {name=MS5P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 3870 0 1 {name=l480 lab=STRDB}
+C {lab_pin.sym} 1320 3840 0 0 {name=l481 lab=STRD}
+C {lab_pin.sym} 1360 3810 0 1 {name=l482 lab=VDD}
+C {lab_pin.sym} 1360 3840 0 1 {name=l483 lab=VDD}
+T {local STRDB, light load} 1300 3882 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 4000 0 0 {name=MS5N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 4030 0 1 {name=l484 lab=VSS}
+C {lab_pin.sym} 1320 4000 0 0 {name=l485 lab=STRD}
+C {lab_pin.sym} 1360 3970 0 1 {name=l486 lab=STRDB}
+C {lab_pin.sym} 1360 4000 0 1 {name=l487 lab=VSS}
+T {local STRDB, minimum} 1300 4042 0 0 0.2 0.2 {}
+T {CLKD's rise sets the latch through a pulse of three slow inverters, and STRD resets it,} 220 4300 0 0 0.25 0.25 {}
+T {so the read phase outlasts a short clock high and never restarts while CLK is still high.} 220 4330 0 0 0.25 0.25 {}

@@ -11,260 +11,524 @@ C {ipin.sym} 0 90 0 0 {name=p4 lab=TRIM2}
 C {opin.sym} 0 120 0 0 {name=p5 lab=OUT}
 C {iopin.sym} 0 150 0 0 {name=p6 lab=VDD}
 C {iopin.sym} 0 180 0 0 {name=p7 lab=VSS}
-T {trim decode} 220 -100 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MT0P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 30 0 1 {name=l1 lab=EN0}
-C {lab_pin.sym} 280 0 0 0 {name=l2 lab=TRIM0}
-C {lab_pin.sym} 320 -30 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 320 0 0 1 {name=l4 lab=VDD}
-T {TRIM complement, light load} 260 42 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 160 0 0 {name=MT0N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 130 0 1 {name=l5 lab=EN0}
-C {lab_pin.sym} 280 160 0 0 {name=l6 lab=TRIM0}
-C {lab_pin.sym} 320 190 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 320 160 0 1 {name=l8 lab=VSS}
-T {TRIM complement, minimum} 260 202 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 0 0 {name=MT1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 30 0 1 {name=l9 lab=EN1}
-C {lab_pin.sym} 540 0 0 0 {name=l10 lab=TRIM1}
-C {lab_pin.sym} 580 -30 0 1 {name=l11 lab=VDD}
-C {lab_pin.sym} 580 0 0 1 {name=l12 lab=VDD}
-T {TRIM complement, light load} 520 42 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 160 0 0 {name=MT1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 130 0 1 {name=l13 lab=EN1}
-C {lab_pin.sym} 540 160 0 0 {name=l14 lab=TRIM1}
-C {lab_pin.sym} 580 190 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 580 160 0 1 {name=l16 lab=VSS}
-T {TRIM complement, minimum} 520 202 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 0 0 0 {name=MT2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 30 0 1 {name=l17 lab=EN2}
-C {lab_pin.sym} 800 0 0 0 {name=l18 lab=TRIM2}
-C {lab_pin.sym} 840 -30 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 840 0 0 1 {name=l20 lab=VDD}
-T {TRIM complement, light load} 780 42 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 160 0 0 {name=MT2N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 130 0 1 {name=l21 lab=EN2}
-C {lab_pin.sym} 800 160 0 0 {name=l22 lab=TRIM2}
-C {lab_pin.sym} 840 190 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 840 160 0 1 {name=l24 lab=VSS}
-T {TRIM complement, minimum} 780 202 0 0 0.2 0.2 {}
-T {stage 1} 220 380 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 480 0 0 {name=MS1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 510 0 1 {name=l25 lab=N1}
-C {lab_pin.sym} 280 480 0 0 {name=l26 lab=IN}
-C {lab_pin.sym} 320 450 0 1 {name=l27 lab=VDD}
-C {lab_pin.sym} 320 480 0 1 {name=l28 lab=VDD}
-T {pull-up is not starved} 260 522 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 640 0 0 {name=MS1N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 610 0 1 {name=l29 lab=N1}
-C {lab_pin.sym} 280 640 0 0 {name=l30 lab=IN}
-C {lab_pin.sym} 320 670 0 1 {name=l31 lab=X1}
-C {lab_pin.sym} 320 640 0 1 {name=l32 lab=VSS}
-T {input device above legs} 260 682 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MS1B l=1u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 770 0 1 {name=l33 lab=X1}
-C {lab_pin.sym} 280 800 0 0 {name=l34 lab=VDD}
-C {lab_pin.sym} 320 830 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 320 800 0 1 {name=l36 lab=VSS}
-T {always on, sets slowest current} 260 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 800 0 0 {name=MS1L0 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 770 0 1 {name=l37 lab=X1}
-C {lab_pin.sym} 540 800 0 0 {name=l38 lab=EN0}
-C {lab_pin.sym} 580 830 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 580 800 0 1 {name=l40 lab=VSS}
-T {smallest trim step} 520 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 800 0 0 {name=MS1L1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 770 0 1 {name=l41 lab=X1}
-C {lab_pin.sym} 800 800 0 0 {name=l42 lab=EN1}
-C {lab_pin.sym} 840 830 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 840 800 0 1 {name=l44 lab=VSS}
-T {trim step, 2x L0} 780 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 800 0 0 {name=MS1L2 l=1u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 770 0 1 {name=l45 lab=X1}
-C {lab_pin.sym} 1060 800 0 0 {name=l46 lab=EN2}
-C {lab_pin.sym} 1100 830 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 1100 800 0 1 {name=l48 lab=VSS}
-T {trim step, 4x L0} 1040 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 640 0 0 {name=MS1C l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 610 0 1 {name=l49 lab=VSS}
-C {lab_pin.sym} 800 640 0 0 {name=l50 lab=N1}
-C {lab_pin.sym} 840 670 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 840 640 0 1 {name=l52 lab=VSS}
-T {gate cap, slows the stage} 780 682 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 480 0 0 {name=MI1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1360 510 0 1 {name=l53 lab=N2}
-C {lab_pin.sym} 1320 480 0 0 {name=l54 lab=N1}
-C {lab_pin.sym} 1360 450 0 1 {name=l55 lab=VDD}
-C {lab_pin.sym} 1360 480 0 1 {name=l56 lab=VDD}
-T {restores edge between stages} 1300 522 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 640 0 0 {name=MI1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1360 610 0 1 {name=l57 lab=N2}
-C {lab_pin.sym} 1320 640 0 0 {name=l58 lab=N1}
-C {lab_pin.sym} 1360 670 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 1360 640 0 1 {name=l60 lab=VSS}
-T {restores edge between stages} 1300 682 0 0 0.2 0.2 {}
-T {stage 2} 1520 380 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 480 0 0 {name=MS2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 510 0 1 {name=l61 lab=N3}
-C {lab_pin.sym} 1580 480 0 0 {name=l62 lab=N2}
-C {lab_pin.sym} 1620 450 0 1 {name=l63 lab=VDD}
-C {lab_pin.sym} 1620 480 0 1 {name=l64 lab=VDD}
-T {pull-up is not starved} 1560 522 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 640 0 0 {name=MS2N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 610 0 1 {name=l65 lab=N3}
-C {lab_pin.sym} 1580 640 0 0 {name=l66 lab=N2}
-C {lab_pin.sym} 1620 670 0 1 {name=l67 lab=X2}
-C {lab_pin.sym} 1620 640 0 1 {name=l68 lab=VSS}
-T {input device above legs} 1560 682 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MS2B l=1u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 770 0 1 {name=l69 lab=X2}
-C {lab_pin.sym} 1580 800 0 0 {name=l70 lab=VDD}
-C {lab_pin.sym} 1620 830 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 1620 800 0 1 {name=l72 lab=VSS}
-T {always on, sets slowest current} 1560 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 800 0 0 {name=MS2L0 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 770 0 1 {name=l73 lab=X2}
-C {lab_pin.sym} 1840 800 0 0 {name=l74 lab=EN0}
-C {lab_pin.sym} 1880 830 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 1880 800 0 1 {name=l76 lab=VSS}
-T {smallest trim step} 1820 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 800 0 0 {name=MS2L1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2140 770 0 1 {name=l77 lab=X2}
-C {lab_pin.sym} 2100 800 0 0 {name=l78 lab=EN1}
-C {lab_pin.sym} 2140 830 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 2140 800 0 1 {name=l80 lab=VSS}
-T {trim step, 2x L0} 2080 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 800 0 0 {name=MS2L2 l=1u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2400 770 0 1 {name=l81 lab=X2}
-C {lab_pin.sym} 2360 800 0 0 {name=l82 lab=EN2}
-C {lab_pin.sym} 2400 830 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 2400 800 0 1 {name=l84 lab=VSS}
-T {trim step, 4x L0} 2340 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 640 0 0 {name=MS2C l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2140 610 0 1 {name=l85 lab=VSS}
-C {lab_pin.sym} 2100 640 0 0 {name=l86 lab=N3}
-C {lab_pin.sym} 2140 670 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 2140 640 0 1 {name=l88 lab=VSS}
-T {gate cap, slows the stage} 2080 682 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 480 0 0 {name=MI2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2660 510 0 1 {name=l89 lab=N4}
-C {lab_pin.sym} 2620 480 0 0 {name=l90 lab=N3}
-C {lab_pin.sym} 2660 450 0 1 {name=l91 lab=VDD}
-C {lab_pin.sym} 2660 480 0 1 {name=l92 lab=VDD}
-T {restores edge between stages} 2600 522 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 640 0 0 {name=MI2N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2660 610 0 1 {name=l93 lab=N4}
-C {lab_pin.sym} 2620 640 0 0 {name=l94 lab=N3}
-C {lab_pin.sym} 2660 670 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 2660 640 0 1 {name=l96 lab=VSS}
-T {restores edge between stages} 2600 682 0 0 0.2 0.2 {}
-T {stage 3} 2820 380 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 480 0 0 {name=MS3P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2920 510 0 1 {name=l97 lab=N5}
-C {lab_pin.sym} 2880 480 0 0 {name=l98 lab=N4}
-C {lab_pin.sym} 2920 450 0 1 {name=l99 lab=VDD}
-C {lab_pin.sym} 2920 480 0 1 {name=l100 lab=VDD}
-T {pull-up is not starved} 2860 522 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 640 0 0 {name=MS3N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 610 0 1 {name=l101 lab=N5}
-C {lab_pin.sym} 2880 640 0 0 {name=l102 lab=N4}
-C {lab_pin.sym} 2920 670 0 1 {name=l103 lab=X3}
-C {lab_pin.sym} 2920 640 0 1 {name=l104 lab=VSS}
-T {input device above legs} 2860 682 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 800 0 0 {name=MS3B l=1u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 770 0 1 {name=l105 lab=X3}
-C {lab_pin.sym} 2880 800 0 0 {name=l106 lab=VDD}
-C {lab_pin.sym} 2920 830 0 1 {name=l107 lab=VSS}
-C {lab_pin.sym} 2920 800 0 1 {name=l108 lab=VSS}
-T {always on, sets slowest current} 2860 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3160 800 0 0 {name=MS3L0 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3180 770 0 1 {name=l109 lab=X3}
-C {lab_pin.sym} 3140 800 0 0 {name=l110 lab=EN0}
-C {lab_pin.sym} 3180 830 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 3180 800 0 1 {name=l112 lab=VSS}
-T {smallest trim step} 3120 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3420 800 0 0 {name=MS3L1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3440 770 0 1 {name=l113 lab=X3}
-C {lab_pin.sym} 3400 800 0 0 {name=l114 lab=EN1}
-C {lab_pin.sym} 3440 830 0 1 {name=l115 lab=VSS}
-C {lab_pin.sym} 3440 800 0 1 {name=l116 lab=VSS}
-T {trim step, 2x L0} 3380 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3680 800 0 0 {name=MS3L2 l=1u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3700 770 0 1 {name=l117 lab=X3}
-C {lab_pin.sym} 3660 800 0 0 {name=l118 lab=EN2}
-C {lab_pin.sym} 3700 830 0 1 {name=l119 lab=VSS}
-C {lab_pin.sym} 3700 800 0 1 {name=l120 lab=VSS}
-T {trim step, 4x L0} 3640 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3420 640 0 0 {name=MS3C l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3440 610 0 1 {name=l121 lab=VSS}
-C {lab_pin.sym} 3400 640 0 0 {name=l122 lab=N5}
-C {lab_pin.sym} 3440 670 0 1 {name=l123 lab=VSS}
-C {lab_pin.sym} 3440 640 0 1 {name=l124 lab=VSS}
-T {gate cap, slows the stage} 3380 682 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3940 480 0 0 {name=MI3P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3960 510 0 1 {name=l125 lab=N6}
-C {lab_pin.sym} 3920 480 0 0 {name=l126 lab=N5}
-C {lab_pin.sym} 3960 450 0 1 {name=l127 lab=VDD}
-C {lab_pin.sym} 3960 480 0 1 {name=l128 lab=VDD}
-T {restores edge between stages} 3900 522 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3940 640 0 0 {name=MI3N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3960 610 0 1 {name=l129 lab=N6}
-C {lab_pin.sym} 3920 640 0 0 {name=l130 lab=N5}
-C {lab_pin.sym} 3960 670 0 1 {name=l131 lab=VSS}
-C {lab_pin.sym} 3960 640 0 1 {name=l132 lab=VSS}
-T {restores edge between stages} 3900 682 0 0 0.2 0.2 {}
-T {stage 4} 4120 380 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 480 0 0 {name=MS4P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 510 0 1 {name=l133 lab=N7}
-C {lab_pin.sym} 4180 480 0 0 {name=l134 lab=N6}
-C {lab_pin.sym} 4220 450 0 1 {name=l135 lab=VDD}
-C {lab_pin.sym} 4220 480 0 1 {name=l136 lab=VDD}
-T {pull-up is not starved} 4160 522 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 640 0 0 {name=MS4N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 610 0 1 {name=l137 lab=N7}
-C {lab_pin.sym} 4180 640 0 0 {name=l138 lab=N6}
-C {lab_pin.sym} 4220 670 0 1 {name=l139 lab=X4}
-C {lab_pin.sym} 4220 640 0 1 {name=l140 lab=VSS}
-T {input device above legs} 4160 682 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 800 0 0 {name=MS4B l=1u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 770 0 1 {name=l141 lab=X4}
-C {lab_pin.sym} 4180 800 0 0 {name=l142 lab=VDD}
-C {lab_pin.sym} 4220 830 0 1 {name=l143 lab=VSS}
-C {lab_pin.sym} 4220 800 0 1 {name=l144 lab=VSS}
-T {always on, sets slowest current} 4160 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4460 800 0 0 {name=MS4L0 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4480 770 0 1 {name=l145 lab=X4}
-C {lab_pin.sym} 4440 800 0 0 {name=l146 lab=EN0}
-C {lab_pin.sym} 4480 830 0 1 {name=l147 lab=VSS}
-C {lab_pin.sym} 4480 800 0 1 {name=l148 lab=VSS}
-T {smallest trim step} 4420 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4720 800 0 0 {name=MS4L1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4740 770 0 1 {name=l149 lab=X4}
-C {lab_pin.sym} 4700 800 0 0 {name=l150 lab=EN1}
-C {lab_pin.sym} 4740 830 0 1 {name=l151 lab=VSS}
-C {lab_pin.sym} 4740 800 0 1 {name=l152 lab=VSS}
-T {trim step, 2x L0} 4680 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4980 800 0 0 {name=MS4L2 l=1u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5000 770 0 1 {name=l153 lab=X4}
-C {lab_pin.sym} 4960 800 0 0 {name=l154 lab=EN2}
-C {lab_pin.sym} 5000 830 0 1 {name=l155 lab=VSS}
-C {lab_pin.sym} 5000 800 0 1 {name=l156 lab=VSS}
-T {trim step, 4x L0} 4940 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4720 640 0 0 {name=MS4C l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4740 610 0 1 {name=l157 lab=VSS}
-C {lab_pin.sym} 4700 640 0 0 {name=l158 lab=N7}
-C {lab_pin.sym} 4740 670 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 4740 640 0 1 {name=l160 lab=VSS}
-T {gate cap, slows the stage} 4680 682 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5240 480 0 0 {name=MI4P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5260 510 0 1 {name=l161 lab=OUT}
-C {lab_pin.sym} 5220 480 0 0 {name=l162 lab=N7}
-C {lab_pin.sym} 5260 450 0 1 {name=l163 lab=VDD}
-C {lab_pin.sym} 5260 480 0 1 {name=l164 lab=VDD}
-T {drives STROBE to ctrl} 5200 522 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5240 640 0 0 {name=MI4N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5260 610 0 1 {name=l165 lab=OUT}
-C {lab_pin.sym} 5220 640 0 0 {name=l166 lab=N7}
-C {lab_pin.sym} 5260 670 0 1 {name=l167 lab=VSS}
-C {lab_pin.sym} 5260 640 0 1 {name=l168 lab=VSS}
-T {drives STROBE to ctrl} 5200 682 0 0 0.2 0.2 {}
+T {thermometer decode, EN(j) high while code < j} 220 -100 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MD1P1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 30 0 1 {name=l400 lab=D1A}
+C {lab_pin.sym} 280 0 0 0 {name=l401 lab=TRIM0}
+C {lab_pin.sym} 320 -30 0 1 {name=l402 lab=VDD}
+C {lab_pin.sym} 320 0 0 1 {name=l403 lab=VDD}
+T {NOR3 series pull-up, static} 260 42 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 160 0 0 {name=MD1P2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 190 0 1 {name=l404 lab=D1B}
+C {lab_pin.sym} 280 160 0 0 {name=l405 lab=TRIM1}
+C {lab_pin.sym} 320 130 0 1 {name=l406 lab=D1A}
+C {lab_pin.sym} 320 160 0 1 {name=l407 lab=VDD}
+T {NOR3 series pull-up, static} 260 202 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 320 0 0 {name=MD1P3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 350 0 1 {name=l408 lab=EN1}
+C {lab_pin.sym} 280 320 0 0 {name=l409 lab=TRIM2}
+C {lab_pin.sym} 320 290 0 1 {name=l410 lab=D1B}
+C {lab_pin.sym} 320 320 0 1 {name=l411 lab=VDD}
+T {NOR3 series pull-up, static} 260 362 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 160 0 0 {name=MD1N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 190 0 1 {name=l412 lab=VSS}
+C {lab_pin.sym} 540 160 0 0 {name=l413 lab=TRIM0}
+C {lab_pin.sym} 580 130 0 1 {name=l414 lab=EN1}
+C {lab_pin.sym} 580 160 0 1 {name=l415 lab=VSS}
+T {NOR3 pull-down, minimum} 520 202 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 160 0 0 {name=MD1N2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 190 0 1 {name=l416 lab=VSS}
+C {lab_pin.sym} 800 160 0 0 {name=l417 lab=TRIM1}
+C {lab_pin.sym} 840 130 0 1 {name=l418 lab=EN1}
+C {lab_pin.sym} 840 160 0 1 {name=l419 lab=VSS}
+T {NOR3 pull-down, minimum} 780 202 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 160 0 0 {name=MD1N3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 190 0 1 {name=l420 lab=VSS}
+C {lab_pin.sym} 1060 160 0 0 {name=l421 lab=TRIM2}
+C {lab_pin.sym} 1100 130 0 1 {name=l422 lab=EN1}
+C {lab_pin.sym} 1100 160 0 1 {name=l423 lab=VSS}
+T {NOR3 pull-down, minimum} 1040 202 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MD2P1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 30 0 1 {name=l424 lab=D2A}
+C {lab_pin.sym} 1380 0 0 0 {name=l425 lab=TRIM1}
+C {lab_pin.sym} 1420 -30 0 1 {name=l426 lab=VDD}
+C {lab_pin.sym} 1420 0 0 1 {name=l427 lab=VDD}
+T {NOR2 series pull-up, static} 1360 42 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 160 0 0 {name=MD2P2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 190 0 1 {name=l428 lab=EN2}
+C {lab_pin.sym} 1380 160 0 0 {name=l429 lab=TRIM2}
+C {lab_pin.sym} 1420 130 0 1 {name=l430 lab=D2A}
+C {lab_pin.sym} 1420 160 0 1 {name=l431 lab=VDD}
+T {NOR2 series pull-up, static} 1360 202 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 160 0 0 {name=MD2N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 190 0 1 {name=l432 lab=VSS}
+C {lab_pin.sym} 1640 160 0 0 {name=l433 lab=TRIM1}
+C {lab_pin.sym} 1680 130 0 1 {name=l434 lab=EN2}
+C {lab_pin.sym} 1680 160 0 1 {name=l435 lab=VSS}
+T {NOR2 pull-down, minimum} 1620 202 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 160 0 0 {name=MD2N2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 190 0 1 {name=l436 lab=VSS}
+C {lab_pin.sym} 1900 160 0 0 {name=l437 lab=TRIM2}
+C {lab_pin.sym} 1940 130 0 1 {name=l438 lab=EN2}
+C {lab_pin.sym} 1940 160 0 1 {name=l439 lab=VSS}
+T {NOR2 pull-down, minimum} 1880 202 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MD3P1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 30 0 1 {name=l440 lab=D3A}
+C {lab_pin.sym} 2180 0 0 0 {name=l441 lab=TRIM2}
+C {lab_pin.sym} 2220 -30 0 1 {name=l442 lab=VDD}
+C {lab_pin.sym} 2220 0 0 1 {name=l443 lab=VDD}
+T {AOI21 pull-up, static} 2160 42 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 160 0 0 {name=MD3P2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 190 0 1 {name=l444 lab=EN3}
+C {lab_pin.sym} 2180 160 0 0 {name=l445 lab=TRIM1}
+C {lab_pin.sym} 2220 130 0 1 {name=l446 lab=D3A}
+C {lab_pin.sym} 2220 160 0 1 {name=l447 lab=VDD}
+T {AOI21 pull-up, static} 2160 202 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2460 160 0 0 {name=MD3P3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2480 190 0 1 {name=l448 lab=EN3}
+C {lab_pin.sym} 2440 160 0 0 {name=l449 lab=TRIM0}
+C {lab_pin.sym} 2480 130 0 1 {name=l450 lab=D3A}
+C {lab_pin.sym} 2480 160 0 1 {name=l451 lab=VDD}
+T {AOI21 pull-up, static} 2420 202 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2720 160 0 0 {name=MD3N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2740 190 0 1 {name=l452 lab=VSS}
+C {lab_pin.sym} 2700 160 0 0 {name=l453 lab=TRIM2}
+C {lab_pin.sym} 2740 130 0 1 {name=l454 lab=EN3}
+C {lab_pin.sym} 2740 160 0 1 {name=l455 lab=VSS}
+T {AOI21 pull-down, minimum} 2680 202 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 160 0 0 {name=MD3N2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3000 190 0 1 {name=l456 lab=D3B}
+C {lab_pin.sym} 2960 160 0 0 {name=l457 lab=TRIM1}
+C {lab_pin.sym} 3000 130 0 1 {name=l458 lab=EN3}
+C {lab_pin.sym} 3000 160 0 1 {name=l459 lab=VSS}
+T {AOI21 pull-down, minimum} 2940 202 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 320 0 0 {name=MD3N3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3000 350 0 1 {name=l460 lab=VSS}
+C {lab_pin.sym} 2960 320 0 0 {name=l461 lab=TRIM0}
+C {lab_pin.sym} 3000 290 0 1 {name=l462 lab=D3B}
+C {lab_pin.sym} 3000 320 0 1 {name=l463 lab=VSS}
+T {AOI21 pull-down, minimum} 2940 362 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MD4P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 630 0 1 {name=l464 lab=EN4}
+C {lab_pin.sym} 280 600 0 0 {name=l465 lab=TRIM2}
+C {lab_pin.sym} 320 570 0 1 {name=l466 lab=VDD}
+C {lab_pin.sym} 320 600 0 1 {name=l467 lab=VDD}
+T {inverter, static} 260 642 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 760 0 0 {name=MD4N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 790 0 1 {name=l468 lab=VSS}
+C {lab_pin.sym} 280 760 0 0 {name=l469 lab=TRIM2}
+C {lab_pin.sym} 320 730 0 1 {name=l470 lab=EN4}
+C {lab_pin.sym} 320 760 0 1 {name=l471 lab=VSS}
+T {inverter, minimum} 260 802 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MD5P1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 630 0 1 {name=l472 lab=EN5}
+C {lab_pin.sym} 780 600 0 0 {name=l473 lab=TRIM2}
+C {lab_pin.sym} 820 570 0 1 {name=l474 lab=VDD}
+C {lab_pin.sym} 820 600 0 1 {name=l475 lab=VDD}
+T {OAI21 pull-up, static} 760 642 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 600 0 0 {name=MD5P2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 630 0 1 {name=l476 lab=D5A}
+C {lab_pin.sym} 1040 600 0 0 {name=l477 lab=TRIM1}
+C {lab_pin.sym} 1080 570 0 1 {name=l478 lab=VDD}
+C {lab_pin.sym} 1080 600 0 1 {name=l479 lab=VDD}
+T {OAI21 pull-up, static} 1020 642 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 760 0 0 {name=MD5P3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 790 0 1 {name=l480 lab=EN5}
+C {lab_pin.sym} 1040 760 0 0 {name=l481 lab=TRIM0}
+C {lab_pin.sym} 1080 730 0 1 {name=l482 lab=D5A}
+C {lab_pin.sym} 1080 760 0 1 {name=l483 lab=VDD}
+T {OAI21 pull-up, static} 1020 802 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 760 0 0 {name=MD5N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 790 0 1 {name=l484 lab=D5B}
+C {lab_pin.sym} 1300 760 0 0 {name=l485 lab=TRIM2}
+C {lab_pin.sym} 1340 730 0 1 {name=l486 lab=EN5}
+C {lab_pin.sym} 1340 760 0 1 {name=l487 lab=VSS}
+T {OAI21 pull-down, minimum} 1280 802 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 920 0 0 {name=MD5N2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 950 0 1 {name=l488 lab=VSS}
+C {lab_pin.sym} 1300 920 0 0 {name=l489 lab=TRIM1}
+C {lab_pin.sym} 1340 890 0 1 {name=l490 lab=D5B}
+C {lab_pin.sym} 1340 920 0 1 {name=l491 lab=VSS}
+T {OAI21 pull-down, minimum} 1280 962 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 920 0 0 {name=MD5N3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1600 950 0 1 {name=l492 lab=VSS}
+C {lab_pin.sym} 1560 920 0 0 {name=l493 lab=TRIM0}
+C {lab_pin.sym} 1600 890 0 1 {name=l494 lab=D5B}
+C {lab_pin.sym} 1600 920 0 1 {name=l495 lab=VSS}
+T {OAI21 pull-down, minimum} 1540 962 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 600 0 0 {name=MD6P1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 630 0 1 {name=l496 lab=EN6}
+C {lab_pin.sym} 1880 600 0 0 {name=l497 lab=TRIM2}
+C {lab_pin.sym} 1920 570 0 1 {name=l498 lab=VDD}
+C {lab_pin.sym} 1920 600 0 1 {name=l499 lab=VDD}
+T {NAND2 pull-up, static} 1860 642 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 600 0 0 {name=MD6P2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 630 0 1 {name=l500 lab=EN6}
+C {lab_pin.sym} 2140 600 0 0 {name=l501 lab=TRIM1}
+C {lab_pin.sym} 2180 570 0 1 {name=l502 lab=VDD}
+C {lab_pin.sym} 2180 600 0 1 {name=l503 lab=VDD}
+T {NAND2 pull-up, static} 2120 642 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 760 0 0 {name=MD6N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 790 0 1 {name=l504 lab=D6A}
+C {lab_pin.sym} 1880 760 0 0 {name=l505 lab=TRIM2}
+C {lab_pin.sym} 1920 730 0 1 {name=l506 lab=EN6}
+C {lab_pin.sym} 1920 760 0 1 {name=l507 lab=VSS}
+T {NAND2 series pull-down, static} 1860 802 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 920 0 0 {name=MD6N2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 950 0 1 {name=l508 lab=VSS}
+C {lab_pin.sym} 1880 920 0 0 {name=l509 lab=TRIM1}
+C {lab_pin.sym} 1920 890 0 1 {name=l510 lab=D6A}
+C {lab_pin.sym} 1920 920 0 1 {name=l511 lab=VSS}
+T {NAND2 series pull-down, static} 1860 962 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 600 0 0 {name=MD7P1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 630 0 1 {name=l512 lab=EN7}
+C {lab_pin.sym} 2580 600 0 0 {name=l513 lab=TRIM2}
+C {lab_pin.sym} 2620 570 0 1 {name=l514 lab=VDD}
+C {lab_pin.sym} 2620 600 0 1 {name=l515 lab=VDD}
+T {NAND3 pull-up, static} 2560 642 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 600 0 0 {name=MD7P2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2880 630 0 1 {name=l516 lab=EN7}
+C {lab_pin.sym} 2840 600 0 0 {name=l517 lab=TRIM1}
+C {lab_pin.sym} 2880 570 0 1 {name=l518 lab=VDD}
+C {lab_pin.sym} 2880 600 0 1 {name=l519 lab=VDD}
+T {NAND3 pull-up, static} 2820 642 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 600 0 0 {name=MD7P3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 630 0 1 {name=l520 lab=EN7}
+C {lab_pin.sym} 3100 600 0 0 {name=l521 lab=TRIM0}
+C {lab_pin.sym} 3140 570 0 1 {name=l522 lab=VDD}
+C {lab_pin.sym} 3140 600 0 1 {name=l523 lab=VDD}
+T {NAND3 pull-up, static} 3080 642 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 760 0 0 {name=MD7N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 790 0 1 {name=l524 lab=D7A}
+C {lab_pin.sym} 2580 760 0 0 {name=l525 lab=TRIM2}
+C {lab_pin.sym} 2620 730 0 1 {name=l526 lab=EN7}
+C {lab_pin.sym} 2620 760 0 1 {name=l527 lab=VSS}
+T {NAND3 series pull-down, static} 2560 802 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 920 0 0 {name=MD7N2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 950 0 1 {name=l528 lab=D7B}
+C {lab_pin.sym} 2580 920 0 0 {name=l529 lab=TRIM1}
+C {lab_pin.sym} 2620 890 0 1 {name=l530 lab=D7A}
+C {lab_pin.sym} 2620 920 0 1 {name=l531 lab=VSS}
+T {NAND3 series pull-down, static} 2560 962 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1080 0 0 {name=MD7N3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 1110 0 1 {name=l532 lab=VSS}
+C {lab_pin.sym} 2580 1080 0 0 {name=l533 lab=TRIM0}
+C {lab_pin.sym} 2620 1050 0 1 {name=l534 lab=D7B}
+C {lab_pin.sym} 2620 1080 0 1 {name=l535 lab=VSS}
+T {NAND3 series pull-down, static} 2560 1122 0 0 0.2 0.2 {}
+T {starved stage 1} 220 1300 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=MS1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1430 0 1 {name=l536 lab=N1}
+C {lab_pin.sym} 280 1400 0 0 {name=l537 lab=IN}
+C {lab_pin.sym} 320 1370 0 1 {name=l538 lab=VDD}
+C {lab_pin.sym} 320 1400 0 1 {name=l539 lab=VDD}
+T {unstarved pull-up, fast reset edge} 260 1442 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1560 0 0 {name=MS1N l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1590 0 1 {name=l540 lab=X1}
+C {lab_pin.sym} 280 1560 0 0 {name=l541 lab=IN}
+C {lab_pin.sym} 320 1530 0 1 {name=l542 lab=N1}
+C {lab_pin.sym} 320 1560 0 1 {name=l543 lab=VSS}
+T {wide, so the legs set the current} 260 1602 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1560 0 0 {name=MS1B l=1u w=0.58u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 1590 0 1 {name=l544 lab=VSS}
+C {lab_pin.sym} 540 1560 0 0 {name=l545 lab=VDD}
+C {lab_pin.sym} 580 1530 0 1 {name=l546 lab=X1}
+C {lab_pin.sym} 580 1560 0 1 {name=l547 lab=VSS}
+T {base leg, sets code 7} 520 1602 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 1560 0 0 {name=MS1L1 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 1590 0 1 {name=l548 lab=VSS}
+C {lab_pin.sym} 800 1560 0 0 {name=l549 lab=EN1}
+C {lab_pin.sym} 840 1530 0 1 {name=l550 lab=X1}
+C {lab_pin.sym} 840 1560 0 1 {name=l551 lab=VSS}
+T {leg 1, on below code 1, 12.5% step} 780 1602 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1560 0 0 {name=MS1L2 l=1u w=0.68u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 1590 0 1 {name=l552 lab=VSS}
+C {lab_pin.sym} 1060 1560 0 0 {name=l553 lab=EN2}
+C {lab_pin.sym} 1100 1530 0 1 {name=l554 lab=X1}
+C {lab_pin.sym} 1100 1560 0 1 {name=l555 lab=VSS}
+T {leg 2, on below code 2, 12.5% step} 1040 1602 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1560 0 0 {name=MS1L3 l=1u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 1590 0 1 {name=l556 lab=VSS}
+C {lab_pin.sym} 1320 1560 0 0 {name=l557 lab=EN3}
+C {lab_pin.sym} 1360 1530 0 1 {name=l558 lab=X1}
+C {lab_pin.sym} 1360 1560 0 1 {name=l559 lab=VSS}
+T {leg 3, on below code 3, 12.5% step} 1300 1602 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1560 0 0 {name=MS1L4 l=2u w=0.49u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1590 0 1 {name=l560 lab=VSS}
+C {lab_pin.sym} 1580 1560 0 0 {name=l561 lab=EN4}
+C {lab_pin.sym} 1620 1530 0 1 {name=l562 lab=X1}
+C {lab_pin.sym} 1620 1560 0 1 {name=l563 lab=VSS}
+T {leg 4, on below code 4, 12.5% step, L=2u below 0.3u} 1560 1602 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 1560 0 0 {name=MS1L5 l=2u w=0.37u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 1590 0 1 {name=l564 lab=VSS}
+C {lab_pin.sym} 1840 1560 0 0 {name=l565 lab=EN5}
+C {lab_pin.sym} 1880 1530 0 1 {name=l566 lab=X1}
+C {lab_pin.sym} 1880 1560 0 1 {name=l567 lab=VSS}
+T {leg 5, on below code 5, 12.5% step, L=2u below 0.3u} 1820 1602 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 1560 0 0 {name=MS1L6 l=2u w=0.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2140 1590 0 1 {name=l568 lab=VSS}
+C {lab_pin.sym} 2100 1560 0 0 {name=l569 lab=EN6}
+C {lab_pin.sym} 2140 1530 0 1 {name=l570 lab=X1}
+C {lab_pin.sym} 2140 1560 0 1 {name=l571 lab=VSS}
+T {leg 6, on below code 6, 12.5% step, L=2u below 0.3u} 2080 1602 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 1560 0 0 {name=MS1L7 l=2u w=0.23u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 1590 0 1 {name=l572 lab=VSS}
+C {lab_pin.sym} 2360 1560 0 0 {name=l573 lab=EN7}
+C {lab_pin.sym} 2400 1530 0 1 {name=l574 lab=X1}
+C {lab_pin.sym} 2400 1560 0 1 {name=l575 lab=VSS}
+T {leg 7, on below code 7, 12.5% step, L=2u below 0.3u} 2340 1602 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=MS1C l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1830 0 1 {name=l576 lab=VSS}
+C {lab_pin.sym} 280 1800 0 0 {name=l577 lab=N1}
+C {lab_pin.sym} 320 1770 0 1 {name=l578 lab=VSS}
+C {lab_pin.sym} 320 1800 0 1 {name=l579 lab=VSS}
+T {gate load, sets the delay scale} 260 1842 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1400 0 0 {name=MI1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 1430 0 1 {name=l580 lab=N2}
+C {lab_pin.sym} 2680 1400 0 0 {name=l581 lab=N1}
+C {lab_pin.sym} 2720 1370 0 1 {name=l582 lab=VDD}
+C {lab_pin.sym} 2720 1400 0 1 {name=l583 lab=VDD}
+T {restores the edge, light load} 2660 1442 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1560 0 0 {name=MI1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 1590 0 1 {name=l584 lab=VSS}
+C {lab_pin.sym} 2680 1560 0 0 {name=l585 lab=N1}
+C {lab_pin.sym} 2720 1530 0 1 {name=l586 lab=N2}
+C {lab_pin.sym} 2720 1560 0 1 {name=l587 lab=VSS}
+T {restores the edge, minimum} 2660 1602 0 0 0.2 0.2 {}
+T {starved stage 2} 220 2000 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2100 0 0 {name=MS2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2130 0 1 {name=l588 lab=N3}
+C {lab_pin.sym} 280 2100 0 0 {name=l589 lab=N2}
+C {lab_pin.sym} 320 2070 0 1 {name=l590 lab=VDD}
+C {lab_pin.sym} 320 2100 0 1 {name=l591 lab=VDD}
+T {unstarved pull-up, fast reset edge} 260 2142 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2260 0 0 {name=MS2N l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2290 0 1 {name=l592 lab=X2}
+C {lab_pin.sym} 280 2260 0 0 {name=l593 lab=N2}
+C {lab_pin.sym} 320 2230 0 1 {name=l594 lab=N3}
+C {lab_pin.sym} 320 2260 0 1 {name=l595 lab=VSS}
+T {wide, so the legs set the current} 260 2302 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 2260 0 0 {name=MS2B l=1u w=0.58u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 2290 0 1 {name=l596 lab=VSS}
+C {lab_pin.sym} 540 2260 0 0 {name=l597 lab=VDD}
+C {lab_pin.sym} 580 2230 0 1 {name=l598 lab=X2}
+C {lab_pin.sym} 580 2260 0 1 {name=l599 lab=VSS}
+T {base leg, sets code 7} 520 2302 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 2260 0 0 {name=MS2L1 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 2290 0 1 {name=l600 lab=VSS}
+C {lab_pin.sym} 800 2260 0 0 {name=l601 lab=EN1}
+C {lab_pin.sym} 840 2230 0 1 {name=l602 lab=X2}
+C {lab_pin.sym} 840 2260 0 1 {name=l603 lab=VSS}
+T {leg 1, on below code 1, 12.5% step} 780 2302 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 2260 0 0 {name=MS2L2 l=1u w=0.68u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 2290 0 1 {name=l604 lab=VSS}
+C {lab_pin.sym} 1060 2260 0 0 {name=l605 lab=EN2}
+C {lab_pin.sym} 1100 2230 0 1 {name=l606 lab=X2}
+C {lab_pin.sym} 1100 2260 0 1 {name=l607 lab=VSS}
+T {leg 2, on below code 2, 12.5% step} 1040 2302 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 2260 0 0 {name=MS2L3 l=1u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 2290 0 1 {name=l608 lab=VSS}
+C {lab_pin.sym} 1320 2260 0 0 {name=l609 lab=EN3}
+C {lab_pin.sym} 1360 2230 0 1 {name=l610 lab=X2}
+C {lab_pin.sym} 1360 2260 0 1 {name=l611 lab=VSS}
+T {leg 3, on below code 3, 12.5% step} 1300 2302 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2260 0 0 {name=MS2L4 l=2u w=0.49u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2290 0 1 {name=l612 lab=VSS}
+C {lab_pin.sym} 1580 2260 0 0 {name=l613 lab=EN4}
+C {lab_pin.sym} 1620 2230 0 1 {name=l614 lab=X2}
+C {lab_pin.sym} 1620 2260 0 1 {name=l615 lab=VSS}
+T {leg 4, on below code 4, 12.5% step, L=2u below 0.3u} 1560 2302 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 2260 0 0 {name=MS2L5 l=2u w=0.37u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 2290 0 1 {name=l616 lab=VSS}
+C {lab_pin.sym} 1840 2260 0 0 {name=l617 lab=EN5}
+C {lab_pin.sym} 1880 2230 0 1 {name=l618 lab=X2}
+C {lab_pin.sym} 1880 2260 0 1 {name=l619 lab=VSS}
+T {leg 5, on below code 5, 12.5% step, L=2u below 0.3u} 1820 2302 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 2260 0 0 {name=MS2L6 l=2u w=0.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2140 2290 0 1 {name=l620 lab=VSS}
+C {lab_pin.sym} 2100 2260 0 0 {name=l621 lab=EN6}
+C {lab_pin.sym} 2140 2230 0 1 {name=l622 lab=X2}
+C {lab_pin.sym} 2140 2260 0 1 {name=l623 lab=VSS}
+T {leg 6, on below code 6, 12.5% step, L=2u below 0.3u} 2080 2302 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 2260 0 0 {name=MS2L7 l=2u w=0.23u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 2290 0 1 {name=l624 lab=VSS}
+C {lab_pin.sym} 2360 2260 0 0 {name=l625 lab=EN7}
+C {lab_pin.sym} 2400 2230 0 1 {name=l626 lab=X2}
+C {lab_pin.sym} 2400 2260 0 1 {name=l627 lab=VSS}
+T {leg 7, on below code 7, 12.5% step, L=2u below 0.3u} 2340 2302 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2500 0 0 {name=MS2C l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2530 0 1 {name=l628 lab=VSS}
+C {lab_pin.sym} 280 2500 0 0 {name=l629 lab=N3}
+C {lab_pin.sym} 320 2470 0 1 {name=l630 lab=VSS}
+C {lab_pin.sym} 320 2500 0 1 {name=l631 lab=VSS}
+T {gate load, sets the delay scale} 260 2542 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2100 0 0 {name=MI2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 2130 0 1 {name=l632 lab=N4}
+C {lab_pin.sym} 2680 2100 0 0 {name=l633 lab=N3}
+C {lab_pin.sym} 2720 2070 0 1 {name=l634 lab=VDD}
+C {lab_pin.sym} 2720 2100 0 1 {name=l635 lab=VDD}
+T {restores the edge, light load} 2660 2142 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2260 0 0 {name=MI2N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 2290 0 1 {name=l636 lab=VSS}
+C {lab_pin.sym} 2680 2260 0 0 {name=l637 lab=N3}
+C {lab_pin.sym} 2720 2230 0 1 {name=l638 lab=N4}
+C {lab_pin.sym} 2720 2260 0 1 {name=l639 lab=VSS}
+T {restores the edge, minimum} 2660 2302 0 0 0.2 0.2 {}
+T {starved stage 3} 220 2700 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2800 0 0 {name=MS3P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2830 0 1 {name=l640 lab=N5}
+C {lab_pin.sym} 280 2800 0 0 {name=l641 lab=N4}
+C {lab_pin.sym} 320 2770 0 1 {name=l642 lab=VDD}
+C {lab_pin.sym} 320 2800 0 1 {name=l643 lab=VDD}
+T {unstarved pull-up, fast reset edge} 260 2842 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2960 0 0 {name=MS3N l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2990 0 1 {name=l644 lab=X3}
+C {lab_pin.sym} 280 2960 0 0 {name=l645 lab=N4}
+C {lab_pin.sym} 320 2930 0 1 {name=l646 lab=N5}
+C {lab_pin.sym} 320 2960 0 1 {name=l647 lab=VSS}
+T {wide, so the legs set the current} 260 3002 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 2960 0 0 {name=MS3B l=1u w=0.58u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 2990 0 1 {name=l648 lab=VSS}
+C {lab_pin.sym} 540 2960 0 0 {name=l649 lab=VDD}
+C {lab_pin.sym} 580 2930 0 1 {name=l650 lab=X3}
+C {lab_pin.sym} 580 2960 0 1 {name=l651 lab=VSS}
+T {base leg, sets code 7} 520 3002 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 2960 0 0 {name=MS3L1 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 2990 0 1 {name=l652 lab=VSS}
+C {lab_pin.sym} 800 2960 0 0 {name=l653 lab=EN1}
+C {lab_pin.sym} 840 2930 0 1 {name=l654 lab=X3}
+C {lab_pin.sym} 840 2960 0 1 {name=l655 lab=VSS}
+T {leg 1, on below code 1, 12.5% step} 780 3002 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 2960 0 0 {name=MS3L2 l=1u w=0.68u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 2990 0 1 {name=l656 lab=VSS}
+C {lab_pin.sym} 1060 2960 0 0 {name=l657 lab=EN2}
+C {lab_pin.sym} 1100 2930 0 1 {name=l658 lab=X3}
+C {lab_pin.sym} 1100 2960 0 1 {name=l659 lab=VSS}
+T {leg 2, on below code 2, 12.5% step} 1040 3002 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 2960 0 0 {name=MS3L3 l=1u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 2990 0 1 {name=l660 lab=VSS}
+C {lab_pin.sym} 1320 2960 0 0 {name=l661 lab=EN3}
+C {lab_pin.sym} 1360 2930 0 1 {name=l662 lab=X3}
+C {lab_pin.sym} 1360 2960 0 1 {name=l663 lab=VSS}
+T {leg 3, on below code 3, 12.5% step} 1300 3002 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2960 0 0 {name=MS3L4 l=2u w=0.49u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2990 0 1 {name=l664 lab=VSS}
+C {lab_pin.sym} 1580 2960 0 0 {name=l665 lab=EN4}
+C {lab_pin.sym} 1620 2930 0 1 {name=l666 lab=X3}
+C {lab_pin.sym} 1620 2960 0 1 {name=l667 lab=VSS}
+T {leg 4, on below code 4, 12.5% step, L=2u below 0.3u} 1560 3002 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 2960 0 0 {name=MS3L5 l=2u w=0.37u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 2990 0 1 {name=l668 lab=VSS}
+C {lab_pin.sym} 1840 2960 0 0 {name=l669 lab=EN5}
+C {lab_pin.sym} 1880 2930 0 1 {name=l670 lab=X3}
+C {lab_pin.sym} 1880 2960 0 1 {name=l671 lab=VSS}
+T {leg 5, on below code 5, 12.5% step, L=2u below 0.3u} 1820 3002 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 2960 0 0 {name=MS3L6 l=2u w=0.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2140 2990 0 1 {name=l672 lab=VSS}
+C {lab_pin.sym} 2100 2960 0 0 {name=l673 lab=EN6}
+C {lab_pin.sym} 2140 2930 0 1 {name=l674 lab=X3}
+C {lab_pin.sym} 2140 2960 0 1 {name=l675 lab=VSS}
+T {leg 6, on below code 6, 12.5% step, L=2u below 0.3u} 2080 3002 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 2960 0 0 {name=MS3L7 l=2u w=0.23u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 2990 0 1 {name=l676 lab=VSS}
+C {lab_pin.sym} 2360 2960 0 0 {name=l677 lab=EN7}
+C {lab_pin.sym} 2400 2930 0 1 {name=l678 lab=X3}
+C {lab_pin.sym} 2400 2960 0 1 {name=l679 lab=VSS}
+T {leg 7, on below code 7, 12.5% step, L=2u below 0.3u} 2340 3002 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3200 0 0 {name=MS3C l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3230 0 1 {name=l680 lab=VSS}
+C {lab_pin.sym} 280 3200 0 0 {name=l681 lab=N5}
+C {lab_pin.sym} 320 3170 0 1 {name=l682 lab=VSS}
+C {lab_pin.sym} 320 3200 0 1 {name=l683 lab=VSS}
+T {gate load, sets the delay scale} 260 3242 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2800 0 0 {name=MI3P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 2830 0 1 {name=l684 lab=N6}
+C {lab_pin.sym} 2680 2800 0 0 {name=l685 lab=N5}
+C {lab_pin.sym} 2720 2770 0 1 {name=l686 lab=VDD}
+C {lab_pin.sym} 2720 2800 0 1 {name=l687 lab=VDD}
+T {restores the edge, light load} 2660 2842 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2960 0 0 {name=MI3N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 2990 0 1 {name=l688 lab=VSS}
+C {lab_pin.sym} 2680 2960 0 0 {name=l689 lab=N5}
+C {lab_pin.sym} 2720 2930 0 1 {name=l690 lab=N6}
+C {lab_pin.sym} 2720 2960 0 1 {name=l691 lab=VSS}
+T {restores the edge, minimum} 2660 3002 0 0 0.2 0.2 {}
+T {starved stage 4} 220 3400 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3500 0 0 {name=MS4P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 3530 0 1 {name=l692 lab=N7}
+C {lab_pin.sym} 280 3500 0 0 {name=l693 lab=N6}
+C {lab_pin.sym} 320 3470 0 1 {name=l694 lab=VDD}
+C {lab_pin.sym} 320 3500 0 1 {name=l695 lab=VDD}
+T {unstarved pull-up, fast reset edge} 260 3542 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3660 0 0 {name=MS4N l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3690 0 1 {name=l696 lab=X4}
+C {lab_pin.sym} 280 3660 0 0 {name=l697 lab=N6}
+C {lab_pin.sym} 320 3630 0 1 {name=l698 lab=N7}
+C {lab_pin.sym} 320 3660 0 1 {name=l699 lab=VSS}
+T {wide, so the legs set the current} 260 3702 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 3660 0 0 {name=MS4B l=1u w=0.58u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 3690 0 1 {name=l700 lab=VSS}
+C {lab_pin.sym} 540 3660 0 0 {name=l701 lab=VDD}
+C {lab_pin.sym} 580 3630 0 1 {name=l702 lab=X4}
+C {lab_pin.sym} 580 3660 0 1 {name=l703 lab=VSS}
+T {base leg, sets code 7} 520 3702 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 3660 0 0 {name=MS4L1 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 3690 0 1 {name=l704 lab=VSS}
+C {lab_pin.sym} 800 3660 0 0 {name=l705 lab=EN1}
+C {lab_pin.sym} 840 3630 0 1 {name=l706 lab=X4}
+C {lab_pin.sym} 840 3660 0 1 {name=l707 lab=VSS}
+T {leg 1, on below code 1, 12.5% step} 780 3702 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 3660 0 0 {name=MS4L2 l=1u w=0.68u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 3690 0 1 {name=l708 lab=VSS}
+C {lab_pin.sym} 1060 3660 0 0 {name=l709 lab=EN2}
+C {lab_pin.sym} 1100 3630 0 1 {name=l710 lab=X4}
+C {lab_pin.sym} 1100 3660 0 1 {name=l711 lab=VSS}
+T {leg 2, on below code 2, 12.5% step} 1040 3702 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 3660 0 0 {name=MS4L3 l=1u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 3690 0 1 {name=l712 lab=VSS}
+C {lab_pin.sym} 1320 3660 0 0 {name=l713 lab=EN3}
+C {lab_pin.sym} 1360 3630 0 1 {name=l714 lab=X4}
+C {lab_pin.sym} 1360 3660 0 1 {name=l715 lab=VSS}
+T {leg 3, on below code 3, 12.5% step} 1300 3702 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3660 0 0 {name=MS4L4 l=2u w=0.49u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 3690 0 1 {name=l716 lab=VSS}
+C {lab_pin.sym} 1580 3660 0 0 {name=l717 lab=EN4}
+C {lab_pin.sym} 1620 3630 0 1 {name=l718 lab=X4}
+C {lab_pin.sym} 1620 3660 0 1 {name=l719 lab=VSS}
+T {leg 4, on below code 4, 12.5% step, L=2u below 0.3u} 1560 3702 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 3660 0 0 {name=MS4L5 l=2u w=0.37u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 3690 0 1 {name=l720 lab=VSS}
+C {lab_pin.sym} 1840 3660 0 0 {name=l721 lab=EN5}
+C {lab_pin.sym} 1880 3630 0 1 {name=l722 lab=X4}
+C {lab_pin.sym} 1880 3660 0 1 {name=l723 lab=VSS}
+T {leg 5, on below code 5, 12.5% step, L=2u below 0.3u} 1820 3702 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 3660 0 0 {name=MS4L6 l=2u w=0.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2140 3690 0 1 {name=l724 lab=VSS}
+C {lab_pin.sym} 2100 3660 0 0 {name=l725 lab=EN6}
+C {lab_pin.sym} 2140 3630 0 1 {name=l726 lab=X4}
+C {lab_pin.sym} 2140 3660 0 1 {name=l727 lab=VSS}
+T {leg 6, on below code 6, 12.5% step, L=2u below 0.3u} 2080 3702 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 3660 0 0 {name=MS4L7 l=2u w=0.23u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 3690 0 1 {name=l728 lab=VSS}
+C {lab_pin.sym} 2360 3660 0 0 {name=l729 lab=EN7}
+C {lab_pin.sym} 2400 3630 0 1 {name=l730 lab=X4}
+C {lab_pin.sym} 2400 3660 0 1 {name=l731 lab=VSS}
+T {leg 7, on below code 7, 12.5% step, L=2u below 0.3u} 2340 3702 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3900 0 0 {name=MS4C l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3930 0 1 {name=l732 lab=VSS}
+C {lab_pin.sym} 280 3900 0 0 {name=l733 lab=N7}
+C {lab_pin.sym} 320 3870 0 1 {name=l734 lab=VSS}
+C {lab_pin.sym} 320 3900 0 1 {name=l735 lab=VSS}
+T {gate load, sets the delay scale} 260 3942 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 3500 0 0 {name=MI4P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 3530 0 1 {name=l736 lab=OUT}
+C {lab_pin.sym} 2680 3500 0 0 {name=l737 lab=N7}
+C {lab_pin.sym} 2720 3470 0 1 {name=l738 lab=VDD}
+C {lab_pin.sym} 2720 3500 0 1 {name=l739 lab=VDD}
+T {drives STROBE} 2660 3542 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 3660 0 0 {name=MI4N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 3690 0 1 {name=l740 lab=VSS}
+C {lab_pin.sym} 2680 3660 0 0 {name=l741 lab=N7}
+C {lab_pin.sym} 2720 3630 0 1 {name=l742 lab=OUT}
+C {lab_pin.sym} 2720 3660 0 1 {name=l743 lab=VSS}
+T {drives STROBE} 2660 3702 0 0 0.2 0.2 {}
