@@ -9,9 +9,10 @@ from . import ngspice
 from .stimulus import control, testbench
 from .waves import Waves
 
-# functional runs; figures judged as times use reltol 1e-4 instead
-FUNCTIONAL = "klu"
-TIMING = "klu reltol=1e-4"
+# Sparse, not KLU: KLU stopped slice runs at ss and ff with 'timestep too small' at the first step
+FUNCTIONAL = "sparse"
+# figures judged as times
+TIMING = "sparse reltol=1e-4"
 
 
 @dataclass

@@ -1,0 +1,9 @@
+KLU stopped the slice at ss
+===========================
+
+With the self-timed ctrl and the thermometer delay line, the column bench at ss (`signoff sim signoff/topsram8.toml column --corner ss`, schematic, Gear at reltol 1e-3 with `option klu`) stopped in 9 of its first 11 runs.
+Each stop was 'timestep too small' on the clock input net BCLK within the first 60 ns, in the trim's measurement or confirmation runs at 1.0 V, after an operating point that reported a singular matrix.
+The same confirmation deck with the Sparse solver ran to the end in 208 s of CPU, about what the KLU runs had cost before.
+
+The slice and macro runs of the trim, column and pattern benches now use the Sparse solver.
+make strobe had met the same failure at ff, 0 C (slice_op_klu.rst).
