@@ -94,6 +94,10 @@ def testbench(cycles, period_ns, trim, vdd, top, saves, initial=None, extra="", 
     for name in OUTPUTS:
         lines.append(f"XL{name} Q{name} QN{name} CLK {name} VDRV VDRV 0 sg13g2_dfrbp_1")
         lines.append(f"C{name} {name} 0 {LOAD_FF}f")
+    # The read clock's latch closes a loop through the delay line, and the operating point
+    # failed to converge at ff and ss unless the latch starts reset.
+    lines += ["", "* read-clock latch reset",
+              f".ic v(xdut.xper.xctrl.rckb)={vdd:.4g}", ".ic v(xdut.xper.xctrl.rs)=0"]
     if initial:
         lines += ["", "* stored data at the start"]
         lines += [f".ic v({node})={value:.4g}" for node, value in initial.items()]
