@@ -17,7 +17,7 @@ ROWS = 16
 CODES = 8
 MOST_CONFIRMATIONS = 8
 
-SAVES = ["v(xdut.xper.rck)", "v(xdut.ssl)", f"v(xdut.xcore.xcol{COLUMN}.xs.sn)",
+SAVES = ["v(xdut.xper.rck)", "v(xdut.ssl)", f"v(xdut.xcore.so{COLUMN})",
          "v(dout3)"]
 
 
@@ -61,7 +61,8 @@ def edges_in(waves, name, level, count, period_ns, rising=True):
 
 
 def measure(run, header, work_name="trim_measure"):
-    """One pass at the trim's conditions: each discharging cell's trip time at the slowest code,
+    """One pass at the trim's conditions: each discharging cell's trip time (the transparent sense
+    latch's output falling through mid-supply) at the slowest code,
     and for every code the time at which the sense latches close, both from the read clock's rise.
     The latches close when SSL falls, a few gates after STROBE."""
     vdd, period = TRIM_VDD, TRIM_PERIOD_NS
@@ -73,7 +74,8 @@ def measure(run, header, work_name="trim_measure"):
                           initial=checkerboard(vdd), header=header, vdd=vdd, period_ns=period)
     rck = edges_in(waves, "xdut.xper.rck", vdd / 2, len(cycles), period)
     close = edges_in(waves, "xdut.ssl", vdd / 2, len(cycles), period, rising=False)
-    sense = edges_in(waves, f"xdut.xcore.xcol{COLUMN}.xs.sn", vdd / 2, len(cycles), period)
+    # the sense latch's own output, since SN crossing mid-supply was seen to be too early to hold
+    sense = edges_in(waves, f"xdut.xcore.so{COLUMN}", vdd / 2, len(cycles), period, rising=False)
     trip, close_time = {}, {}
     for index, cycle in enumerate(cycles):
         if cycle.read is None:
