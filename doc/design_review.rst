@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. The table keeps each finding with its failing case, the fix that went into the plan, and what covers it today. Most findings are covered by benches that are not written yet, and the table says so.
+The plan was reviewed before any circuit was drawn, and again after the first landing and after its revision.
+Each finding keeps its failing case, the fix, and the test or run that covers it today.
+Findings whose test comes with a later part say so.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 10 34 30 20
+   :widths: 6 10 30 27 27
 
    * - Id
      - Severity
@@ -16,32 +18,32 @@ The plan was reviewed before any circuit was drawn. The table keeps each finding
      - serious
      - A pattern that reads each word one cycle after its own write never sees a later write to the same row, so a half-selecting WWL goes unnoticed.
      - Four row-incremental passes, each pattern written whole before it is read.
-     - Not yet. The pattern bench is not written.
+     - The pattern bench (topsram8/pattern.py), run by make pattern at tt; its sequence is tested in tests/test_pattern.py.
    * - DR2
      - serious
      - At ff, 1.32 V the precharge release, the fall of four SLs and the toggle of four WBL pairs on one edge couple 0.5 to 0.7 V into a floating RBL.
-     - SLs and write data switch on the clock edge, and the precharge is released from RCK after they settle. RBL coupling to the neighbour's WBLB is in the estimated loads.
-     - The circuit has the delayed RCK. The column and droop benches are not written.
+     - SLs and write data switch on the clock edge, and the precharge is released from RCK after they settle. The trim's reads rewrite the checkerboard into the word read before.
+     - Column bench stay-high read after a column change under a write that toggles WBL15 (failures); droop deck; trim search reads. The neighbour's WBLB is not in the slice, so that aggressor waits for the drawn column.
    * - DR3
      - serious
      - The 257-cycle pattern on the macro costs 35 to 70 minutes a run.
-     - Device and time-point budgets, tmax scaled with the period, CPU measured on a short macro run.
-     - doc/cpu.rst (make smoke).
+     - Device and time-point budgets, tmax scaled with the period, each pattern condition split in two parts.
+     - doc/cpu.rst. The measured part still does not fit CI, so the pattern bench stays out of it for now.
    * - DR4
      - moderate
      - Code 7 sized on the nominal cell saturates with no guard at sf.
      - Code 7 covers the 3-sigma slowest cell of 256 plus a guard step at ss and sf, 0 C, 1.0 V.
-     - Not yet. The delay line's range is still open (strobe_tracking in signoff/pending).
+     - doc/strobe.rst from make strobe, with the 3-sigma read current.
    * - DR5
      - moderate
      - STROBE latching the sense stage, dropping RWL and returning the precharge on one edge races the latch.
      - RWL falls and the precharge returns on STRD, a delayed copy of STROBE.
-     - In the circuit (ctrl). The latch hold figure of the column bench is not written.
+     - Column bench, latch_hold_ns.
    * - DR6
      - moderate
      - A code change on the edge that launches a read strobes between two codes.
      - One RE-low cycle after each code change.
-     - Not yet. The trim controller is not built.
+     - The trim search changes TRIM only in an RE-low cycle. The controller is not built yet.
    * - DR7
      - moderate
      - A code register reset to 0 misreads at 1.0 V after every reset.
@@ -51,10 +53,69 @@ The plan was reviewed before any circuit was drawn. The table keeps each finding
      - moderate
      - The clock and flip-flop energy line was low.
      - 1.1 pJ for the clock and about 20 flip-flops, 2.5 pJ in all.
-     - Not yet. The energy figure comes from the pattern bench.
-
-Cases from the second review
-----------------------------
-
-1. A die is trimmed once, but the benches found a new code at each temperature. The production trim is at 1.0 V and 0 C, and the pattern and column benches must hold that code at their own supply and temperature. Both benches are still to be written (review_case_1_trim_temperature in signoff/pending).
-2. TRIM could change during the last read of a code. The controller must change TRIM only in an RE-low cycle after the last read has been compared, and its model must use the TRIM present during the read. The controller is not built (review_case_2_controller in signoff/pending).
+     - Pattern bench, energy_pj, at tt from make pattern.
+   * - RC1
+     - serious
+     - A die is trimmed once, but each bench found its own code at its own temperature, so a code found hot and used cold could lose its guard.
+     - Production trim at 1.0 V, 25 MHz and 25 C on the slice; every bench holds that code at its own supply and temperature.
+     - topsram8/trim.py, shared by the pattern and column benches, which print the code and the trim temperature.
+   * - RC2
+     - serious
+     - TRIM changed on the edge that samples the last read at the old code, so that read ran at the new code.
+     - TRIM changes only in an RE-low cycle after the last read at the old code has been compared; the model uses the TRIM present during each read.
+     - The trim search follows the rule. The controller and the model are not built yet.
+   * - R1
+     - serious
+     - A macro cycle costs 16 to 18 s of CPU, so one 257-cycle pattern run outlives a CI of 120 minutes.
+     - Two parts a pattern condition, CPU measured for every bench, CI predicted before it runs.
+     - doc/cpu.rst.
+   * - R2
+     - serious
+     - abstol 1e-9, vntol 1e-4 and chgtol 1e-13 flipped a held cell at a clock edge.
+     - Times and margins within 1% of reltol 1e-4; cheaper settings for functional benches only after a whole-pattern check.
+     - Access, latch hold and droop run at reltol 1e-4. The trim and the pattern keep Gear at reltol 1e-3, the setting of the first landing; the whole-pattern comparison against reltol 1e-4 has not been run, so trapezoidal integration is not used.
+   * - R3
+     - serious
+     - The strobe line spans a ratio of 1.4 with steps of 3 to 7%, so a guard step is a different margin at each code and code 7 cannot cover sf at 1.0 V.
+     - Thermometer decode and seven geometric legs, 10 to 15% a step.
+     - doc/strobe.rst from make strobe; doc/failures/read_phase_and_binary_legs.rst.
+   * - R4
+     - moderate
+     - The read phase also ended when CLK fell, so a short clock high time closed the latch before STROBE.
+     - RCK is a latch set by CLK's rise and reset by STRD.
+     - Row read_phase of signoff/topsram8.toml (readphase deck, ss, 1.08 V, code 7, 40% clock high).
+   * - R5
+     - moderate
+     - A trim sweep of 32 slice cycles a code costs over 200 CPU minutes in CI.
+     - Predict the code from one measurement pass, confirm it on every cell and on the slowest cell at the code below.
+     - topsram8/trim.py and tests/test_trim.py; its cost is in doc/cpu.rst.
+   * - R6
+     - minor
+     - The RBL coupling estimates carry no reason.
+     - Each wire load states its length and spacing.
+     - Comments in spice/column.spice, spice/arrays.py and spice/periphery.spice.
+   * - R7
+     - serious
+     - The CPU table left out the runs side by side, the trims of the pattern parts and most of the column and model work.
+     - Budgets a run, each column run does only what its row needs, CI predicted with the 28%, pattern out of CI where it does not fit.
+     - doc/cpu.rst; column bench splits its work by supply.
+   * - R8
+     - serious
+     - Planted faults that cannot fail (a strobe leg moves model and transistors alike; a footer fault cannot move a clamped RBL).
+     - Model fault where the block runs do not look; droop fault that releases the precharge and grounds the SL.
+     - Not yet. The faults come with the drawn column and the model.
+   * - R9
+     - serious
+     - A lone drawn column drops the coupling to the next column's WBLB.
+     - Draw the neighbours' tracks at true pitch and tie them in the slice and macro.
+     - Not yet. The column is not drawn.
+   * - R10
+     - serious
+     - The model's trim used block figures at the row's corner while the transistors trim at 1.0 V and 25 C.
+     - The model trims on block figures at the trim's conditions.
+     - Not yet. The model is not built.
+   * - R11
+     - moderate
+     - KLU in [spice] breaks the model's .noise.
+     - KLU stays out of [spice]; transient decks add it themselves.
+     - signoff/topsram8.toml [spice]; every transient deck and command sets KLU itself, except make strobe, which uses Sparse where KLU failed an operating point (doc/failures/slice_op_klu.rst).
