@@ -64,7 +64,7 @@ def measure(run, header, work_name="trim_measure"):
     """One pass at the trim's conditions: each discharging cell's trip time (the transparent sense
     latch's output falling through mid-supply) at the slowest code,
     and for every code the time at which the sense latches close, both from the read clock's rise.
-    The latches close when SSL falls, a few gates after STROBE."""
+    The latches close when SSL starts to fall, a few gates after STROBE."""
     vdd, period = TRIM_VDD, TRIM_PERIOD_NS
     zero_rows = [row for row in range(ROWS) if not stored(row)]
     one_rows = [row for row in range(ROWS) if stored(row)][:CODES - 1]
@@ -73,7 +73,9 @@ def measure(run, header, work_name="trim_measure"):
     waves, log = simulate(run, "slice", cycles, codes, SAVES, work_name,
                           initial=checkerboard(vdd), header=header, vdd=vdd, period_ns=period)
     rck = edges_in(waves, "xdut.xper.rck", vdd / 2, len(cycles), period)
-    close = edges_in(waves, "xdut.ssl", vdd / 2, len(cycles), period, rising=False)
+    # SSL falls slowly across 16 transmission gates, and the latches stop following their
+    # inputs as soon as it leaves the rail, so the close is taken at 90% of the supply
+    close = edges_in(waves, "xdut.ssl", 0.9 * vdd, len(cycles), period, rising=False)
     # the sense latch's own output, since SN crossing mid-supply was seen to be too early to hold
     sense = edges_in(waves, f"xdut.xcore.so{COLUMN}", vdd / 2, len(cycles), period, rising=False)
     trip, close_time = {}, {}

@@ -10,3 +10,8 @@ With the thermometer delay line, `make pattern` at tt then predicted code 0 and 
 SN crossing mid-supply is too early a sign of the decision: the latch holds a 0 only once its own output SO has moved, and at 1.0 V that takes about 0.2 ns more (doc/failures/sense_setup.rst has the same effect seen from the delay line).
 
 The measurement pass now takes each cell's trip time from the transparent latch's output SO falling through mid-supply, and compares it with the fall of SSL for each code.
+
+With SO as the trip, the same tt run still predicted code 0: SO fell through mid-supply at 1.42 to 1.44 ns after RCK, SSL crossed mid-supply at 1.53 ns at code 0 and 1.76 ns at code 2, and codes 0 to 2 still read the 0 cells as 1.
+SSL takes about 0.6 ns to fall across its 16 transmission gates and the global wire, and the latches stop following their inputs as soon as it leaves the rail.
+The close is now taken where SSL falls through 90% of the supply, which puts code 2 at 1.41 ns (fails) and code 3 at 1.70 ns (passes) in that run.
+The slow SSL edge itself costs access time and is a candidate for a stronger driver.
