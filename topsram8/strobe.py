@@ -25,7 +25,7 @@ SEED = 11
 SIGMAS = 3
 
 # Sparse, not KLU: KLU met a singular matrix in the operating point of the slice at ff, 0 C
-OPTIONS = "method=gear reltol=1e-3 itl4=30"
+OPTIONS = "method=gear reltol=1e-3 itl4=30 rshunt=1e12"
 
 # farthest cell of column 15: row 15, column address 3, data bit 3
 WORD = 63

@@ -13,3 +13,6 @@ In the corner runs (``--out build/signoff/margins/write_C``) sample 1 at ss and 
 With RBL held low, sample 2 at sf and at fs still stopped.
 Giving every cell its own line resistors (write_shared_lines.rst) let both sf samples through, but sample 1 at ss stopped at 696 ns, this time with the trouble on the Q node of one cell.
 The fault is open. ``.option rshunt=1e12`` has not been tried on the present deck.
+
+Trapezoidal integration alone still stopped at ss, sample 1.
+With `.option rshunt=1e12` added, which puts 1 Tohm from every node to ground (1 pA at 1 V, far below the cell's leakage), both ss samples ran through (`signoff sim signoff/topsram8.toml write --corner ss --at vdd=1.0 --samples 2`, 172 and 177 mV).
