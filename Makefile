@@ -29,7 +29,7 @@ smoke: netlists
 	python3 -m topsram8.smoke
 
 pattern: netlists
-	signoff sim benches/pattern.toml pattern --corner tt --at part=1,2
+	signoff sim benches/pattern.toml pattern --corner tt --at vdd=1.2 --at period_ns=10 --at part=1,2
 
 signoff: netlists
 	signoff run signoff/topsram8.toml

@@ -11,4 +11,4 @@ make strobe had met the same failure at ff, 0 C (slice_op_klu.rst).
 On the Sparse solver, 2 of the first 6 mismatch samples of the farthest-cell runs (ss, 1.0 V, 40 ns) still stopped with 'timestep too small', on CLK about 2 ns after a falling clock edge, or at the operating point.
 A rerun of the stopped confirmation deck of sample 4 to 200 ns failed the same way with itl4 raised to 100, and ran through with `option rshunt=1e12` or with trapezoidal integration.
 The configuration's common options now hold `rshunt=1e12`, 1 Tohm from every node to ground (1 pA at 1 V), so Gear at reltol 1e-3 stays.
-It adds about 14 pA a node pair of the macro's supply to the leakage figure, about 1% of it.
+At 1.32 V it adds at most 1.3 pA a node to the supply current, about 1% of the leakage figure.
