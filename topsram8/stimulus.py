@@ -107,7 +107,9 @@ def testbench(cycles, period_ns, trim, vdd, top, saves, initial=None, extra="", 
 
 def control(stop_ns, period_ns, options, written, after=""):
     """The .control block: one thread, tmax scaled with the period, data written as text."""
-    step = period_ns / 40
+    # At 40 ns and more, a 1 ns tmax let some mismatch samples of the slice stop with
+    # 'timestep too small' about 2 ns after CLK fell; 0.25 ns, as at 100 MHz, ran them through.
+    step = min(period_ns / 40, 0.25)
     return "\n".join([
         ".control", "set num_threads=1", f"option {options}",
         f"tran {step:.4g}n {stop_ns:.4g}n 0 {step:.4g}n",

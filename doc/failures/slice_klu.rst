@@ -12,3 +12,7 @@ On the Sparse solver, 2 of the first 6 mismatch samples of the farthest-cell run
 A rerun of the stopped confirmation deck of sample 4 to 200 ns failed the same way with itl4 raised to 100, and ran through with `option rshunt=1e12` or with trapezoidal integration.
 The configuration's common options now hold `rshunt=1e12`, 1 Tohm from every node to ground (1 pA at 1 V), so Gear at reltol 1e-3 stays.
 At 1.32 V it adds at most 1.3 pA a node to the supply current, about 1% of the leakage figure.
+
+The shunt did not carry every sample: samples 1 and 3 of the same runs stopped again, each about 2.2 ns after CLK fell at 260 ns, where CLKD falls at ss and 1.0 V.
+The measurement deck of sample 3, rerun to 300 ns, ran through with trapezoidal integration (108 s) and with Gear at a tmax of 0.25 ns instead of 1 ns (135 s).
+The testbench now caps tmax at 0.25 ns, the value the 100 MHz runs already used, and keeps Gear.
