@@ -62,10 +62,11 @@ Bit b of the word at row r and column address c lies in physical column 4b + c, 
 
 Every input is registered on the rising edge of CLK.
 The column address, and with it every SL, and the write data switch on that edge.
-The read clock RCK follows CLK after four slow inverters, once the SLs and write bitlines have settled.
+Four slow inverters later (CLKD), once the SLs and write bitlines have settled, a pulse from the rise of CLKD sets the read clock latch (RCK) in a read cycle.
 RCK raises the read wordline, releases the precharge of the four selected columns and launches the strobe delay line.
 Each sense stage is a skewed inverter with its trip point above VDD/2, followed by a latch that closes at STROBE.
-A copy of STROBE delayed by three inverters (STRD) ends the read phase, so the wordline falls and the precharge returns only after the latches have closed.
+A copy of STROBE delayed by three inverters (STRD) resets the RCK latch, so the wordline falls and the precharge returns only after the latches have closed.
+The read phase is therefore set by the clock's rise and the trim code alone, and a clock high time down to 40% of the period does not cut it short.
 The output latch is open from STROBE to STRD.
 
 A write drives the bitlines of the four selected columns full swing from the clock edge.
@@ -73,6 +74,16 @@ The local write wordline of the row and column group then pulses for a self-time
 The other twelve write drivers hold their last value, and no cell outside the word sees a wordline.
 
 In a cycle with RE low, SDE is asserted and every SL is grounded.
+
+## Strobe trim
+
+The delay line has four current-starved stages whose nMOS legs are switched by a thermometer decode of TRIM, so each code is 10 to 15% slower than the one below (doc/strobe.rst).
+The code is trimmed once, at wafer sort: 1.0 V, 25 MHz, 25 C.
+The trim search (topsram8/trim.py) runs on the slice, the macro's periphery with the critical column 15 and the other columns as loads.
+One pass reads the column's eight discharging cells at code 7 and notes when each sense latch output falls, and reads at codes 0 to 6 to note when the latches close.
+The predicted code is then confirmed: every cell of the column's checkerboard must read right at the code, each read rewriting the word read before it, and the slowest cell must fail at the code below (after one RE-low cycle for the code change).
+Where the two disagree the search steps, and it returns the first passing code plus one guard step, saturating at 7.
+The benches hold that code at their own supply and temperature.
 
 ## Files
 
