@@ -55,6 +55,10 @@ def signoff_header():
     return Path(header).read_text(), netlist
 
 
+class TimestepError(RuntimeError):
+    """ngspice gave up on a time step."""
+
+
 def run(deck, workdir, name):
     """Runs one deck in batch mode on one thread; returns the log, raises on any ngspice error."""
     workdir = Path(workdir).resolve()
@@ -68,8 +72,9 @@ def run(deck, workdir, name):
                             env=env, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     log = (workdir / f"{name}.log").read_text(errors="replace")
     # case matters: a deck may print its own figure named "errors"
-    if result.returncode or re.search(r"^\s*(Error|ERROR)\b|[Tt]imestep too small|doAnalyses|aborted",
-                                      log, re.MULTILINE):
+    if re.search(r"[Tt]imestep too small", log):
+        raise TimestepError(f"ngspice stopped with 'timestep too small' on {workdir / name}.sp")
+    if result.returncode or re.search(r"^\s*(Error|ERROR)\b|doAnalyses|aborted", log, re.MULTILINE):
         raise RuntimeError(f"ngspice failed on {workdir / name}.sp, see {name}.log")
     return log
 

@@ -16,3 +16,8 @@ At 1.32 V it adds at most 1.3 pA a node to the supply current, about 1% of the l
 The shunt did not carry every sample: samples 1 and 3 of the same runs stopped again, each about 2.2 ns after CLK fell at 260 ns, where CLKD falls at ss and 1.0 V.
 The measurement deck of sample 3, rerun to 300 ns, ran through with trapezoidal integration (108 s) and with Gear at a tmax of 0.25 ns instead of 1 ns (135 s).
 The testbench now caps tmax at 0.25 ns, the value the 100 MHz runs already used, and keeps Gear.
+
+At a tmax of 0.25 ns, sample 4 of the farthest-cell runs still stopped, 0.5 ns after CLK fell at 500 ns, in the first CI run of this design.
+A slice or macro run that stops with 'timestep too small' is now run once more with trapezoidal integration, which carried every stopped deck tried so far, and the bench says so on its error output.
+A second stop fails the bench.
+The cause on the clock input net is not found yet.

@@ -1,0 +1,38 @@
+import pytest
+
+from topsram8 import bench, ngspice
+from topsram8.stimulus import Cycle
+
+
+def make_run(tmp_path):
+    header = "* tt\n.temp 25\n.param vdd=1.2\n.param period_ns=10\n"
+    return bench.Run(header=header, netlist=None, process="tt", vdd=1.2, temp=25, period_ns=10,
+                     seed=1, folder=tmp_path)
+
+
+def test_a_stopped_step_is_run_again_with_trapezoidal_integration(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(deck, workdir, name):
+        decks.append((name, deck))
+        if len(decks) == 1:
+            raise ngspice.TimestepError("stopped")
+        (tmp_path / f"{name}.txt").write_text("time dout3\n0 0\n1e-9 0\n2e-9 0\n")
+        return "log"
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    monkeypatch.setattr(ngspice, "includes", lambda netlist: "")
+    bench.simulate(make_run(tmp_path), "slice", [Cycle()], 7, ["v(dout3)"], "probe")
+    assert [name for name, _ in decks] == ["probe", "probe_trap"]
+    assert "method=trap" not in decks[0][1] and "method=trap" in decks[1][1]
+    assert "wrdata probe_trap.txt" in decks[1][1]
+
+
+def test_any_other_failure_is_not_retried(tmp_path, monkeypatch):
+    def fake_run(deck, workdir, name):
+        raise RuntimeError("ngspice failed")
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    monkeypatch.setattr(ngspice, "includes", lambda netlist: "")
+    with pytest.raises(RuntimeError):
+        bench.simulate(make_run(tmp_path), "slice", [Cycle()], 7, ["v(dout3)"], "probe")
