@@ -15,6 +15,7 @@ def test_a_stopped_step_is_run_again_with_trapezoidal_integration(tmp_path, monk
 
     def fake_run(deck, workdir, name):
         decks.append((name, deck))
+        (tmp_path / f"{name}.log").write_text(f"log {len(decks)}")
         if len(decks) == 1:
             raise ngspice.TimestepError("stopped")
         (tmp_path / f"{name}.txt").write_text("time dout3\n0 0\n1e-9 0\n2e-9 0\n")
@@ -23,9 +24,9 @@ def test_a_stopped_step_is_run_again_with_trapezoidal_integration(tmp_path, monk
     monkeypatch.setattr(ngspice, "run", fake_run)
     monkeypatch.setattr(ngspice, "includes", lambda netlist: "")
     bench.simulate(make_run(tmp_path), "slice", [Cycle()], 7, ["v(dout3)"], "probe")
-    assert [name for name, _ in decks] == ["probe", "probe_trap"]
-    assert "method=trap" not in decks[0][1] and "method=trap" in decks[1][1]
-    assert "wrdata probe_trap.txt" in decks[1][1]
+    assert [name for name, _ in decks] == ["probe", "probe"]
+    assert "method=trap" not in decks[0][1] and ".control\noption method=trap\n" in decks[1][1]
+    assert (tmp_path / "probe_gear.log").read_text() == "log 1"
 
 
 def test_any_other_failure_is_not_retried(tmp_path, monkeypatch):

@@ -2,7 +2,6 @@
 
 import os
 import re
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -73,14 +72,5 @@ def simulate(run, top, cycles, codes, saves, name, initial=None, options=FUNCTIO
     deck += testbench(cycles, period_ns, codes, vdd, top, saves, initial, high=high)
     stop = period_ns * (len(cycles) + 1)
     deck += control(stop, period_ns, options, f"{name}.txt", "rusage all")
-    try:
-        log = ngspice.run(deck, run.folder, name)
-    except ngspice.TimestepError as error:
-        # Some mismatch samples of the slice stop at a clock edge under Gear whatever its tmax,
-        # and run through with trapezoidal integration; the retry is said in the bench's output.
-        print(f"{error}; run again with trapezoidal integration", file=sys.stderr)
-        name += "_trap"
-        deck = deck.replace(f"wrdata {name[:-5]}.txt", f"wrdata {name}.txt")
-        deck = deck.replace(f"option {options}\n", f"option {options} method=trap\n")
-        log = ngspice.run(deck, run.folder, name)
+    log = ngspice.run_or_retry(deck, run.folder, name)
     return Waves(run.folder / f"{name}.txt"), log

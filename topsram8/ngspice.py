@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -83,3 +84,21 @@ def cpu_seconds(log):
     """Total CPU time that ngspice reports with rusage."""
     match = re.search(r"Total (?:analysis|elapsed) time \(seconds\) = ([\d.]+)", log)
     return float(match.group(1)) if match else None
+
+
+def run_or_retry(deck, workdir, name):
+    """run(), and once more with trapezoidal integration where the time step stopped.
+
+    Some mismatch samples of the slice stop at a clock edge under Gear whatever its tmax, and run
+    through with trapezoidal integration. The stopped log is kept as NAME_gear.log.
+    """
+    try:
+        return run(deck, workdir, name)
+    except TimestepError as error:
+        print(f"{error}; run again with trapezoidal integration", file=sys.stderr)
+        workdir = Path(workdir).resolve()
+        (workdir / f"{name}.log").rename(workdir / f"{name}_gear.log")
+        lines = deck.split("\n")
+        start = lines.index(".control")
+        lines.insert(start + 1, "option method=trap")
+        return run("\n".join(lines), workdir, name)

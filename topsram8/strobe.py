@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .ngspice import corner_header, cpu_seconds, includes, run
+from .ngspice import corner_header, cpu_seconds, includes, run, run_or_retry
 from .stimulus import Cycle, edge_ns, testbench
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -183,7 +183,7 @@ def run_condition(process, vdd, temp, period_ns):
     work = WORK / name
     vtrip = parse_vtrip(run(vtrip_deck(process, vdd, temp), work, "vtrip"))
     deck, cycles = slice_deck(process, vdd, temp, period_ns)
-    log = run(deck, work, "slice")
+    log = run_or_retry(deck, work, "slice")
     table = read_table(work / "slice.txt")
     reads = []
     for index, cycle in enumerate(cycles):

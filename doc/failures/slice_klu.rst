@@ -18,6 +18,6 @@ The measurement deck of sample 3, rerun to 300 ns, ran through with trapezoidal 
 The testbench now caps tmax at 0.25 ns, the value the 100 MHz runs already used, and keeps Gear.
 
 At a tmax of 0.25 ns, sample 4 of the farthest-cell runs still stopped, 0.5 ns after CLK fell at 500 ns, in the first CI run of this design.
-A slice or macro run that stops with 'timestep too small' is now run once more with trapezoidal integration, which carried every stopped deck tried so far, and the bench says so on its error output.
+A slice or macro run (trim, column, pattern and make strobe) that stops with 'timestep too small' is now run once more with trapezoidal integration, which carried every stopped deck tried so far, and the bench says so on its error output.
 A second stop fails the bench.
 The cause on the clock input net is not found yet.
