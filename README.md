@@ -91,10 +91,11 @@ The benches hold that code at their own supply and temperature.
 |---|---|
 | xschem/ | the 14 leaf cells, sg13_lv devices, each size with its reason |
 | spice/ | column, array, periphery, the macro and the one-column slice; core.spice and slicecore.spice are written by spice/arrays.py |
-| topsram8/ | Python testbench writer and the short macro run |
-| tests/ | pytest suite |
+| topsram8/ | testbench writer, trim search, the pattern and column benches, the margin post script, make strobe, and the generator of the droop and leakage decks |
+| benches/ | the plain decks (droop, leakage, hold, write, readphase) and the pattern bench's configuration |
+| tests/ | pytest suite; tests/cases/ holds the pixel lines of the pattern with their generator |
 | signoff/ | sign-off configuration, the project's copy of the locked limits, and the open items |
-| doc/ | design review, CPU cost, notes on design failures |
+| doc/ | design review, CPU cost and CI length, strobe line, droop, margins, notes on design failures |
 
 ## Sign-off
 
@@ -105,10 +106,11 @@ While rows stand in signoff/pending, `signoff run` ends in SIGNOFF OPEN at best.
 Set up and run a fresh machine with one of:
 
 ```
-make setup smoke     # the main job for now: ten macro cycles at the typical corner
+make setup pattern   # the main job: the typical-corner pattern, both parts side by side
 make setup test      # the tests
 ```
 
 `.ci/run` builds the netlists from the schematics, runs the tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
-With no bench written yet, CI takes a few minutes.
-The specification aims at 30 minutes for CI, which will not hold once the pattern bench runs the whole macro at six conditions (doc/cpu.rst).
+The pattern bench is not in signoff/ yet: one part costs about CI_PART CPU minutes, and the twelve runs of its rows would take CI past 100 minutes, so it runs from benches/pattern.toml by `make pattern` and its rows stand in signoff/pending.
+CI_LENGTH
+The specification aims at 30 minutes for CI. That cannot be reached while every slice run costs minutes of PSP evaluations and the pattern rows need the whole macro at six conditions (doc/cpu.rst).
