@@ -5,7 +5,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST_DIR = build/netlist
 NETLISTS = $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: netlists setup test smoke pattern signoff clean
+.PHONY: netlists setup test smoke pattern column strobe signoff clean
 
 netlists: $(NETLISTS)
 
@@ -29,7 +29,10 @@ smoke: netlists
 	python3 -m topsram8.smoke
 
 pattern: netlists
-	signoff sim benches/pattern.toml pattern --corner tt --at vdd=1.2 --at period_ns=10 --at part=1,2
+	signoff sim benches/outside_ci.toml pattern --corner tt --at vdd=1.2 --at period_ns=10 --at part=1,2
+
+column: netlists
+	signoff sim benches/outside_ci.toml column --corner ss --at temp=0,85 --samples 0
 
 signoff: netlists
 	signoff run signoff/topsram8.toml
