@@ -68,10 +68,7 @@ def read_timing(waves, index, period_ns, vdd):
 def main():
     run = bench.from_environment()
     found = trim.production_trim(run)
-    print(f"trim: code {found.code} found at {trim.TRIM_VDD} V, {trim.TRIM_TEMP} C, "
-          f"{1e3 / trim.TRIM_PERIOD_NS:g} MHz; held at {run.vdd:g} V, {run.temp:g} C")
-    print(f"trim: first passing code {found.first_passing}, predicted {found.predicted}, "
-          f"confirmations {found.confirmations}")
+    trim.report(found, run)
     initial = trim.checkerboard(run.vdd)
 
     if run.vdd >= 1.08 - 1e-9:

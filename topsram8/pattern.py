@@ -109,10 +109,7 @@ def main():
     started = time.process_time()
 
     found = trim.production_trim(run)
-    print(f"trim: code {found.code} found at {trim.TRIM_VDD} V, {trim.TRIM_TEMP} C, "
-          f"{1e3 / trim.TRIM_PERIOD_NS:g} MHz; held at {run.vdd:g} V, {run.temp:g} C")
-    print(f"trim: first passing code {found.first_passing}, predicted {found.predicted}, "
-          f"confirmations {found.confirmations}")
+    trim.report(found, run)
 
     cycles, energy_cycles = sequence(run.part, pixel_lines())
     saves = [f"v({name})" for name in OUTPUTS] + ["i(vdd)"]

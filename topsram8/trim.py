@@ -188,3 +188,11 @@ def production_trim(run):
         if step == "fail":
             return result
     raise RuntimeError(f"trim search undecided after {MOST_CONFIRMATIONS} confirmations")
+
+
+def report(found, run):
+    """Says where the code was found and where it is held."""
+    print(f"trim: code {found.code} found at {TRIM_VDD} V, {TRIM_TEMP} C, "
+          f"{1e3 / TRIM_PERIOD_NS:g} MHz; held at {run.vdd:g} V, {run.temp:g} C")
+    print(f"trim: first passing code {found.first_passing}, predicted {found.predicted}, "
+          f"confirmations {found.confirmations}")

@@ -33,14 +33,20 @@ In standby every SL is grounded.
 
 ## Results
 
-Only the short macro run below has been made so far. Every row of the specification is still open, and signoff/pending gives the reason for each.
+Every figure so far comes from the schematic with estimated wire loads; the critical column is not drawn yet.
+The pattern and column benches are out of CI for their CPU cost (doc/cpu.rst), so their rows stand in signoff/pending, and every figure here names the run that made it.
 
-| Figure | Value | Source | Run |
+| Figure | Value | Limit | Run |
 |---|---|---|---|
-| Read errors, 4 reads after 4 writes, tt, 1.2 V, 100 MHz | 0 of 16 bits | schematic | `make smoke` |
-| CPU a macro cycle, Gear, reltol 1e-3 | 18.0 s | schematic | `make smoke` |
-| Time points a macro cycle | 96 | schematic | `make smoke` |
-| Strobe delay, codes 0, 3 and 7, tt, 1.2 V | 1.04, 1.15, 1.46 ns | schematic, delay line alone | hand run (doc/failures/delay_line_reservoir.rst) |
+| Pattern errors, part 1, tt, 1.2 V, 100 MHz | 0 of 416 bits (104 reads) | 0 | first `make pattern`, first circuits (binary strobe legs, clock-ended read phase) |
+| Trimmed code, tt and ss (first passing code + 1), found at 1.0 V, 25 MHz, 25 C | 4 and 5 | 1 to 7 | `make pattern`; pattern at ss, 1.0 V, 40 ns, by hand |
+| Read access, ss, 1.08 V, 0 C | 3.8 ns | 6 ns | `make column` at ss, 0 C, first circuits |
+| Strobe delay, codes 0 to 7, tt, 1.0 V | 0.87 to 1.97 ns, steps 11.5 to 13.5% | 10 to 15% a step | slice runs of `make strobe` (doc/strobe.rst) |
+| Unselected RBL droop, worst case (write under read), every corner | 19 to 28 mV | 150 mV | CI (droop deck) |
+| Hold noise margin, mean - 6 sigma, 1.0 V, every corner | 323 mV at worst (ff) | 100 mV | CI (hold deck, doc/margins.rst) |
+| Write margin, mean - 6 sigma, 1.0 V, every corner | 132 mV at worst (sf) | 100 mV | CI (write deck, doc/margins.rst) |
+| Read with 40% clock high, ss, 1.08 V, code 7 | 0 errors | 0 | CI (readphase deck) |
+| Standby leakage, ff, 1.32 V, 85 C (stretch) | LEAKAGE nA a bit | 1 nA | CI (leakage deck) |
 
 ## Ports
 
