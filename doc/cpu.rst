@@ -36,7 +36,7 @@ Measured runs
      - 4 min
      - first CI run of the present circuits (stopped)
    * - droop, each corner
-     - 201 to 233 s
+     - 167 to 233 s
      - 0.5 to 2 min
      - first CI run of the present circuits
    * - hold, each corner and sample
@@ -48,7 +48,7 @@ Measured runs
      - 0.5 to 2 min
      - signoff sim ... write, doc/margins.rst and the runs of this landing
    * - leakage, ff
-     - 109 to 250 s
+     - 105 to 250 s
      - 0.5 to 2 min
      - signoff sim ... leakage --corner ff
    * - readphase, ss
@@ -100,7 +100,9 @@ The prediction is runs times CPU a run, times 1.3 for eight runs side by side, o
 That is 75 x 1.3 / 8, about 12 minutes, plus a minute for the netlists and the tests.
 The pattern and column benches would add 12 x 58 and 26 x 20 CPU minutes at the costs measured, about 190 minutes of CI on their own, so both stay out of CI for this landing.
 They run from benches/outside_ci.toml by ``make pattern`` and ``make column``, and their rows stand in signoff/pending.
-The ``minutes`` of the benches in CI are left at signoff's default, which is more than 1.3 x 1.5 times the slowest run above; the two benches outside CI carry 150 and 90 minutes.
+Each bench's ``minutes`` is its slowest run above times 1.3 for runs side by side and 1.5 for margin, rounded up: droop 8, hold 4, write 7, leakage 9 and readphase 2.
+The pattern bench carries 130 (its 25 MHz part with a five-run trim, about 65 CPU minutes) and the column bench 60 (about 25 CPU minutes).
+The CI of this landing (`.ci/run` on a fresh clone, empty HOME, with one hand pattern run still on the machine) took 7 minutes, against the 13 predicted.
 
 The whole specification
 -----------------------

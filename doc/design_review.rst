@@ -23,7 +23,7 @@ Findings whose test comes with a later part say so.
      - serious
      - At ff, 1.32 V the precharge release, the fall of four SLs and the toggle of four WBL pairs on one edge couple 0.5 to 0.7 V into a floating RBL.
      - SLs and write data switch on the clock edge, and the precharge is released from RCK after they settle. The trim's reads rewrite the checkerboard into the word read before.
-     - Column bench stay-high read after a column change under a write that toggles WBL15 (failures); droop deck; trim search reads. The neighbour's WBLB is not in the slice, so that aggressor waits for the drawn column.
+     - Column bench (make column) stay-high read after a column change under a write that toggles WBL15 (failures); droop deck in CI; trim search reads. The neighbour's WBLB is not in the slice, so that aggressor waits for the drawn column.
    * - DR3
      - serious
      - The 257-cycle pattern on the macro costs 35 to 70 minutes a run.
@@ -38,7 +38,7 @@ Findings whose test comes with a later part say so.
      - moderate
      - STROBE latching the sense stage, dropping RWL and returning the precharge on one edge races the latch.
      - RWL falls and the precharge returns on STRD, a delayed copy of STROBE.
-     - Column bench, latch_hold_ns.
+     - Column bench (make column), latch_hold_ns: 0.51 ns at ss, 1.08 V, 0 C on the first circuits.
    * - DR6
      - moderate
      - A code change on the edge that launches a read strobes between two codes.

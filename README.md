@@ -38,15 +38,15 @@ The pattern and column benches are out of CI for their CPU cost (doc/cpu.rst), s
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Pattern errors, part 1, tt, 1.2 V, 100 MHz | 0 of 416 bits (104 reads) | 0 | first `make pattern`, first circuits (binary strobe legs, clock-ended read phase) |
+| Pattern errors, part 1, tt, 1.2 V, 100 MHz | 0 of 416 bits (104 reads) | 0 | first pattern run (`signoff sim` of the pattern bench at tt), first circuits with binary strobe legs and a clock-ended read phase |
 | Trimmed code, tt and ss (first passing code + 1), found at 1.0 V, 25 MHz, 25 C | 4 and 5 | 1 to 7 | `make pattern`; pattern at ss, 1.0 V, 40 ns, by hand |
-| Read access, ss, 1.08 V, 0 C | 3.8 ns | 6 ns | `make column` at ss, 0 C, first circuits |
+| Read access, ss, 1.08 V, 0 C | 3.8 ns | 6 ns | column bench at ss, 0 C (`signoff sim`), first circuits |
 | Strobe delay, codes 0 to 7, tt, 1.0 V | 0.87 to 1.97 ns, steps 11.5 to 13.5% | 10 to 15% a step | slice runs of `make strobe` (doc/strobe.rst) |
 | Unselected RBL droop, worst case (write under read), every corner | 19 to 28 mV | 150 mV | CI (droop deck) |
 | Hold noise margin, mean - 6 sigma, 1.0 V, every corner | 323 mV at worst (ff) | 100 mV | CI (hold deck, doc/margins.rst) |
 | Write margin, mean - 6 sigma, 1.0 V, every corner | 132 mV at worst (sf) | 100 mV | CI (write deck, doc/margins.rst) |
 | Read with 40% clock high, ss, 1.08 V, code 7 | 0 errors | 0 | CI (readphase deck) |
-| Standby leakage, ff, 1.32 V, 85 C (stretch) | LEAKAGE nA a bit | 1 nA | CI (leakage deck) |
+| Standby leakage, ff, 1.32 V, 85 C (stretch) | 5.28 nA a bit | 1 nA | CI (leakage deck) |
 
 ## Ports
 
@@ -117,6 +117,7 @@ make setup test      # the tests
 ```
 
 `.ci/run` builds the netlists from the schematics, runs the tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
-The pattern bench is not in signoff/ yet: one part costs about CI_PART CPU minutes, and the twelve runs of its rows would take CI past 100 minutes, so it runs from benches/pattern.toml by `make pattern` and its rows stand in signoff/pending.
-CI_LENGTH
+The pattern bench is not in signoff/ yet: one part costs about 55 to 65 CPU minutes with its trim, and the twelve runs of its rows would take CI past 100 minutes, so it runs from benches/pattern.toml by `make pattern` and its rows stand in signoff/pending.
+It also holds the column bench (`make column`), whose 26 runs cost 20 to 30 CPU minutes each with their trims.
+CI was predicted at 13 minutes from the CPU table in doc/cpu.rst and took 7 minutes on a fresh clone.
 The specification aims at 30 minutes for CI. That cannot be reached while every slice run costs minutes of PSP evaluations and the pattern rows need the whole macro at six conditions (doc/cpu.rst).
