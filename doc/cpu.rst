@@ -102,7 +102,7 @@ The pattern and column benches would add 12 x 58 and 26 x 20 CPU minutes at the 
 They run from benches/outside_ci.toml by ``make pattern`` and ``make column``, and their rows stand in signoff/pending.
 Each bench's ``minutes`` is its slowest run above times 1.3 for runs side by side and 1.5 for margin, rounded up: droop 8, hold 4, write 7, leakage 9 and readphase 2.
 The pattern bench carries 130 (its 25 MHz part with a five-run trim, about 65 CPU minutes) and the column bench 60 (about 25 CPU minutes).
-The CI of this landing (`.ci/run` on a fresh clone, empty HOME, with one hand pattern run still on the machine) took 7 minutes, against the 13 predicted.
+The CI of this landing (`.ci/run` on a fresh clone, empty HOME, with one hand pattern run still on the machine) took 7.0 and 7.9 minutes in two runs, against the 13 predicted.
 
 The whole specification
 -----------------------

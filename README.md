@@ -119,5 +119,5 @@ make setup test      # the tests
 `.ci/run` builds the netlists from the schematics, runs the tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
 The pattern bench is not in signoff/ yet: one part costs about 55 to 65 CPU minutes with its trim, and the twelve runs of its rows would take CI past 100 minutes, so it runs from benches/pattern.toml by `make pattern` and its rows stand in signoff/pending.
 It also holds the column bench (`make column`), whose 26 runs cost 20 to 30 CPU minutes each with their trims.
-CI was predicted at 13 minutes from the CPU table in doc/cpu.rst and took 7 minutes on a fresh clone.
+CI was predicted at 13 minutes from the CPU table in doc/cpu.rst and took 7.0 and 7.9 minutes in two runs on a fresh clone.
 The specification aims at 30 minutes for CI. That cannot be reached while every slice run costs minutes of PSP evaluations and the pattern rows need the whole macro at six conditions (doc/cpu.rst).
