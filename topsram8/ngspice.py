@@ -48,14 +48,6 @@ def corner_header(process, vdd, temp, seed=None):
     return os.path.expandvars("\n".join(lines)) + "\n"
 
 
-def signoff_header():
-    """Header and cells of a sign-off command run, or None outside one."""
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        return None
-    return Path(header).read_text(), netlist
-
-
 class TimestepError(RuntimeError):
     """ngspice gave up on a time step."""
 

@@ -2,16 +2,15 @@
 
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
-from .ngspice import includes
-from .stimulus import Cycle, OPTIONS, control, edge_ns, sample_ns, testbench
+from .bench import FUNCTIONAL
+from .ngspice import corner_header, includes, run_or_retry
+from .stimulus import Cycle, control, edge_ns, sample_ns, testbench
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"
 PERIOD_NS = 10
 VDD = 1.2
 
@@ -50,17 +49,16 @@ def main():
     work = ROOT / "build/smoke"
     work.mkdir(parents=True, exist_ok=True)
     saves = [f"v(DOUT{bit})" for bit in range(4)]
-    deck = "* topsram8 short macro run\n" + f".lib {MODELS}\n" + includes()
+    deck = "* topsram8 short macro run\n" + corner_header("tt", VDD, 25) + includes()
     deck += testbench(CYCLES, PERIOD_NS, 3, VDD, "topsram8", saves)
-    deck += control(edge_ns(len(CYCLES), PERIOD_NS), PERIOD_NS, OPTIONS, "dout.txt", "rusage all")
-    (work / "deck.sp").write_text(deck)
+    options = f"method=gear reltol=1e-3 itl4=30 rshunt=1e12 {FUNCTIONAL}"
+    deck += control(edge_ns(len(CYCLES), PERIOD_NS), PERIOD_NS, options, "dout.txt", "rusage all")
 
     start = time.process_time()
-    result = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "run.log"], cwd=work,
-                            env=os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice")})
-    log = (work / "run.log").read_text()
-    if result.returncode or "rror" in log:
-        sys.exit("ngspice failed, see build/smoke/run.log")
+    try:
+        log = run_or_retry(deck, work, "deck")
+    except RuntimeError as error:
+        sys.exit(f"smoke: {error}")
     cpu = time.process_time() - start + sum(os.times()[2:4])
 
     words = read_words(work / "dout.txt", CYCLES, PERIOD_NS, VDD)

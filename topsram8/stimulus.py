@@ -10,7 +10,6 @@ SOURCE_OHMS = 500
 LOAD_FF = 20
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-OPTIONS = "method=gear reltol=1e-3 itl4=30 klu"
 
 
 @dataclass

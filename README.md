@@ -39,6 +39,7 @@ The pattern and column benches are out of CI for their CPU cost (doc/cpu.rst), s
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | Pattern errors, part 1, tt, 1.2 V, 100 MHz | 0 of 416 bits (104 reads) | 0 | first pattern run (`signoff sim` of the pattern bench at tt), first circuits with binary strobe legs and a clock-ended read phase |
+| Read errors, 4 reads after 4 writes, tt, 1.2 V, 100 MHz, code 3, present circuits | 0 of 16 bits | 0 | `make smoke` |
 | Trimmed code, tt and ss (first passing code + 1), found at 1.0 V, 25 MHz, 25 C | 4 and 5 | 1 to 7 | `make pattern`; pattern at ss, 1.0 V, 40 ns, by hand |
 | Read access, ss, 1.08 V, 0 C | 3.8 ns | 6 ns | column bench at ss, 0 C (`signoff sim`), first circuits |
 | Strobe delay, codes 0 to 7, tt, 1.0 V | 0.87 to 1.97 ns, steps 11.5 to 13.5% | 10 to 15% a step | slice runs of `make strobe` (doc/strobe.rst) |
