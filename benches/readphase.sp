@@ -11,72 +11,50 @@
 VDD VDD 0 {vdd}
 VDRV VDRV 0 {vdd}
 
-* inputs through a source resistance and a kit buffer
-VCLK SCLK 0 PWL(0.0000n 0 10.0000n 0 10.3000n {vdd} 14.0000n {vdd} 14.3000n 0 20.0000n 0 20.3000n {vdd} 24.0000n {vdd} 24.3000n 0 30.0000n 0 30.3000n {vdd} 34.0000n {vdd} 34.3000n 0 40.0000n 0 40.3000n {vdd} 44.0000n {vdd} 44.3000n 0 50.0000n 0 50.3000n {vdd} 54.0000n {vdd} 54.3000n 0)
-RCLK SCLK BCLK 500
+* inputs through a kit buffer
+VCLK BCLK 0 PWL(0.0000n 0 10.0000n 0 10.3000n {vdd} 14.0000n {vdd} 14.3000n 0 20.0000n 0 20.3000n {vdd} 24.0000n {vdd} 24.3000n 0 30.0000n 0 30.3000n {vdd} 34.0000n {vdd} 34.3000n 0 40.0000n 0 40.3000n {vdd} 44.0000n {vdd} 44.3000n 0 50.0000n 0 50.3000n {vdd} 54.0000n {vdd} 54.3000n 0)
 XBCLK CLK BCLK VDRV 0 sg13g2_buf_1
-VRE SRE 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
-RRE SRE BRE 500
+VRE BRE 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
 XBRE RE BRE VDRV 0 sg13g2_buf_1
-VWE SWE 0 PWL(0.0000n 0)
-RWE SWE BWE 500
+VWE BWE 0 PWL(0.0000n 0)
 XBWE WE BWE VDRV 0 sg13g2_buf_1
-VRA0 SRA0 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
-RRA0 SRA0 BRA0 500
+VRA0 BRA0 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
 XBRA0 RA0 BRA0 VDRV 0 sg13g2_buf_1
-VRA1 SRA1 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
-RRA1 SRA1 BRA1 500
+VRA1 BRA1 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
 XBRA1 RA1 BRA1 VDRV 0 sg13g2_buf_1
-VRA2 SRA2 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 25.0000n {vdd} 25.3000n 0 35.0000n 0 35.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
-RRA2 SRA2 BRA2 500
+VRA2 BRA2 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 25.0000n {vdd} 25.3000n 0 35.0000n 0 35.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
 XBRA2 RA2 BRA2 VDRV 0 sg13g2_buf_1
-VRA3 SRA3 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
-RRA3 SRA3 BRA3 500
+VRA3 BRA3 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
 XBRA3 RA3 BRA3 VDRV 0 sg13g2_buf_1
-VRA4 SRA4 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
-RRA4 SRA4 BRA4 500
+VRA4 BRA4 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
 XBRA4 RA4 BRA4 VDRV 0 sg13g2_buf_1
-VRA5 SRA5 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
-RRA5 SRA5 BRA5 500
+VRA5 BRA5 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
 XBRA5 RA5 BRA5 VDRV 0 sg13g2_buf_1
-VWA0 SWA0 0 PWL(0.0000n 0)
-RWA0 SWA0 BWA0 500
+VWA0 BWA0 0 PWL(0.0000n 0)
 XBWA0 WA0 BWA0 VDRV 0 sg13g2_buf_1
-VWA1 SWA1 0 PWL(0.0000n 0)
-RWA1 SWA1 BWA1 500
+VWA1 BWA1 0 PWL(0.0000n 0)
 XBWA1 WA1 BWA1 VDRV 0 sg13g2_buf_1
-VWA2 SWA2 0 PWL(0.0000n 0)
-RWA2 SWA2 BWA2 500
+VWA2 BWA2 0 PWL(0.0000n 0)
 XBWA2 WA2 BWA2 VDRV 0 sg13g2_buf_1
-VWA3 SWA3 0 PWL(0.0000n 0)
-RWA3 SWA3 BWA3 500
+VWA3 BWA3 0 PWL(0.0000n 0)
 XBWA3 WA3 BWA3 VDRV 0 sg13g2_buf_1
-VWA4 SWA4 0 PWL(0.0000n 0)
-RWA4 SWA4 BWA4 500
+VWA4 BWA4 0 PWL(0.0000n 0)
 XBWA4 WA4 BWA4 VDRV 0 sg13g2_buf_1
-VWA5 SWA5 0 PWL(0.0000n 0)
-RWA5 SWA5 BWA5 500
+VWA5 BWA5 0 PWL(0.0000n 0)
 XBWA5 WA5 BWA5 VDRV 0 sg13g2_buf_1
-VDIN0 SDIN0 0 PWL(0.0000n 0)
-RDIN0 SDIN0 BDIN0 500
+VDIN0 BDIN0 0 PWL(0.0000n 0)
 XBDIN0 DIN0 BDIN0 VDRV 0 sg13g2_buf_1
-VDIN1 SDIN1 0 PWL(0.0000n 0)
-RDIN1 SDIN1 BDIN1 500
+VDIN1 BDIN1 0 PWL(0.0000n 0)
 XBDIN1 DIN1 BDIN1 VDRV 0 sg13g2_buf_1
-VDIN2 SDIN2 0 PWL(0.0000n 0)
-RDIN2 SDIN2 BDIN2 500
+VDIN2 BDIN2 0 PWL(0.0000n 0)
 XBDIN2 DIN2 BDIN2 VDRV 0 sg13g2_buf_1
-VDIN3 SDIN3 0 PWL(0.0000n 0)
-RDIN3 SDIN3 BDIN3 500
+VDIN3 BDIN3 0 PWL(0.0000n 0)
 XBDIN3 DIN3 BDIN3 VDRV 0 sg13g2_buf_1
-VTRIM0 STRIM0 0 PWL(0.0000n {vdd})
-RTRIM0 STRIM0 BTRIM0 500
+VTRIM0 BTRIM0 0 PWL(0.0000n {vdd})
 XBTRIM0 TRIM0 BTRIM0 VDRV 0 sg13g2_buf_1
-VTRIM1 STRIM1 0 PWL(0.0000n {vdd})
-RTRIM1 STRIM1 BTRIM1 500
+VTRIM1 BTRIM1 0 PWL(0.0000n {vdd})
 XBTRIM1 TRIM1 BTRIM1 VDRV 0 sg13g2_buf_1
-VTRIM2 STRIM2 0 PWL(0.0000n {vdd})
-RTRIM2 STRIM2 BTRIM2 500
+VTRIM2 BTRIM2 0 PWL(0.0000n {vdd})
 XBTRIM2 TRIM2 BTRIM2 VDRV 0 sg13g2_buf_1
 
 * device under test

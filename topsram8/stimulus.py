@@ -6,7 +6,6 @@ PINS = (["CLK", "RE", "WE"] + [f"RA{i}" for i in range(6)] + [f"WA{i}" for i in 
         + [f"DIN{i}" for i in range(4)] + [f"TRIM{i}" for i in range(3)])
 OUTPUTS = [f"DOUT{i}" for i in range(4)]
 EDGE_NS = 0.3
-SOURCE_OHMS = 500
 LOAD_FF = 20
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -80,10 +79,11 @@ def testbench(cycles, period_ns, trim, vdd, top, saves, initial=None, extra="", 
     lines = [f".include {STDCELLS}", "",
              "* supplies, the drivers on their own so that the macro's energy is read alone",
              f"VDD VDD 0 {vdd}", f"VDRV VDRV 0 {vdd}", ""]
-    lines.append("* inputs through a source resistance and a kit buffer")
+    # Each source drives its buffer's input directly: a series resistor made a node of about
+    # 1 ps on which Gear stopped with 'timestep too small' after some clock edges.
+    lines.append("* inputs through a kit buffer")
     for pin, points in waveforms(cycles, period_ns, trim, vdd, high).items():
-        lines.append(f"V{pin} S{pin} 0 PWL({pwl(points)})")
-        lines.append(f"R{pin} S{pin} B{pin} {SOURCE_OHMS}")
+        lines.append(f"V{pin} B{pin} 0 PWL({pwl(points)})")
         lines.append(f"XB{pin} {pin} B{pin} VDRV 0 sg13g2_buf_1")
     lines += ["", "* device under test",
               f"XDUT CLK RE WE {' '.join(PINS[3:9])}",
@@ -106,9 +106,7 @@ def testbench(cycles, period_ns, trim, vdd, top, saves, initial=None, extra="", 
 
 def control(stop_ns, period_ns, options, written, after=""):
     """The .control block: one thread, tmax scaled with the period, data written as text."""
-    # At 40 ns and more, a 1 ns tmax let some mismatch samples of the slice stop with
-    # 'timestep too small' about 2 ns after CLK fell; 0.25 ns, as at 100 MHz, ran them through.
-    step = min(period_ns / 40, 0.25)
+    step = period_ns / 40
     return "\n".join([
         ".control", "set num_threads=1", f"option {options}",
         f"tran {step:.4g}n {stop_ns:.4g}n 0 {step:.4g}n",

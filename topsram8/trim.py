@@ -17,8 +17,14 @@ ROWS = 16
 CODES = 8
 MOST_CONFIRMATIONS = 8
 
-SAVES = ["v(xdut.xper.rck)", "v(xdut.ssl)", f"v(xdut.xcore.so{COLUMN})",
+SAVES = ["v(xdut.xper.rck)", "v(xdut.sslb)", f"v(xdut.xcore.so{COLUMN})",
          "v(dout3)"]
+# The sense latch passes a rising SN to its node LN through the pMOS of its transmission gate,
+# since the nMOS stops one threshold short of the rail. SSLB, one inverter ahead of SSL, turns
+# that pMOS off and the latch's feedback nMOS on, so the latch decides as SSLB leaves ground.
+CLOSE_SHARE = 0.2
+# LN has reached the threshold of the latch's output inverter once SO is 30% down.
+TRIP_SHARE = 0.7
 
 
 def stored(row):
@@ -62,9 +68,8 @@ def edges_in(waves, name, level, count, period_ns, rising=True):
 
 def measure(run, header, work_name="trim_measure"):
     """One pass at the trim's conditions: each discharging cell's trip time (the transparent sense
-    latch's output falling through mid-supply) at the slowest code,
-    and for every code the time at which the sense latches close, both from the read clock's rise.
-    The latches close when SSL starts to fall, a few gates after STROBE."""
+    latch's output SO starting to fall) at the slowest code, and for every code the time at which
+    the sense latches close (SSLB rising), both from the read clock's rise."""
     vdd, period = TRIM_VDD, TRIM_PERIOD_NS
     zero_rows = [row for row in range(ROWS) if not stored(row)]
     one_rows = [row for row in range(ROWS) if stored(row)][:CODES - 1]
@@ -73,11 +78,9 @@ def measure(run, header, work_name="trim_measure"):
     waves, log = simulate(run, "slice", cycles, codes, SAVES, work_name,
                           initial=checkerboard(vdd), header=header, vdd=vdd, period_ns=period)
     rck = edges_in(waves, "xdut.xper.rck", vdd / 2, len(cycles), period)
-    # SSL falls slowly across 16 transmission gates, and the latches stop following their
-    # inputs as soon as it leaves the rail, so the close is taken at 90% of the supply
-    close = edges_in(waves, "xdut.ssl", 0.9 * vdd, len(cycles), period, rising=False)
-    # the sense latch's own output, since SN crossing mid-supply was seen to be too early to hold
-    sense = edges_in(waves, f"xdut.xcore.so{COLUMN}", vdd / 2, len(cycles), period, rising=False)
+    close = edges_in(waves, "xdut.sslb", CLOSE_SHARE * vdd, len(cycles), period)
+    sense = edges_in(waves, f"xdut.xcore.so{COLUMN}", TRIP_SHARE * vdd, len(cycles), period,
+                     rising=False)
     trip, close_time = {}, {}
     for index, cycle in enumerate(cycles):
         if cycle.read is None:

@@ -20,4 +20,9 @@ The testbench now caps tmax at 0.25 ns, the value the 100 MHz runs already used,
 At a tmax of 0.25 ns, sample 4 of the farthest-cell runs still stopped, 0.5 ns after CLK fell at 500 ns, in the first CI run of this design.
 A slice or macro run (trim, column, pattern and make strobe) that stops with 'timestep too small' is now run once more with trapezoidal integration, which carried every stopped deck tried so far, and the bench says so on its error output.
 A second stop fails the bench.
-The cause on the clock input net is not found yet.
+
+Every stop reported trouble with node BCLK, the input of the kit buffer that drives CLK, between 0.4 and 2.2 ns after CLK fell.
+BCLK was fed from the PWL source through the testbench's 500 ohm source resistor, so with the buffer's input capacitance it formed a node of about 1 ps that nothing else loads.
+The stopped measurement deck of sample 3 (stopped at 262.6 ns with a 1 ns tmax) and the stopped confirmation deck of sample 1 (262.6 ns) both ran to their ends with the same 1 ns tmax, Gear and reltol 1e-3 once each PWL source drove its buffer's input directly, in 159 s and 192 s of CPU; the deck of sample 3 with the resistor still stopped at the same time.
+The testbench now has no source resistors, since the buffers themselves shape the edges the macro sees, and tmax is again a fortieth of the period (1 ns at 40 ns).
+The trapezoidal retry stays as a guard, and the bench still reports it when it is used.

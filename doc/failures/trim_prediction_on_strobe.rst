@@ -15,3 +15,13 @@ With SO as the trip, the same tt run still predicted code 0: SO fell through mid
 SSL takes about 0.6 ns to fall across its 16 transmission gates and the global wire, and the latches stop following their inputs as soon as it leaves the rail.
 The close is now taken where SSL falls through 90% of the supply, which puts code 2 at 1.41 ns (fails) and code 3 at 1.70 ns (passes) in that run.
 The slow SSL edge itself costs access time and is a candidate for a stronger driver.
+
+With the close at 90% of SSL the trim still predicted code 2 where code 3 was the first to pass at tt (the `make pattern` trim), and code 2 where code 4 was first at ss, 0 C and 85 C (the `make column` trims), so every trim needed two or three confirmations.
+A confirmation deck of the ss trim at code 3, rerun with the sense stage's nodes saved, showed why.
+The latch node LN follows SN through a transmission gate, and a rising SN reaches LN only through its pMOS, since the nMOS stops a threshold short of the rail (LN reached 0.55 V at 1.0 V).
+SSLB, which gates that pMOS and the latch's feedback nMOS, is one inverter ahead of SSL: it left ground 0.46 ns before SSL fell through 90%, turned the pMOS off and the feedback on, and pulled LN back to 0 while SSL was still high.
+The latch therefore decides as SSLB rises, not as SSL falls.
+
+The measurement pass now takes the close where SSLB rises through 20% of the supply, and the trip where SO has fallen through 70% (LN at the threshold of the output inverter).
+Run alone on the slice with nominal models at the trim's conditions (trim.production_trim, 1.0 V, 25 C, 40 ns), it predicted code 3 at tt (slowest trip 1.396 ns, code 3 closing at 1.421 ns) and code 4 at ss (1.921 ns against 1.959 ns), and each prediction was confirmed in one run, with the slowest cell failing at the code below.
+The skew between SSL and SSLB is a matter for the sense stage's review, not for the trim.
