@@ -78,7 +78,7 @@ Findings whose test comes with a later part say so.
      - serious
      - The strobe line spans a ratio of 1.4 with steps of 3 to 7%, so a guard step is a different margin at each code and code 7 cannot cover sf at 1.0 V.
      - Thermometer decode and seven geometric legs, 10 to 15% a step.
-     - doc/strobe.rst from make strobe; doc/failures/read_phase_and_binary_legs.rst.
+     - doc/strobe.rst from make strobe (20 slice runs): steps of 10.5 to 15.7%, lowest passing code 3 or 4 at 1.0 V and 25 C, 5 for the 3-sigma slow cell at ss and sf. Two steps at ff (code 6 to 7) exceed 15%, so strobe_tracking stays in signoff/pending. doc/failures/read_phase_and_binary_legs.rst.
    * - R4
      - moderate
      - The read phase also ended when CLK fell, so a short clock high time closed the latch before STROBE.
@@ -88,7 +88,7 @@ Findings whose test comes with a later part say so.
      - moderate
      - A trim sweep of 32 slice cycles a code costs over 200 CPU minutes in CI.
      - Predict the code from one measurement pass, confirm it on every cell and on the slowest cell at the code below.
-     - topsram8/trim.py and tests/test_trim.py; its cost is in doc/cpu.rst.
+     - topsram8/trim.py and tests/test_trim.py; its cost is in doc/cpu.rst. The prediction (doc/failures/trim_prediction_on_strobe.rst) confirmed in one slice run at tt and ss without mismatch and in most mismatch samples at ss; where a cell's trip falls within the cycle-to-cycle spread of the close (about 50 ps), the search takes a second run.
    * - R6
      - minor
      - The RBL coupling estimates carry no reason.

@@ -61,3 +61,10 @@ def test_retarget_moves_supply_temperature_and_period_only():
     assert ".lib x mos_ss" in moved and "seed=3" in moved and "1.08" not in moved
     with pytest.raises(ValueError):
         retarget("* no conditions\n", 1.0, 25, 40)
+
+
+def test_measurement_reads_every_row_with_each_code_once_on_the_cells_that_hold_1():
+    codes = trim.measure_codes()
+    assert len(codes) == trim.ROWS
+    assert [code for row, code in enumerate(codes) if trim.stored(row)] == list(range(trim.CODES))
+    assert all(code == trim.CODES - 1 for row, code in enumerate(codes) if not trim.stored(row))

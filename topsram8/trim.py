@@ -66,15 +66,23 @@ def edges_in(waves, name, level, count, period_ns, rising=True):
     return times
 
 
+def measure_codes():
+    """Code of each read of the measurement pass, which reads the rows in the confirmation's order:
+    every cell that discharges its RBL at the slowest code, the cells between them at codes 0 to 7."""
+    ones = iter(range(CODES))
+    return [CODES - 1 if not stored(row) else next(ones) for row in range(ROWS)]
+
+
 def measure(run, header, work_name="trim_measure"):
     """One pass at the trim's conditions: each discharging cell's trip time (the transparent sense
     latch's output SO starting to fall) at the slowest code, and for every code the time at which
-    the sense latches close (SSLB rising), both from the read clock's rise."""
+    the sense latches close (SSLB rising), both from the read clock's rise.
+
+    The reads and the writes that rewrite the previous word are those of the confirmation, so each
+    discharging cell is read while the column's write bitlines rewrite a 1, as they do there."""
     vdd, period = TRIM_VDD, TRIM_PERIOD_NS
-    zero_rows = [row for row in range(ROWS) if not stored(row)]
-    one_rows = [row for row in range(ROWS) if stored(row)][:CODES - 1]
-    cycles, _ = read_sequence(zero_rows + one_rows)
-    codes = [CODES - 1] * len(zero_rows) + list(range(CODES - 1))
+    cycles, _ = read_sequence(range(ROWS))
+    codes = measure_codes()
     waves, log = simulate(run, "slice", cycles, codes, SAVES, work_name,
                           initial=checkerboard(vdd), header=header, vdd=vdd, period_ns=period)
     rck = edges_in(waves, "xdut.xper.rck", vdd / 2, len(cycles), period)
@@ -83,16 +91,12 @@ def measure(run, header, work_name="trim_measure"):
                      rising=False)
     trip, close_time = {}, {}
     for index, cycle in enumerate(cycles):
-        if cycle.read is None:
-            continue
         if rck[index] is None or close[index] is None:
             raise RuntimeError(f"trim measurement: no read clock or latch close in cycle {index}")
         row = cycle.read // 4
-        if row in zero_rows:
+        if not stored(row):
             trip[row] = None if sense[index] is None else sense[index] - rck[index]
-            close_time.setdefault(codes[index], close[index] - rck[index])
-        else:
-            close_time[codes[index]] = close[index] - rck[index]
+        close_time.setdefault(codes[index], close[index] - rck[index])
     return trip, close_time, log
 
 
@@ -177,7 +181,7 @@ def production_trim(run):
     result = Trim(code=CODES - 1, first_passing=None, predicted=predicted,
                   trip_ns={row: None if time is None else time * 1e9 for row, time in trip.items()},
                   close_ns={code: time * 1e9 for code, time in close_time.items()},
-                  cycles=ROWS - 1)
+                  cycles=ROWS)
     passing, failing, code = set(), set(), predicted
     for attempt in range(MOST_CONFIRMATIONS):
         all_right, lower_right = confirm(run, header, code, slow, f"trim_confirm{attempt}")

@@ -25,3 +25,9 @@ The latch therefore decides as SSLB rises, not as SSL falls.
 The measurement pass now takes the close where SSLB rises through 20% of the supply, and the trip where SO has fallen through 70% (LN at the threshold of the output inverter).
 Run alone on the slice with nominal models at the trim's conditions (trim.production_trim, 1.0 V, 25 C, 40 ns), it predicted code 3 at tt (slowest trip 1.396 ns, code 3 closing at 1.421 ns) and code 4 at ss (1.921 ns against 1.959 ns), and each prediction was confirmed in one run, with the slowest cell failing at the code below.
 The skew between SSL and SSLB is a matter for the sense stage's review, not for the trim.
+
+In the farthest-cell runs with mismatch (`signoff sim benches/outside_ci.toml column --corner ss --at vdd=1.0 --at period_ns=40`, samples 1 to 7), the prediction was the first passing code in five samples, but in samples 2 and 5 the predicted code 4 failed, and in samples 1, 3 and 4 the slowest cell still read right at the code below, so the search needed a second slice run in all five.
+The measurement pass had read the discharging cells one after another, each while the column's write bitlines rewrote a 0, whereas the confirmation reads each of them while the previous word's 1 is rewritten.
+The measurement pass now reads the rows in the confirmation's order, the cells that hold 1 at codes 0 to 7 and the discharging cells at code 7, so both runs see the same writes.
+Rerun alone on the slice (trim.production_trim), sample 1 then confirmed code 4 in one run, with its slowest cell failing at code 3.
+Sample 2 still needed a second run: in its confirmation the close of code 4 moved from 1.944 to 1.991 ns from one read to the next, and its two slowest cells (trips of 1.927 and 1.950 ns) fell inside that spread, while the measurement pass had seen code 4 close at 1.986 ns.
