@@ -32,7 +32,7 @@ pattern: netlists
 	signoff sim benches/outside_ci.toml pattern --corner tt --at vdd=1.2 --at period_ns=10 --at part=1,2
 
 column: netlists
-	signoff sim benches/outside_ci.toml column --corner ss --at temp=0,85 --samples 0
+	signoff sim signoff/topsram8.toml column --corner ss --at temp=0,85 --samples 0
 
 signoff: netlists
 	signoff run signoff/topsram8.toml

@@ -26,3 +26,9 @@ BCLK was fed from the PWL source through the testbench's 500 ohm source resistor
 The stopped measurement deck of sample 3 (stopped at 262.6 ns with a 1 ns tmax) and the stopped confirmation deck of sample 1 (262.6 ns) both ran to their ends with the same 1 ns tmax, Gear and reltol 1e-3 once each PWL source drove its buffer's input directly, in 159 s and 192 s of CPU; the deck of sample 3 with the resistor still stopped at the same time.
 The testbench now has no source resistors, since the buffers themselves shape the edges the macro sees, and tmax is again a fortieth of the period (1 ns at 40 ns).
 The trapezoidal retry stays as a guard, and the bench still reports it when it is used.
+
+The direct drive did not carry every deck either.
+In `make pattern` at tt on the new testbench, part 1 stopped under Gear at 505.1 ns and again with the trapezoidal retry at 135.6 ns, each time with trouble at the internal node of the CLK buffer, and two farthest-cell samples at ss stopped the same way (trapezoidal retry carried both).
+With every node saved up to the stop of sample 10 (220.85 ns), the last accepted step was 0.14 ns long, and in it the master of the WA2 input flip-flop swung from 0.70 to 0.08 V: the testbench changed every input on CLK's falling edge, so each cycle the masters opened and their inputs moved in the same fraction of a nanosecond.
+The same deck ran through with the inputs moved 2 ns later, as it also did with a stronger CLK buffer or first-order Gear, so the stop depends on where the time points fall, and no one node is at fault.
+The testbench now changes the inputs a quarter period before the edge that samples them (2.5 ns of setup at 100 MHz), away from the falling edge.
