@@ -14,21 +14,21 @@ VDRV VDRV 0 {vdd}
 * inputs through a kit buffer
 VCLK BCLK 0 PWL(0.0000n 0 10.0000n 0 10.3000n {vdd} 14.0000n {vdd} 14.3000n 0 20.0000n 0 20.3000n {vdd} 24.0000n {vdd} 24.3000n 0 30.0000n 0 30.3000n {vdd} 34.0000n {vdd} 34.3000n 0 40.0000n 0 40.3000n {vdd} 44.0000n {vdd} 44.3000n 0 50.0000n 0 50.3000n {vdd} 54.0000n {vdd} 54.3000n 0)
 XBCLK CLK BCLK VDRV 0 sg13g2_buf_1
-VRE BRE 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+VRE BRE 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
 XBRE RE BRE VDRV 0 sg13g2_buf_1
 VWE BWE 0 PWL(0.0000n 0)
 XBWE WE BWE VDRV 0 sg13g2_buf_1
-VRA0 BRA0 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+VRA0 BRA0 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
 XBRA0 RA0 BRA0 VDRV 0 sg13g2_buf_1
-VRA1 BRA1 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+VRA1 BRA1 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
 XBRA1 RA1 BRA1 VDRV 0 sg13g2_buf_1
-VRA2 BRA2 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 27.5000n {vdd} 27.8000n 0 37.5000n 0 37.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+VRA2 BRA2 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 25.0000n {vdd} 25.3000n 0 35.0000n 0 35.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
 XBRA2 RA2 BRA2 VDRV 0 sg13g2_buf_1
-VRA3 BRA3 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+VRA3 BRA3 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
 XBRA3 RA3 BRA3 VDRV 0 sg13g2_buf_1
-VRA4 BRA4 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+VRA4 BRA4 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
 XBRA4 RA4 BRA4 VDRV 0 sg13g2_buf_1
-VRA5 BRA5 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+VRA5 BRA5 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
 XBRA5 RA5 BRA5 VDRV 0 sg13g2_buf_1
 VWA0 BWA0 0 PWL(0.0000n 0)
 XBWA0 WA0 BWA0 VDRV 0 sg13g2_buf_1

@@ -2,7 +2,7 @@ CPU cost and CI length
 ======================
 
 Every figure below is CPU time of ngspice's analyses, summed from the logs of the run named, on the schematic.
-Most runs were made with eight to thirteen ngspice processes on the 8 cores, so they are higher than a run alone would be.
+The runs were made with five to ten ngspice processes on the 8 cores, so they are higher than a run alone would be.
 The macro has 3,776 sg13_lv devices and the slice 1,346, and each testbench adds 24 kit input buffers and four kit flip-flop loads.
 
 Measured runs
@@ -15,30 +15,34 @@ Measured runs
      - CPU a run
      - Budget a run
      - Run
-   * - pattern, one part, tt, 1.2 V, 100 MHz, macro alone
-     - 2,900 s (139 cycles, 19,270 time points, 105,000 iterations)
+   * - pattern, one part, tt, 1.2 V, 100 MHz
+     - 4,124 s: the trim 294 s, the macro 3,830 s (138 cycles, 18,728 time points, 105,031 iterations)
      - 35 min with its trim
-     - first pattern run, first circuits, Gear at reltol 1e-3 with KLU
-   * - pattern, one part, tt, 1.0 V, 25 MHz, macro alone
-     - about 2,950 s (1,123 s for the first 53 cycles before the stop of doc/failures/pwl_rounding.rst)
+     - make pattern, part 2, commit c9bdcfb
+   * - pattern, one part, tt, 1.0 V, 25 MHz
+     - not measured on the present circuits; the first circuits took about 2,950 s of macro with a 1 ns tmax
      - 40 min with its trim
-     - same run
-   * - trim search, tt
-     - 217 s in two slice runs (first circuits); 945 s in five slice runs (present circuits, the prediction of the time missed by three codes)
+     - first pattern run, first circuits
+   * - trim search, tt and ss, 1.0 V, 25 C
+     - 299 s and 344 s in two slice runs of 16 and 18 cycles; 500 s where a second confirmation is needed
      - 2.5 min
-     - make pattern
-   * - column, ss, 1.08 V, 0 C (trim and access)
-     - 588 s: three trim runs and the access run
+     - trim.production_trim alone, commit c9bdcfb; the column runs below
+   * - column, ss, 1.08 V, 0 C and 85 C (trim and access)
+     - 423 s and 417 s
      - 4 min
-     - signoff sim signoff/topsram8.toml column --corner ss --at temp=0 --samples 0, first circuits
-   * - column, ss, 1.0 V, 40 ns (trim and farthest cell)
-     - 750 to 1,100 s for the trim alone: each slice run 260 to 440 s
+     - make column, commit 30f5940
+   * - column, ss, 1.0 V, 40 ns (trim and farthest cell), 16 samples and 0 C, 85 C
+     - 371 to 769 s, mean 510 s
      - 4 min
-     - first CI run of the present circuits (stopped)
+     - signoff sim benches/outside_ci.toml column --corner ss --at vdd=1.0 --at period_ns=40, commit c9bdcfb
+   * - column, ss, 0.9 V, 100 ns (trim and farthest cell), 8 samples and 0 C, 85 C
+     - 368 to 642 s, mean 482 s
+     - 4 min
+     - signoff sim ... --at vdd=0.9 --at period_ns=100 --samples 8, commit bd2ce00
    * - droop, each corner
      - 167 to 233 s
      - 0.5 to 2 min
-     - first CI run of the present circuits
+     - CI of commit 5bd3a8b
    * - hold, each corner and sample
      - 12 to 96 s
      - 0.5 to 2 min
@@ -46,7 +50,7 @@ Measured runs
    * - write, each corner and sample
      - 131 to 211 s
      - 0.5 to 2 min
-     - signoff sim ... write, doc/margins.rst and the runs of this landing
+     - signoff sim ... write, doc/margins.rst
    * - leakage, ff
      - 105 to 250 s
      - 0.5 to 2 min
@@ -56,9 +60,8 @@ Measured runs
      -
      - signoff sim ... readphase --corner ss
 
-Two settings of this landing raised the slice's cost.
-The testbench caps tmax at 0.25 ns, also at 40 ns, because some mismatch samples stopped at a clock edge with 1 ns (doc/failures/slice_klu.rst), and the idle 35 ns of a 25 MHz cycle now take about 140 time points instead of 35.
-The trim's prediction still missed by one to three codes on the present circuits, so a trim took three to five slice runs instead of two.
+The slice's cost fell since the last table: the trim's prediction now confirms in one slice run in most cases (doc/failures/trim_prediction_on_strobe.rst), and tmax at 40 ns is back to 1 ns, since the 0.25 ns cap did not prevent the clock-edge stops (doc/failures/slice_klu.rst).
+A deck that stops is rerun from its start, with trapezoidal integration and then on a finer grid, so a stopped run costs two or three times the figures above.
 
 CI of this landing
 ------------------
@@ -92,27 +95,37 @@ The prediction is runs times CPU a run, times 1.3 for eight runs side by side, o
      - 1
      - 60 s
      - 1
+   * - column: access
+     - 2
+     - 423 s
+     - 14
+   * - column: farthest cell, 1.0 V
+     - 16
+     - 510 s
+     - 136
+   * - column: 0.9 V (stretch)
+     - 8
+     - 482 s
+     - 64
    * - Total
      -
      -
-     - 75
+     - 289
 
-That is 75 x 1.3 / 8, about 12 minutes, plus a minute for the netlists and the tests.
-The pattern and column benches would add 12 x 58 and 26 x 20 CPU minutes at the costs measured, about 190 minutes of CI on their own, so both stay out of CI for this landing.
-They run from benches/outside_ci.toml by ``make pattern`` and ``make column``, and their rows stand in signoff/pending.
-Each bench's ``minutes`` is its slowest run above times 1.3 for runs side by side and 1.5 for margin, rounded up: droop 8, hold 4, write 7, leakage 9 and readphase 2.
-The pattern bench carries 130 (its 25 MHz part with a five-run trim, about 65 CPU minutes) and the column bench 60 (about 25 CPU minutes).
-The CI of this landing (`.ci/run` on a fresh clone, empty HOME, with one hand pattern run still on the machine) took 7.0 and 7.9 minutes in two runs, against the 13 predicted.
+That is 289 x 1.3 / 8, about 47 minutes, plus a minute for the netlists and the tests.
+The pattern bench would add 12 runs of about 70 CPU minutes, another 137 minutes of CI, so it stays out of CI for this landing.
+It runs from benches/outside_ci.toml by ``make pattern``, and its rows stand in signoff/pending.
+Each bench's ``minutes`` is its slowest run above times 1.3 for runs side by side and 1.5 for margin, rounded up: droop 8, hold 4, write 7, leakage 9, readphase 2 and column 33 (the access runs of commit 5bd3a8b took 17 CPU minutes before the trim predicted in one run).
+The pattern bench carries 130.
 
 The whole specification
 -----------------------
 
-At the costs measured, the whole specification would need about 1,440 CPU minutes: the pattern 700, the column 520, the model 50 (10 runs at its 5-minute budget), the short decks 75, the planted faults 75 (the droop fault's five runs, an LVS, a controller run and ten model runs), the controller's bench and flow 10, and the drawn column's configuration about 10.
-That is about 234 minutes of CI, 2.3 times too long.
+At the costs measured, the whole specification would need about 1,370 CPU minutes: the pattern 840 (12 runs of 70), the column 214, the model 50 (10 runs at its 5-minute budget), the short decks 75, the planted faults 75 (the droop fault's five runs, an LVS, a controller run and ten model runs), the controller's bench and flow 10, and the drawn column's configuration about 10.
+That is about 223 minutes of CI, 2.2 times too long.
 What must still be cut, in order:
 
-- the slice's cost a run, by keeping tmax at a quarter of the period's idle time and curing the clock-edge stop instead of capping tmax;
-- the trim, by a prediction that confirms in one slice run (the first run of every trim reads the latch output against SSL leaving the rail, which still missed at ss and tt);
-- the macro's 139 time points a 10 ns cycle, against 96 in the first short runs;
-- trapezoidal integration for the pattern, about 15% fewer iterations, once the whole typical pattern has been compared against Gear at reltol 1e-4 as R2 requires;
-- the testbench's flip-flop loads on the outputs that a run does not read.
+- the macro's 136 time points a 10 ns cycle, against 96 in the first short runs, and its stops, each of which reruns a part from the start;
+- trapezoidal integration for the pattern, once the whole typical pattern has been compared against Gear at reltol 1e-4 as R2 requires; that comparison was started on part 1 and stopped at the clock-edge stop, so it has no result yet;
+- the testbench's flip-flop loads, whose D pins a capacitor of 1.55 fF (the kit's figure) would stand in for;
+- the trim's second confirmation, by a prediction that allows for the close's spread from one read to the next.

@@ -73,7 +73,7 @@ Findings whose test comes with a later part say so.
      - serious
      - abstol 1e-9, vntol 1e-4 and chgtol 1e-13 flipped a held cell at a clock edge.
      - Times and margins within 1% of reltol 1e-4; cheaper settings for functional benches only after a whole-pattern check.
-     - Access, latch hold and droop run at reltol 1e-4. The trim and the pattern keep Gear at reltol 1e-3, the setting of the first landing; the whole-pattern comparison against reltol 1e-4 has not been run, so trapezoidal integration is not used.
+     - Access, latch hold and droop run at reltol 1e-4. The trim and the pattern keep Gear at reltol 1e-3, the setting of the first landing. The whole-pattern comparison against reltol 1e-4 was started on part 1 at tt and stopped at a clock-edge stop (doc/failures/slice_klu.rst), so it has no result, and trapezoidal integration is used only as the retry of a stopped deck.
    * - R3
      - serious
      - The strobe line spans a ratio of 1.4 with steps of 3 to 7%, so a guard step is a different margin at each code and code 7 cannot cover sf at 1.0 V.

@@ -29,6 +29,31 @@ def test_a_stopped_step_is_run_again_with_trapezoidal_integration(tmp_path, monk
     assert (tmp_path / "probe_gear.log").read_text() == "log 1"
 
 
+def test_a_second_stop_is_run_on_a_finer_grid_and_a_third_fails(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(deck, workdir, name):
+        decks.append(deck)
+        (tmp_path / f"{name}.log").write_text(f"log {len(decks)}")
+        raise ngspice.TimestepError("stopped")
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    monkeypatch.setattr(ngspice, "includes", lambda netlist: "")
+    with pytest.raises(ngspice.TimestepError):
+        bench.simulate(make_run(tmp_path), "slice", [Cycle()], 7, ["v(dout3)"], "probe", period_ns=10)
+    assert len(decks) == 3
+    assert "tran 0.25n 20n 0 0.25n" in decks[0] and "tran 0.2n 20n 0 0.2n" in decks[2]
+    assert "method=trap" not in decks[2]
+    assert (tmp_path / "probe_trap.log").read_text() == "log 2"
+
+
+def test_a_deck_without_one_transient_line_is_refused():
+    with pytest.raises(ValueError):
+        ngspice.finer("* no analysis\n.control\n.endc\n")
+    with pytest.raises(ValueError):
+        ngspice.finer("tran 1n 10n 0 1n\ntran 1n 20n 0 1n\n")
+
+
 def test_any_other_failure_is_not_retried(tmp_path, monkeypatch):
     def fake_run(deck, workdir, name):
         raise RuntimeError("ngspice failed")

@@ -31,13 +31,13 @@ def test_out_of_range_cycles_fail(cycle, trim):
         pin_levels(cycle, trim)
 
 
-def test_inputs_change_a_quarter_period_before_their_edge():
+def test_inputs_change_half_a_period_before_their_edge():
     points = waveforms([Cycle(), Cycle(write=(0, 1))], period_ns=10, trim=0, vdd=1.2)
     rise = [time for time, value in points["DIN0"] if value == 1.2]
-    assert rise == [pytest.approx(17.8)]
+    assert rise == [pytest.approx(15.3)]
     clock_highs = [time for time, value in points["CLK"] if value == 1.2]
     assert clock_highs[:2] == [pytest.approx(10.3), pytest.approx(15.0)]
-    assert points["WE"][-1] == (pytest.approx(17.8), 1.2)
+    assert points["WE"][-1] == (pytest.approx(15.3), 1.2)
 
 
 def write_dout(path, rows):

@@ -78,19 +78,40 @@ def cpu_seconds(log):
     return float(match.group(1)) if match else None
 
 
-def run_or_retry(deck, workdir, name):
-    """run(), and once more with trapezoidal integration where the time step stopped.
+# a finer time grid for the last attempt, so that no point falls where the first two stopped
+FINER_GRID = 0.8
 
-    Some mismatch samples of the slice stop at a clock edge under Gear whatever its tmax, and run
-    through with trapezoidal integration. The stopped log is kept as NAME_gear.log.
+
+def finer(deck, share=FINER_GRID):
+    """The deck with its transient's step and tmax scaled by `share`."""
+    lines, found = deck.split("\n"), 0
+    for index, line in enumerate(lines):
+        match = re.fullmatch(r"tran ([\d.e+-]+)n ([\d.e+-]+)n 0 ([\d.e+-]+)n", line.strip())
+        if match:
+            step, stop, tmax = (float(value) for value in match.groups())
+            lines[index] = f"tran {step * share:.4g}n {stop:.4g}n 0 {tmax * share:.4g}n"
+            found += 1
+    if found != 1:
+        raise ValueError(f"expected one 'tran STEPn STOPn 0 TMAXn' line, found {found}")
+    return "\n".join(lines)
+
+
+def run_or_retry(deck, workdir, name):
+    """run(), then where the time step stopped, once with trapezoidal integration and once more
+    with Gear on a finer grid.
+
+    Some decks of the slice and the macro stop at a clock edge, and each has run through with a
+    change of method or of tmax. The stopped logs are kept as NAME_gear.log and NAME_trap.log.
     """
-    try:
-        return run(deck, workdir, name)
-    except TimestepError as error:
-        print(f"{error}; run again with trapezoidal integration", file=sys.stderr)
-        workdir = Path(workdir).resolve()
-        (workdir / f"{name}.log").rename(workdir / f"{name}_gear.log")
-        lines = deck.split("\n")
-        start = lines.index(".control")
-        lines.insert(start + 1, "option method=trap")
-        return run("\n".join(lines), workdir, name)
+    workdir = Path(workdir).resolve()
+    lines = deck.split("\n")
+    lines.insert(lines.index(".control") + 1, "option method=trap")
+    attempts = [("gear", deck), ("trap", "\n".join(lines)), ("finer", finer(deck))]
+    for number, (kind, text) in enumerate(attempts):
+        try:
+            return run(text, workdir, name)
+        except TimestepError as error:
+            if number == len(attempts) - 1:
+                raise
+            print(f"{error}; run again ({attempts[number + 1][0]})", file=sys.stderr)
+            (workdir / f"{name}.log").rename(workdir / f"{name}_{kind}.log")

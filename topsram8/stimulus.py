@@ -6,10 +6,10 @@ PINS = (["CLK", "RE", "WE"] + [f"RA{i}" for i in range(6)] + [f"WA{i}" for i in 
         + [f"DIN{i}" for i in range(4)] + [f"TRIM{i}" for i in range(3)])
 OUTPUTS = [f"DOUT{i}" for i in range(4)]
 EDGE_NS = 0.3
-# Inputs change a quarter period before the edge that samples them, not on CLK's falling edge:
-# where both fell together, Gear stopped with 'timestep too small' in the clock's input buffer
-# as the input flip-flops' masters opened (doc/failures/slice_klu.rst).
-SETUP_SHARE = 0.25
+# Inputs change half a period before the edge that samples them, on CLK's falling edge. A quarter
+# period ran the stopped decks through, but misread 16 bits of the tt pattern's part 2
+# (doc/failures/input_timing.rst), so the bench keeps the timing its passing runs had.
+SETUP_SHARE = 0.5
 LOAD_FF = 20
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -50,7 +50,7 @@ def pin_levels(cycle, trim):
 
 
 def waveforms(cycles, period_ns, trim, vdd, high=0.5):
-    """PWL points for every input pin, with inputs changing a quarter period before their edge.
+    """PWL points for every input pin, with inputs changing half a period before their edge.
 
     `trim` is one code for the run or a list with one code a cycle; `high` is CLK's share high.
     """

@@ -31,4 +31,6 @@ The direct drive did not carry every deck either.
 In `make pattern` at tt on the new testbench, part 1 stopped under Gear at 505.1 ns and again with the trapezoidal retry at 135.6 ns, each time with trouble at the internal node of the CLK buffer, and two farthest-cell samples at ss stopped the same way (trapezoidal retry carried both).
 With every node saved up to the stop of sample 10 (220.85 ns), the last accepted step was 0.14 ns long, and in it the master of the WA2 input flip-flop swung from 0.70 to 0.08 V: the testbench changed every input on CLK's falling edge, so each cycle the masters opened and their inputs moved in the same fraction of a nanosecond.
 The same deck ran through with the inputs moved 2 ns later, as it also did with a stronger CLK buffer or first-order Gear, so the stop depends on where the time points fall, and no one node is at fault.
-The testbench now changes the inputs a quarter period before the edge that samples them (2.5 ns of setup at 100 MHz), away from the falling edge.
+Moving the inputs to a quarter period before their edge ran every stopped deck tried through, but it misread bits of the pattern (input_timing.rst), so the testbench keeps them on the falling edge.
+Instead, a deck that stops under Gear is run again with trapezoidal integration, and if that stops too, with Gear at 0.8 times the step and tmax: the stopped farthest-cell deck of sample 5 at 0.9 V (gear at 410.8 ns, trapezoidal at 60.9 ns) ran through at a tmax of 2 ns instead of 2.5 ns.
+Each retry reruns the deck from the start, and the bench says so on its error output.

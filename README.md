@@ -34,15 +34,18 @@ In standby every SL is grounded.
 ## Results
 
 Every figure so far comes from the schematic with estimated wire loads; the critical column is not drawn yet.
-The pattern and column benches are out of CI for their CPU cost (doc/cpu.rst), so their rows stand in signoff/pending, and every figure here names the run that made it.
+The pattern bench is out of CI for its CPU cost (doc/cpu.rst), so its rows stand in signoff/pending; every figure here names the run that made it.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Pattern errors, part 1, tt, 1.2 V, 100 MHz | 0 of 416 bits (104 reads) | 0 | first pattern run (`signoff sim` of the pattern bench at tt), first circuits with binary strobe legs and a clock-ended read phase |
-| Read errors, 4 reads after 4 writes, tt, 1.2 V, 100 MHz, code 3, present circuits | 0 of 16 bits | 0 | `make smoke` |
-| Trimmed code, tt and ss (first passing code + 1), found at 1.0 V, 25 MHz, 25 C | 4 and 5 | 1 to 7 | `make pattern`; pattern at ss, 1.0 V, 40 ns, by hand |
-| Read access, ss, 1.08 V, 0 C | 3.8 ns | 6 ns | column bench at ss, 0 C (`signoff sim`), first circuits |
-| Strobe delay, codes 0 to 7, tt, 1.0 V | 0.87 to 1.97 ns, steps 11.5 to 13.5% | 10 to 15% a step | slice runs of `make strobe` (doc/strobe.rst) |
+| Pattern errors, tt, 1.2 V, 100 MHz | part 2: 0 of 416 bits (104 reads); part 1: no result (stopped under Gear and trapezoidal integration) | 0 | `make pattern`, commit c9bdcfb |
+| Energy of one read and one write, row-incremental pass, tt, 1.2 V | 1.023 pJ (part 2) | 3 pJ | `make pattern`, commit c9bdcfb |
+| Trimmed code at tt (first passing code + 1), found at 1.0 V, 25 MHz, 25 C | 4 | 1 to 7 | `make pattern` |
+| Read access, ss, 1.08 V, 0 C and 85 C, trimmed code 5 | 3.81 and 4.11 ns | 6 ns | `make column` on commit 30f5940; in CI from this landing |
+| Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples | 0 errors (codes 5 and 6) | 0 | column bench, `signoff sim ... column --corner ss --at vdd=1.0 --at period_ns=40` on commit c9bdcfb; in CI from this landing |
+| Farthest cell at 0.9 V, 10 MHz, ss (stretch) | 1 bit wrong in samples 6 and 7 of 8 (doc/failures/column_0v9.rst) | 0 | column bench at 0.9 V on commit bd2ce00; in CI from this landing |
+| Strobe delay, codes 0 to 7, 20 conditions | steps 10.5 to 15.7% | 10 to 15% a step | `make strobe` (doc/strobe.rst) |
+| Lowest passing code at 1.0 V, 25 MHz, 25 C | 3 or 4 at every corner; 5 for the 3-sigma slow cell at ss and sf | 1 to 6 | `make strobe` |
 | Unselected RBL droop, worst case (write under read), every corner | 19 to 28 mV | 150 mV | CI (droop deck) |
 | Hold noise margin, mean - 6 sigma, 1.0 V, every corner | 323 mV at worst (ff) | 100 mV | CI (hold deck, doc/margins.rst) |
 | Write margin, mean - 6 sigma, 1.0 V, every corner | 132 mV at worst (sf) | 100 mV | CI (write deck, doc/margins.rst) |
@@ -87,7 +90,7 @@ In a cycle with RE low, SDE is asserted and every SL is grounded.
 The delay line has four current-starved stages whose nMOS legs are switched by a thermometer decode of TRIM, so each code is 10 to 15% slower than the one below (doc/strobe.rst).
 The code is trimmed once, at wafer sort: 1.0 V, 25 MHz, 25 C.
 The trim search (topsram8/trim.py) runs on the slice, the macro's periphery with the critical column 15 and the other columns as loads.
-One pass reads the column's eight discharging cells at code 7 and notes when each sense latch output falls, and reads at codes 0 to 6 to note when the latches close.
+One pass reads the column's sixteen cells in the order the confirmation uses: the eight discharging cells at code 7, to note when each sense latch output starts to fall, and the cells between them at codes 0 to 7, to note when the latches close (SSLB rising).
 The predicted code is then confirmed: every cell of the column's checkerboard must read right at the code, each read rewriting the word read before it, and the slowest cell must fail at the code below (after one RE-low cycle for the code change).
 Where the two disagree the search steps, and it returns the first passing code plus one guard step, saturating at 7.
 The benches hold that code at their own supply and temperature.
@@ -118,7 +121,7 @@ make setup test      # the tests
 ```
 
 `.ci/run` builds the netlists from the schematics, runs the tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
-The pattern bench is not in signoff/ yet: one part costs about 55 to 65 CPU minutes with its trim, and the twelve runs of its rows would take CI past 100 minutes, so it runs from benches/pattern.toml by `make pattern` and its rows stand in signoff/pending.
-It also holds the column bench (`make column`), whose 26 runs cost 20 to 30 CPU minutes each with their trims.
-CI was predicted at 13 minutes from the CPU table in doc/cpu.rst and took 7.0 and 7.9 minutes in two runs on a fresh clone.
+The pattern bench is not in signoff/ yet: one part costs about 70 CPU minutes with its trim, and the twelve runs of its rows would take CI past 100 minutes, so it runs from benches/outside_ci.toml by `make pattern` and its rows stand in signoff/pending.
+The column bench (`make column` runs its access rows) is in CI from this landing: its 26 runs cost 6 to 13 CPU minutes each with their trims.
+CI was predicted at 48 minutes from the CPU table in doc/cpu.rst.
 The specification aims at 30 minutes for CI. That cannot be reached while every slice run costs minutes of PSP evaluations and the pattern rows need the whole macro at six conditions (doc/cpu.rst).
