@@ -100,8 +100,9 @@ def run_or_retry(deck, workdir, name):
     """run(), then where the time step stopped, once with trapezoidal integration and once more
     with Gear on a finer grid.
 
-    Some decks of the slice and the macro stop at a clock edge, and each has run through with a
-    change of method or of tmax. The stopped logs are kept as NAME_gear.log and NAME_trap.log.
+    Some decks of the slice and the macro stop at a clock edge; every stopped deck tried so far ran
+    through after a change of method or of tmax, though the cause is not found. Each attempt
+    starts again from time 0. The stopped logs are kept as NAME_gear.log and NAME_trap.log.
     """
     workdir = Path(workdir).resolve()
     lines = deck.split("\n")

@@ -83,8 +83,9 @@ def testbench(cycles, period_ns, trim, vdd, top, saves, initial=None, extra="", 
     lines = [f".include {STDCELLS}", "",
              "* supplies, the drivers on their own so that the macro's energy is read alone",
              f"VDD VDD 0 {vdd}", f"VDRV VDRV 0 {vdd}", ""]
-    # Each source drives its buffer's input directly: a series resistor made a node of about
-    # 1 ps on which Gear stopped with 'timestep too small' after some clock edges.
+    # Each source drives its buffer's input directly. A series resistor made a node of about 1 ps,
+    # where Gear stopped after some clock edges; without it the stops moved into the CLK buffer
+    # (doc/failures/slice_klu.rst), so the benches retry a stopped deck instead.
     lines.append("* inputs through a kit buffer")
     for pin, points in waveforms(cycles, period_ns, trim, vdd, high).items():
         lines.append(f"V{pin} B{pin} 0 PWL({pwl(points)})")
