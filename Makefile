@@ -5,7 +5,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST_DIR = build/netlist
 NETLISTS = $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: netlists setup test smoke pattern column strobe signoff clean
+.PHONY: netlists setup test smoke pattern column strobe signoff clean layout
 
 netlists: $(NETLISTS)
 
@@ -42,3 +42,7 @@ clean:
 
 strobe: netlists
 	python3 -m topsram8.strobe
+
+# the critical column's layout, drawn from nothing into build/layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/column.tcl </dev/null

@@ -62,14 +62,14 @@ XDUT CLK RE WE RA0 RA1 RA2 RA3 RA4 RA5
 + WA0 WA1 WA2 WA3 WA4 WA5
 + DIN0 DIN1 DIN2 DIN3 TRIM0 TRIM1 TRIM2 DOUT0 DOUT1 DOUT2 DOUT3 VDD 0 slice
 
-* each output drives a kit flip-flop and wiring
-XLDOUT0 QDOUT0 QNDOUT0 CLK DOUT0 VDRV VDRV 0 sg13g2_dfrbp_1
+* each output drives a kit flip-flop's D pin and wiring
+CLDOUT0 DOUT0 0 2.65f
 CDOUT0 DOUT0 0 20f
-XLDOUT1 QDOUT1 QNDOUT1 CLK DOUT1 VDRV VDRV 0 sg13g2_dfrbp_1
+CLDOUT1 DOUT1 0 2.65f
 CDOUT1 DOUT1 0 20f
-XLDOUT2 QDOUT2 QNDOUT2 CLK DOUT2 VDRV VDRV 0 sg13g2_dfrbp_1
+CLDOUT2 DOUT2 0 2.65f
 CDOUT2 DOUT2 0 20f
-XLDOUT3 QDOUT3 QNDOUT3 CLK DOUT3 VDRV VDRV 0 sg13g2_dfrbp_1
+CLDOUT3 DOUT3 0 2.65f
 CDOUT3 DOUT3 0 20f
 
 * read-clock latch reset

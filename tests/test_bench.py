@@ -10,7 +10,7 @@ def make_run(tmp_path):
                      seed=1, folder=tmp_path)
 
 
-def test_a_stopped_step_is_run_again_with_trapezoidal_integration(tmp_path, monkeypatch):
+def test_a_stopped_step_is_run_again_on_a_finer_grid(tmp_path, monkeypatch):
     decks = []
 
     def fake_run(deck, workdir, name):
@@ -25,11 +25,12 @@ def test_a_stopped_step_is_run_again_with_trapezoidal_integration(tmp_path, monk
     monkeypatch.setattr(ngspice, "includes", lambda netlist: "")
     bench.simulate(make_run(tmp_path), "slice", [Cycle()], 7, ["v(dout3)"], "probe")
     assert [name for name, _ in decks] == ["probe", "probe"]
-    assert "method=trap" not in decks[0][1] and ".control\noption method=trap\n" in decks[1][1]
-    assert (tmp_path / "probe_gear.log").read_text() == "log 1"
+    assert "tran 0.25n 20n 0 0.25n" in decks[0][1] and "tran 0.2n 20n 0 0.2n" in decks[1][1]
+    assert "\noption klu\noption method=gear\n" in decks[1][1]
+    assert (tmp_path / "probe_first.log").read_text() == "log 1"
 
 
-def test_a_second_stop_is_run_on_a_finer_grid_and_a_third_fails(tmp_path, monkeypatch):
+def test_a_second_stop_is_run_with_trapezoidal_integration_and_a_third_fails(tmp_path, monkeypatch):
     decks = []
 
     def fake_run(deck, workdir, name):
@@ -42,9 +43,9 @@ def test_a_second_stop_is_run_on_a_finer_grid_and_a_third_fails(tmp_path, monkey
     with pytest.raises(ngspice.TimestepError):
         bench.simulate(make_run(tmp_path), "slice", [Cycle()], 7, ["v(dout3)"], "probe", period_ns=10)
     assert len(decks) == 3
-    assert "tran 0.25n 20n 0 0.25n" in decks[0] and "tran 0.2n 20n 0 0.2n" in decks[2]
-    assert "method=trap" not in decks[2]
-    assert (tmp_path / "probe_trap.log").read_text() == "log 2"
+    assert "method=trap" not in decks[0] + decks[1]
+    assert "tran 0.25n 20n 0 0.25n" in decks[2] and "\noption klu\noption method=trap\n" in decks[2]
+    assert (tmp_path / "probe_finer.log").read_text() == "log 2"
 
 
 def test_a_deck_without_one_transient_line_is_refused():

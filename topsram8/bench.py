@@ -9,10 +9,17 @@ from . import ngspice
 from .stimulus import control, testbench
 from .waves import Waves
 
-# Sparse, not KLU: KLU stopped slice runs at ss and ff with 'timestep too small' at the first step
-FUNCTIONAL = "sparse"
+
+@dataclass(frozen=True)
+class Solver:
+    """ngspice options of a transient, and its tmax as a share of the clock period."""
+    options: str
+    tmax_share: float = 1 / 40
+
+
+FUNCTIONAL = Solver("klu")
 # figures judged as times
-TIMING = "sparse reltol=1e-4"
+TIMING = Solver("klu reltol=1e-4")
 
 
 @dataclass
@@ -71,6 +78,6 @@ def simulate(run, top, cycles, codes, saves, name, initial=None, options=FUNCTIO
     deck += ngspice.includes(run.netlist)
     deck += testbench(cycles, period_ns, codes, vdd, top, saves, initial, high=high)
     stop = period_ns * (len(cycles) + 1)
-    deck += control(stop, period_ns, options, f"{name}.txt", "rusage all")
+    deck += control(stop, period_ns, options.options, f"{name}.txt", "rusage all", options.tmax_share)
     log = ngspice.run_or_retry(deck, run.folder, name)
     return Waves(run.folder / f"{name}.txt"), log

@@ -96,18 +96,28 @@ def finer(deck, share=FINER_GRID):
     return "\n".join(lines)
 
 
+def with_method(deck, method):
+    """The deck with an integration method set after its own options, so that it wins."""
+    lines = deck.split("\n")
+    start = lines.index(".control")
+    last = max(index for index, line in enumerate(lines) if index > start and line.startswith("option "))
+    lines.insert(last + 1, f"option method={method}")
+    return "\n".join(lines)
+
+
 def run_or_retry(deck, workdir, name):
-    """run(), then where the time step stopped, once with trapezoidal integration and once more
-    with Gear on a finer grid.
+    """run(), then where the time step stopped, once more with Gear on a finer grid and last with
+    trapezoidal integration.
 
     Some decks of the slice and the macro stop at a clock edge; every stopped deck tried so far ran
-    through after a change of method or of tmax, though the cause is not found. Each attempt
-    starts again from time 0. The stopped logs are kept as NAME_gear.log and NAME_trap.log.
+    through after a change of tmax or of method, though the cause is not found. Trapezoidal
+    integration comes last because it flipped unselected cells in one macro run
+    (doc/failures/trapezoidal_cell_flips.rst). Each attempt starts again from time 0, and the
+    stopped logs are kept as NAME_first.log and NAME_finer.log.
     """
     workdir = Path(workdir).resolve()
-    lines = deck.split("\n")
-    lines.insert(lines.index(".control") + 1, "option method=trap")
-    attempts = [("gear", deck), ("trap", "\n".join(lines)), ("finer", finer(deck))]
+    gear = with_method(deck, "gear")
+    attempts = [("first", deck), ("finer", finer(gear)), ("trap", with_method(deck, "trap"))]
     for number, (kind, text) in enumerate(attempts):
         try:
             return run(text, workdir, name)

@@ -11,6 +11,8 @@ EDGE_NS = 0.3
 # (doc/failures/input_timing.rst), so the bench keeps the timing its passing runs had.
 SETUP_SHARE = 0.5
 LOAD_FF = 20
+# largest D-pin capacitance of sg13g2_dfrbp_1 in the kit's typical Liberty (fall, 1.2 V, 25 C)
+FLOP_PIN_FF = 2.65
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -94,9 +96,11 @@ def testbench(cycles, period_ns, trim, vdd, top, saves, initial=None, extra="", 
               f"XDUT CLK RE WE {' '.join(PINS[3:9])}",
               f"+ {' '.join(PINS[9:15])}",
               f"+ {' '.join(PINS[15:])} {' '.join(OUTPUTS)} VDD 0 {top}", ""]
-    lines.append("* each output drives a kit flip-flop and wiring")
+    # The flip-flop that takes each output is stood in for by its D pin's capacitance, since
+    # its four copies were 136 of the slice's 1,580 devices.
+    lines.append("* each output drives a kit flip-flop's D pin and wiring")
     for name in OUTPUTS:
-        lines.append(f"XL{name} Q{name} QN{name} CLK {name} VDRV VDRV 0 sg13g2_dfrbp_1")
+        lines.append(f"CL{name} {name} 0 {FLOP_PIN_FF}f")
         lines.append(f"C{name} {name} 0 {LOAD_FF}f")
     # The read clock's latch closes a loop through the delay line, and the operating point
     # failed to converge at ff and ss unless the latch starts reset.
@@ -109,9 +113,9 @@ def testbench(cycles, period_ns, trim, vdd, top, saves, initial=None, extra="", 
     return "\n".join(lines) + "\n"
 
 
-def control(stop_ns, period_ns, options, written, after=""):
+def control(stop_ns, period_ns, options, written, after="", tmax_share=1 / 40):
     """The .control block: one thread, tmax scaled with the period, data written as text."""
-    step = period_ns / 40
+    step = period_ns * tmax_share
     return "\n".join([
         ".control", "set num_threads=1", f"option {options}",
         f"tran {step:.4g}n {stop_ns:.4g}n 0 {step:.4g}n",
