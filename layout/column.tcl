@@ -4,6 +4,7 @@ drc off
 snap internal
 file mkdir build/layout
 cd build/layout
+file delete {*}[glob -nocomplain *.mag]
 
 # drawing helpers, coordinates in um
 set dx 0.0
@@ -37,7 +38,7 @@ proc via2 {x y} {
 # via2 and via3 stacked, with a Metal3 landing large enough for M3.d
 proc via23 {x y} {
     rect metal2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.185}] [expr {$x + 0.2}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
     rect metal4 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
     cut via2 $x $y 0.1
     cut via3 $x $y 0.1
@@ -134,11 +135,13 @@ rect metal1 -0.13 1.02 0.335 1.18
 # Metal1: word lines and read port
 rect metal1 -0.915 1.785 -0.515 2.015
 rect metal1 0.515 0.985 0.915 1.215
-rect metal1 1.915 0.405 2.075 1.295
-rect metal1 1.89 1.005 2.1 1.295
 rect metal1 2.285 0.49 2.55 0.85
-rect metal1 1.915 1.625 2.075 1.885
-rect metal1 1.915 1.65 2.55 1.86
+rect metal1 1.89 1.455 2.1 1.885
+
+# RBL leaves the M8 drain around the SL contact to its riser at the cell's edge
+rect metal1 1.915 0.405 2.075 1.23
+rect metal1 1.915 1.03 2.51 1.23
+rect metal1 2.3 1.03 2.51 2.175
 
 # contacts
 foreach {x y} {-1.175 0.65 -1.175 1.5 -1.175 2.35 1.175 0.65 1.175 1.5 1.175 2.35 1.995 0.535 1.995 1.755} {
@@ -151,23 +154,25 @@ foreach {x y} {0.0 1.1 0.0 1.9 -0.715 1.9 0.715 1.1 1.585 1.5 2.365 0.705} {
     cut polycont $x $y
 }
 
-# vertical tracks: WBL, VDD, WBLB, VSS shield, RBL; SL on Metal4
+# vertical tracks: WBL, VDD, WBLB, VSS shield, SL; RBL on Metal4
 vtrack metal2 -1.175 0 3.0
 vtrack metal2 0.0 0 3.0
 vtrack metal2 1.175 0 3.0
 vtrack metal2 1.585 0 3.0
 vtrack metal2 1.995 0 3.0
 vtrack metal4 2.405 0 3.0
-foreach {x y} {-1.175 2.35 1.175 0.65 0.0 0.65 0.0 2.35 1.585 0.26 1.585 2.35 1.995 1.15} {
+foreach {x y} {-1.175 2.35 1.175 0.65 0.0 0.65 0.0 2.35 1.585 0.26 1.585 2.35 1.995 1.6} {
     cut via1 $x $y 0.1
 }
 
-# word-line risers to Metal3, SL riser to Metal4
+# word-line risers to Metal3, RBL riser to Metal4
+# The RBL via sits 0.43 um above the SL via. Magic's GDS reader merges via1 cuts
+# that stand side by side at the 0.22 um minimum, which would short RBL to SL.
 vtrack metal2 -0.715 1.33 2.07
 vtrack metal2 0.715 0.955 1.995
 vtrack metal2 2.405 0.56 1.295
-vtrack metal2 2.405 1.61 2.545
-foreach {x y} {-0.715 1.9 0.715 1.1 2.405 0.705 2.405 1.755} {
+vtrack metal2 2.405 1.885 2.605
+foreach {x y} {-0.715 1.9 0.715 1.1 2.405 0.705 2.405 2.03} {
     cut via1 $x $y 0.1
 }
 foreach {x y} {-0.715 1.85 0.715 1.85 2.405 1.15 2.405 2.4} {
@@ -183,178 +188,253 @@ htrack metal3 1.85 -1.4 2.6
 save bitcell
 
 # ---------------------------------------------------------------------------
-# periphery: one transistor a row, gate contact on the right, source, gate and
-# drain each on its own Metal1 lane out to the Metal2 column of its net
+# periphery: pmos strip on the left in the N-well, nmos strip on the right.
+# A block is a list of levels 0.37 um apart, each a contact row or a gate row
+# across both strips, and every net has a Metal2 column it reaches by Metal1.
 
 set dx 0.0
 set dy 0.0
-set ycur -1.3
-set run_type ""
+set xp 1.69
+set xn 2.42
+set ytop -0.14
 
-proc column_x {index} {return [expr {0.225 + 0.41 * $index}]}
+# a net's column, or the one after @ in names such as SSLB@3.395
+proc column_x {net} {
+    global cols
+    lassign [split $net @] name x
+    if {$x eq ""} {set x $cols($name)}
+    return $x
+}
 
 proc lane {net y x1 x2} {
-    global cols spans
-    set x [column_x $cols($net)]
+    global spans
+    set x [column_x $net]
     set lo [expr {min($x1, $x - 0.145)}]
     set hi [expr {max($x2, $x + 0.145)}]
-    if {$hi - $lo < 0.6} {set lo [expr {$hi - 0.6}]}
+    if {$hi - $lo < 0.6} {
+        set mid [expr {($lo + $hi) / 2.0}]
+        set lo [expr {$mid - 0.3}]
+        set hi [expr {$mid + 0.3}]
+    }
     rect metal1 $lo [expr {$y - 0.08}] $hi [expr {$y + 0.08}]
     via1 $x $y
-    lappend spans($net) $y
+    lappend spans([lindex [split $net @] 0]@$x) $y
 }
 
-# N-well over each run of pmos rows; nmos keeps 0.31 um from it
-proc start_row {type} {
-    global ycur run_type run_top
-    set well [expr {$type eq "pmos" ? "nwell" : "pwell"}]
-    if {$run_type ne "" && $well ne $run_type} {
-        close_run
-        set ycur [expr {$ycur - 0.45}]
+# p pieces grow left from xp, n pieces right from xn
+proc strip {side width} {
+    global xp xn
+    if {$side eq "p"} {return [list [expr {$xp - $width}] $xp]}
+    return [list $xn [expr {$xn + $width}]]
+}
+
+proc gate_width {level side} {
+    if {[lindex $level 0] ne "g"} {return 0}
+    set gate [lindex $level [expr {$side eq "p" ? 1 : 2}]]
+    if {$gate eq ""} {return 0}
+    return [lindex $gate 1]
+}
+
+# half the length a gate row adds beyond the 0.13 um pitch
+proc extra {level} {
+    set length 0.13
+    if {[lindex $level 0] eq "g"} {
+        foreach gate [lrange $level 1 2] {
+            if {[llength $gate] > 2} {set length [expr {max($length, [lindex $gate 2])}]}
+        }
     }
-    if {$run_type ne $well} {set run_top $ycur}
-    set run_type $well
+    return [expr {($length - 0.13) / 2.0}]
 }
 
-proc close_run {} {
-    global ycur run_type run_top
-    if {$run_type eq "nwell"} {
-        rect nwell 1.2 [expr {$ycur + 0.25 - 0.31}] 3.0 [expr {$run_top + 0.31}]
+# contacts: NET, +NET for a well tap, - for a node left uncontacted
+proc contact_row {level above below y} {
+    set pieces {}
+    foreach side {p n} net [lrange $level 1 2] {
+        if {$net eq "" || $net eq "-"} {continue}
+        if {[string index $net 0] eq "+"} {
+            set net [string range $net 1 end]
+            set width 0.9
+            set diff [expr {$side eq "p" ? "nsd" : "psd"}]
+        } else {
+            set width [expr {max(0.3, [gate_width $above $side], [gate_width $below $side])}]
+            set diff [expr {$side eq "p" ? "pdiff" : "ndiff"}]
+        }
+        lassign [strip $side $width] x1 x2
+        rect $diff $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+        rect [dict get {pdiff pdiffc ndiff ndiffc nsd nsc psd psc} $diff] \
+            [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+        lappend pieces [list $net [expr {$x1 + 0.02}] [expr {$x2 - 0.02}]]
     }
-    set run_type ""
+    if {[llength $pieces] == 2 && [lindex $pieces 0 0] eq [lindex $pieces 1 0]} {
+        set pieces [list [list [lindex $pieces 0 0] [lindex $pieces 0 1] [lindex $pieces 1 2]]]
+    }
+    foreach piece $pieces {lane [lindex $piece 0] $y [lindex $piece 1] [lindex $piece 2]}
 }
 
-proc mos {type width length source gate drain} {
-    global ycur
-    start_row $type
-    set diff [expr {$type eq "nmos" ? "ndiff" : "pdiff"}]
-    set contact [expr {$type eq "nmos" ? "ndiffc" : "pdiffc"}]
-    set stretch [expr {($length - 0.13) / 2.0}]
-    set yd [expr {$ycur - 0.15}]
-    set yg [expr {$yd - 0.37 - $stretch}]
-    set ys [expr {$yg - 0.37 - $stretch}]
-    set x2 [expr {2.0 + $width / 2.0}]
-    set x1 [expr {$x2 - max($width, 0.3)}]
-
-    # diffusion, dog-bone where the device is narrower than a contact
-    rect $diff $x1 [expr {$ys - 0.15}] $x2 [expr {$ys + 0.15}]
-    rect $diff $x1 [expr {$yd - 0.15}] $x2 [expr {$yd + 0.15}]
-    rect $diff [expr {$x2 - $width}] [expr {$ys + 0.15}] $x2 [expr {$yd - 0.15}]
-    rect $contact [expr {$x1 + 0.07}] [expr {$ys - 0.08}] [expr {$x2 - 0.07}] [expr {$ys + 0.08}]
-    rect $contact [expr {$x1 + 0.07}] [expr {$yd - 0.08}] [expr {$x2 - 0.07}] [expr {$yd + 0.08}]
-
-    # gate and its contact
-    set half [expr {max($length, 0.3) / 2.0}]
-    rect poly [expr {$x2 - $width - 0.18}] [expr {$yg - $length / 2.0}] [expr {$x2 + 0.37}] [expr {$yg + $length / 2.0}]
-    rect poly [expr {$x2 + 0.07}] [expr {$yg - $half}] [expr {$x2 + 0.37}] [expr {$yg + $half}]
-    cut polycont [expr {$x2 + 0.22}] $yg
-
-    lane $source $ys [expr {$x1 + 0.02}] [expr {$x2 - 0.02}]
-    lane $gate $yg [expr {$x2 + 0.09}] [expr {$x2 + 0.35}]
-    lane $drain $yd [expr {$x1 + 0.02}] [expr {$x2 - 0.02}]
-    set ycur [expr {$ys - 0.4}]
+# gates: {net width ?length? ?pad?}, the pad l or m on the p side, m or r on the n side;
+# one net on both sides makes one poly line
+proc gate_row {p n y above below} {
+    global xp xn
+    set shared [expr {$p ne "" && $n ne "" && [lindex $p 0] eq [lindex $n 0]}]
+    set middle [expr {($xp + $xn) / 2.0}]
+    foreach side {p n} gate [list $p $n] {
+        if {$gate eq ""} {continue}
+        lassign $gate net width length pad
+        if {$length eq ""} {set length 0.13}
+        lassign [strip $side $width] x1 x2
+        rect [expr {$side eq "p" ? "pdiff" : "ndiff"}] $x1 $below $x2 $above
+        set left [expr {$x1 - 0.18}]
+        set right [expr {$x2 + 0.18}]
+        if {$shared && $side eq "p"} {set right $middle}
+        if {$shared && $side eq "n"} {set left $middle}
+        switch $pad {
+            l {set cx [expr {$x1 - 0.22}]}
+            m {set cx [expr {$side eq "p" ? $xp + 0.22 : $xn - 0.22}]}
+            r {set cx [expr {$x2 + 0.22}]}
+            default {set cx ""}
+        }
+        if {$cx ne ""} {
+            set left [expr {min($left, $cx - 0.15)}]
+            set right [expr {max($right, $cx + 0.15)}]
+            set half [expr {max($length, 0.3) / 2.0}]
+            rect poly [expr {$cx - 0.15}] [expr {$y - $half}] [expr {$cx + 0.15}] [expr {$y + $half}]
+            cut polycont $cx $y
+            lane $net $y [expr {$cx - 0.13}] [expr {$cx + 0.13}]
+        }
+        rect poly $left [expr {$y - $length / 2.0}] $right [expr {$y + $length / 2.0}]
+    }
 }
 
-proc tap {type net} {
-    global ycur
-    start_row [expr {$type eq "nsd" ? "pmos" : "nmos"}]
-    set y [expr {$ycur - 0.15}]
-    rect $type 1.6 [expr {$ycur - 0.3}] 2.6 $ycur
-    rect [string index $type 0]sc 1.67 [expr {$y - 0.08}] 2.53 [expr {$y + 0.08}]
-    lane $net $y 1.62 2.58
-    set ycur [expr {$ycur - 0.55}]
-}
-
-# Metal2 column for every net of the block, one via a lane
+# Metal2 column for every net of the block, from its first via to its last
 proc tracks {} {
     global spans cols
-    foreach net [array names spans] {
-        set x [column_x $cols($net)]
-        set top [expr {[tcl::mathfunc::max {*}$spans($net)] + 0.145}]
-        set bottom [expr {[tcl::mathfunc::min {*}$spans($net)] - 0.145}]
+    set ends {}
+    foreach key [lsort [array names spans]] {
+        lassign [split $key @] net x
+        set top [expr {[tcl::mathfunc::max {*}$spans($key)] + 0.145}]
+        set bottom [expr {[tcl::mathfunc::min {*}$spans($key)] - 0.145}]
         if {$top - $bottom < 0.72} {set bottom [expr {$top - 0.72}]}
         vtrack metal2 $x $bottom $top
-        lappend used($cols($net)) [list $bottom $top $net]
-        set ends($net) [list $x $bottom $top]
+        lappend used($x) [list $bottom $top $net]
+        if {[info exists cols($net)] && $x == $cols($net)} {dict set ends $net [list $x $bottom $top]}
     }
-    foreach index [array names used] {
-        set pieces [lsort -real -index 0 $used($index)]
+    foreach x [array names used] {
+        set pieces [lsort -real -index 0 $used($x)]
         for {set i 1} {$i < [llength $pieces]} {incr i} {
             lassign [lindex $pieces [expr {$i - 1}]] b0 t0 n0
             lassign [lindex $pieces $i] b1 t1 n1
-            if {$b1 < $t0 + 0.21} {error "column $index: $n0 and $n1 overlap"}
+            if {$b1 < $t0 + 0.21} {error "column $x: $n0 and $n1 overlap"}
         }
     }
-    return [array get ends]
+    return $ends
 }
 
-proc block {name columns rows} {
-    global cols spans ends ycur
+# levels: {c P N} contacts, {g P N} gates, {s ?{net x1 x2}?} a spacer, which can
+# carry a Metal1 strap between two columns of one net
+proc block {name columns levels} {
+    global cols spans ends ytop
     load $name
     array unset cols
     array unset spans
-    array set cols {VDD 3 VSS 7}
+    array set cols {VDD 1.4 VSS 2.985}
     array set cols $columns
-    foreach row $rows {{*}$row}
-    close_run
+
+    set heights {}
+    set y [expr {$ytop - 0.46}]
+    foreach level $levels {
+        if {[llength $heights]} {set y [expr {$y - 0.37 - $last - [extra $level]}]}
+        lappend heights $y
+        set last [extra $level]
+    }
+
+    for {set i 0} {$i < [llength $levels]} {incr i} {
+        set level [lindex $levels $i]
+        set y [lindex $heights $i]
+        set above [lindex $levels [expr {$i - 1}]]
+        set below [lindex $levels [expr {$i + 1}]]
+        switch [lindex $level 0] {
+            c {contact_row $level $above $below $y}
+            g {gate_row [lindex $level 1] [lindex $level 2] $y \
+                   [lindex $heights [expr {$i - 1}]] [lindex $heights [expr {$i + 1}]]}
+            s {
+                if {[llength $level] > 1} {
+                    lassign [lindex $level 1] net x1 x2
+                    lane $net@$x1 $y $x1 $x2
+                    lane $net@$x2 $y $x1 $x2
+                }
+            }
+        }
+    }
+
+    set bottom [expr {$y - 0.46}]
+    rect nwell 0.1 $bottom 2.0 $ytop
     set ends($name) [tracks]
+    set ytop $bottom
     save $name
 }
 
-block precharge {RBL 8 PCB 1} {
-    {mos pmos 0.6 0.13 VDD PCB RBL}
-    {tap nsd VDD}
+# precharge and sense stage share the RBL diffusion, so they are one block
+block sense {RBL 3.805 PCB 0.635 SN 1.865 LN 1.865 SSL 2.275 SO 2.275 SSLB 0.225} {
+    {c VDD {}}
+    {g {PCB 0.6 0.13 l} {}}
+    {c RBL {}}
+    {g {SN 0.15 1.0 m} {}}
+    {c VDD VSS}
+    {g {RBL 0.6} {RBL 0.15 0.26 r}}
+    {c SN SN}
+    {g {SSLB 0.3 0.13 l} {SSL 0.3 0.13 m}}
+    {c LN LN}
+    {g {SSL 0.15 0.13 m} {SSLB@3.395 0.15 0.13 r}}
+    {c - -}
+    {g {SO 0.15} {SO 0.15 0.13 m}}
+    {c VDD VSS}
+    {g {LN 0.6 0.13 m} {LN 0.3}}
+    {c SO SO}
+    {s {SSLB 0.225 3.395}}
+    {c +VDD +VSS}
 }
 
-block sense {RBL 8 SN 0 LN 1 SO 2 SSL 4 SSLB 5 F1 6 F2 6} {
-    {mos pmos 0.6 0.13 VDD RBL SN}
-    {mos pmos 0.15 1.0 VDD SN RBL}
-    {mos pmos 0.3 0.13 LN SSLB SN}
-    {mos pmos 0.6 0.13 VDD LN SO}
-    {mos pmos 0.15 0.13 VDD SO F1}
-    {mos pmos 0.15 0.13 F1 SSL LN}
-    {tap nsd VDD}
-    {mos nmos 0.3 0.13 LN SSL SN}
-    {mos nmos 0.3 0.13 VSS LN SO}
-    {mos nmos 0.15 0.13 F2 SSLB LN}
-    {mos nmos 0.15 0.13 VSS SO F2}
-    {mos nmos 0.15 0.26 VSS RBL SN}
-    {tap psd VSS}
+block footer {SL 3.395 NSEL 1.865 SEL 2.275 CS 0.225 SDE 0.635} {
+    {c {} VDD}
+    {g {} {NSEL 0.5 0.13 m}}
+    {c {} SL}
+    {g {} {SEL 1.0 0.13 m}}
+    {c NSEL VSS}
+    {g {SDE 0.3 0.13 l} {SDE 0.15}}
+    {c - NSEL}
+    {g {CS 0.3 0.13 l} {CS 0.15}}
+    {c VDD VSS}
+    {g {NSEL 0.3 0.13 m} {NSEL 0.15}}
+    {c SEL SEL}
+    {s}
+    {c +VDD +VSS}
 }
 
-block footer {SL 8 CS 0 SDE 1 NA 2 NSEL 4 SEL 5} {
-    {mos nmos 1.0 0.13 VSS SEL SL}
-    {mos nmos 0.5 0.13 SL NSEL VDD}
-    {mos nmos 0.15 0.13 VSS CS NSEL}
-    {mos nmos 0.15 0.13 VSS SDE NSEL}
-    {mos nmos 0.15 0.13 VSS NSEL SEL}
-    {tap psd VSS}
-    {mos pmos 0.3 0.13 VDD CS NA}
-    {mos pmos 0.3 0.13 NA SDE NSEL}
-    {mos pmos 0.3 0.13 VDD NSEL SEL}
-    {tap nsd VDD}
+# the WBL and WBLB drivers mirror each other about their shared supply row
+block wdriver {WBL 0.225 WBLB 0.73 X 1.865 LN 3.395 EN 2.275 ENB 0.225 D 0.635} {
+    {c WBL WBL}
+    {g {X 0.8 0.13 m} {X 0.6}}
+    {c VDD VSS}
+    {g {LN 0.8} {LN 0.6 0.13 r}}
+    {c WBLB WBLB}
+    {s}
+    {c ENB ENB}
+    {g {EN 0.3 0.13 m} {EN 0.15}}
+    {c VDD VSS}
+    {g {LN 0.3} {LN 0.15 0.13 r}}
+    {c X X}
+    {s}
+    {c D D}
+    {g {ENB 0.3 0.13 l} {EN 0.3 0.13 m}}
+    {c LN LN}
+    {g {EN 0.15 0.13 m} {ENB@3.805 0.15 0.13 r}}
+    {c - -}
+    {g {X 0.15 0.13 m} {X 0.15}}
+    {c VDD VSS}
+    {s {ENB 0.225 3.805}}
+    {c +VDD +VSS}
 }
-
-# the WBL and WBLB drivers are drawn alike, row for row
-block wdriver {WBL 0 F1 0 WBLB 6 F2 6 EN 1 ENB 2 D 8 LN 4 X 5} {
-    {mos pmos 0.3 0.13 VDD EN ENB}
-    {mos pmos 0.3 0.13 LN ENB D}
-    {mos pmos 0.3 0.13 VDD LN X}
-    {mos pmos 0.15 0.13 VDD X F1}
-    {mos pmos 0.15 0.13 F1 EN LN}
-    {mos pmos 0.8 0.13 VDD X WBL}
-    {mos pmos 0.8 0.13 VDD LN WBLB}
-    {tap nsd VDD}
-    {mos nmos 0.6 0.13 VSS X WBL}
-    {mos nmos 0.6 0.13 VSS LN WBLB}
-    {mos nmos 0.3 0.13 LN EN D}
-    {mos nmos 0.15 0.13 VSS LN X}
-    {mos nmos 0.15 0.13 F2 ENB LN}
-    {mos nmos 0.15 0.13 VSS X F2}
-    {mos nmos 0.15 0.13 VSS EN ENB}
-    {tap psd VSS}
-}
-set bottom $ycur
+set bottom $ytop
 
 # ---------------------------------------------------------------------------
 # the column: 16 rows, mirrored so that neighbouring rows face each other
@@ -367,54 +447,49 @@ for {set row 0} {$row < 16} {incr row} {
         getcell bitcell v child 0 0 parent 0um [expr {3 * $row + 3}]um
     }
 }
-foreach cell {precharge sense footer wdriver} {
+foreach cell {sense footer wdriver} {
     getcell $cell child 0 0 parent 0 0
 }
 set top 48.0
+rect nwell 0.1 -0.14 2.0 0
 
-# array tracks into the periphery columns; the jogs are staggered to keep M2 spacing
+# supplies run straight down, WBL and WBLB drop to Metal3, SL rises to Metal4 and RBL comes down from it
+vtrack metal2 1.4 $bottom 0
+vtrack metal2 2.985 $bottom 0
+lassign [dict get $ends(sense) RBL] x y1 y2
+vtrack metal4 3.805 [expr {$y2 - 0.145}] 0
+via23 3.805 [expr {$y2 - 0.145}]
 vtrack metal2 0.225 -0.3 0
 via2 0.225 -0.3
-vtrack metal2 2.575 -0.3 0
-via2 2.575 -0.3
-vtrack metal3 2.575 -1.0 -0.3
-htrack metal3 -0.9 2.475 2.785
-vtrack metal2 3.395 -0.4 0
-htrack metal2 -0.3 3.295 3.605
-vtrack metal2 2.985 -0.9 0
-htrack metal2 -0.8 2.885 3.195
-vtrack metal2 1.4 -0.6 0
-vtrack metal2 1.455 $bottom -0.4
-vtrack metal2 3.095 $bottom -0.7
-vtrack metal4 3.805 -0.6 0
-htrack metal4 -0.5 3.405 3.905
-
-# periphery feeds: RBL to the sense stage, WBL and WBLB to the write driver, SL to the footer
-lassign [dict get $ends(sense) RBL] x y1 y2
-vtrack metal2 3.505 $y1 -0.2
 lassign [dict get $ends(wdriver) WBL] x y1 y2
 vtrack metal3 0.225 [expr {$y2 - 0.145}] -0.3
 via2 0.225 [expr {$y2 - 0.145}]
+vtrack metal2 2.575 -0.3 0
+via2 2.575 -0.3
+vtrack metal3 2.575 -0.8 -0.3
+htrack metal3 -0.8 0.63 2.675
 lassign [dict get $ends(wdriver) WBLB] x y1 y2
-vtrack metal3 2.685 [expr {$y2 - 0.145}] -0.8
-via2 2.685 [expr {$y2 - 0.145}]
+vtrack metal3 0.73 [expr {$y2 - 0.145}] -0.8
+via2 0.73 [expr {$y2 - 0.145}]
+vtrack metal2 3.395 -0.3 0
+via23 3.395 -0.3
 lassign [dict get $ends(footer) SL] x y1 y2
-vtrack metal4 3.505 [expr {$y2 - 0.145}] -0.4
-via23 3.505 [expr {$y2 - 0.145}]
+vtrack metal4 3.395 [expr {$y2 - 0.145}] -0.3
+via23 3.395 [expr {$y2 - 0.145}]
 
 # the neighbours' bit lines at the column pitch
-foreach x {0.225 2.575 3.395} {
-    vtrack metal2 [expr {$x - 4.0}] $bottom $top
-    vtrack metal2 [expr {$x + 4.0}] $bottom $top
+foreach {layer x} {metal2 0.225 metal2 2.575 metal4 3.805} {
+    vtrack $layer [expr {$x - 4.0}] $bottom $top
+    vtrack $layer [expr {$x + 4.0}] $bottom $top
 }
 
 # ports, in the order of the schematic
 set index 1
-foreach {name x} {WBL 0.225 WBLB 2.575 RBL 3.395} {
-    pin $name metal2 [expr {$x - 0.1}] 46.0 [expr {$x + 0.1}] 46.4 $index
+foreach {name layer x} {WBL metal2 0.225 WBLB metal2 2.575 RBL metal4 3.805} {
+    pin $name $layer [expr {$x - 0.1}] 46.0 [expr {$x + 0.1}] 46.4 $index
     incr index
 }
-foreach {name block} {CS footer SDE footer PCB precharge SSL sense SSLB sense D wdriver EN wdriver SO sense} {
+foreach {name block} {CS footer SDE footer PCB sense SSL sense SSLB sense D wdriver EN wdriver SO sense} {
     lassign [dict get $ends($block) $name] x y1 y2
     pin $name metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] [expr {$y1 + 0.4}] $index
     incr index
@@ -431,9 +506,9 @@ incr index
 pin VSS metal2 2.885 46.0 3.085 46.4 $index
 incr index
 foreach side {L R} offset {-4.0 4.0} {
-    foreach {name x} {WBL 0.225 WBLB 2.575 RBL 3.395} {
+    foreach {name layer x} {WBL metal2 0.225 WBLB metal2 2.575 RBL metal4 3.805} {
         set x [expr {$x + $offset}]
-        pin ${name}_$side metal2 [expr {$x - 0.1}] 46.0 [expr {$x + 0.1}] 46.4 $index
+        pin ${name}_$side $layer [expr {$x - 0.1}] 46.0 [expr {$x + 0.1}] 46.4 $index
         incr index
     }
 }
