@@ -5,7 +5,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST_DIR = build/netlist
 NETLISTS = $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: netlists setup test smoke pattern column strobe signoff clean layout
+.PHONY: netlists setup test smoke pattern pattern-all column strobe signoff clean layout
 
 netlists: $(NETLISTS)
 
@@ -30,6 +30,10 @@ smoke: netlists
 
 pattern: netlists
 	signoff sim benches/outside_ci.toml pattern --corner tt --at vdd=1.2 --at period_ns=10 --at part=1,2
+
+# all twelve runs of the pattern rows, six side by side
+pattern-all: netlists
+	signoff sim benches/outside_ci.toml pattern -j 6
 
 column: netlists
 	signoff sim signoff/topsram8.toml column --corner ss --at temp=0,85 --samples 0

@@ -2,8 +2,9 @@ CPU cost and CI length
 ======================
 
 Every figure below is CPU time of ngspice's analyses, summed from the logs of the run named, on the schematic.
-The runs were made with five to ten ngspice processes on the 8 cores, so they are higher than a run alone would be.
-The macro has 3,776 sg13_lv devices and the slice 1,346, and each testbench adds 24 kit input buffers and four kit flip-flop loads.
+The runs were made with six to eight ngspice processes on the 8 cores, so they are higher than a run alone would be.
+The macro has 3,776 sg13_lv devices and the slice 1,346, and each testbench adds 24 kit input buffers and four D-pin capacitors.
+Every slice and macro run uses Gear at reltol 1e-3 with KLU from commit bf6e971; the Sparse solver cost about half as much again (doc/failures/pattern_ci_length.rst).
 
 Measured runs
 -------------
@@ -15,28 +16,28 @@ Measured runs
      - CPU a run
      - Budget a run
      - Run
-   * - pattern, one part, tt, 1.2 V, 100 MHz
-     - 4,124 s: the trim 294 s, the macro 3,830 s (138 cycles, 18,728 time points, 105,031 iterations)
+   * - pattern, one part, 100 MHz
+     - 2,690 to 3,344 s where the macro ran through at its first attempt (ss, 1.08 V: the trim 263 s, the macro 2,449 s, 138 cycles, 15,509 time points, 92,254 iterations); 4,610 to 5,376 s where it stopped and ran again (tt, ff)
      - 35 min with its trim
-     - make pattern, part 2, commit c9bdcfb
-   * - pattern, one part, tt, 1.0 V, 25 MHz
-     - not measured on the present circuits; the first circuits took about 2,950 s of macro with a 1 ns tmax
-     - 40 min with its trim
-     - first pattern run, first circuits
-   * - trim search, tt and ss, 1.0 V, 25 C
-     - 299 s and 344 s in two slice runs of 16 and 18 cycles; 500 s where a second confirmation is needed
+     - signoff sim benches/outside_ci.toml pattern, commit bf6e971
+   * - pattern, every run
+     - doc/pattern.rst
+     - 35 min (40 at 25 MHz)
+     - the same run
+   * - trim search, 1.0 V, 25 C, 25 MHz
+     - 235 to 470 s: the measurement 115 to 147 s, each confirmation 120 to 185 s, and a second confirmation in 7 of 17 trims
      - 2.5 min
-     - trim.production_trim alone, commit c9bdcfb; the column runs below
-   * - column, ss, 1.08 V, 0 C and 85 C (trim and access)
-     - 423 s and 417 s
+     - the column runs below
+   * - column, 1.08 V, 100 MHz (trim and access)
+     - 374 s (fs, 0 C) and 511 s (sf, 85 C), of which the access run 80 to 82 s
      - 4 min
-     - make column, commit 30f5940
-   * - column, ss, 1.0 V, 40 ns (trim and farthest cell), 16 samples and 0 C, 85 C
-     - 371 to 769 s, mean 510 s
+     - crossings of doc/crossings.rst, commit bf6e971
+   * - column, 1.0 V, 25 MHz (trim and farthest cell)
+     - 288 to 498 s, mean 385 s, over 15 runs of which 3 mismatch samples
      - 4 min
-     - signoff sim benches/outside_ci.toml column --corner ss --at vdd=1.0 --at period_ns=40, commit c9bdcfb
-   * - column, ss, 0.9 V, 100 ns (trim and farthest cell), 8 samples and 0 C, 85 C
-     - 368 to 642 s, mean 482 s
+     - crossings and signoff sim ... column --corner ss --at vdd=1.0 --at period_ns=40 --samples 3
+   * - column, ss, 0.9 V, 100 ns (trim and farthest cell), 8 samples
+     - 368 to 642 s, mean 482 s, on the Sparse solver
      - 4 min
      - signoff sim ... --at vdd=0.9 --at period_ns=100 --samples 8, commit bd2ce00
    * - droop, each corner
@@ -59,14 +60,19 @@ Measured runs
      - about 40 s
      -
      - signoff sim ... readphase --corner ss
+   * - drawn column (signoff/column.toml): DRC, LVS, extraction, rbl row and the layout fault
+     - 24 s
+     - 
+     - signoff run signoff/column.toml, commit 2f05ad7
 
-The slice's cost fell since the last table: the trim's prediction now confirms in one slice run in most cases (doc/failures/trim_prediction_on_strobe.rst), and tmax at 40 ns is back to 1 ns, since the 0.25 ns cap did not prevent the clock-edge stops (doc/failures/slice_klu.rst).
-A deck that stops is rerun from its start, with trapezoidal integration and then on a finer grid, so a stopped run costs two or three times the figures above.
+A deck that stops is rerun from its start, first with Gear on a finer grid and then with trapezoidal integration, so a stopped run costs up to three times its macro figure.
+None of the column runs in this table stopped, and four of the first eight pattern parts did.
 
 CI of this landing
 ------------------
 
 The prediction is runs times CPU a run, times 1.3 for eight runs side by side, over 8 cores.
+The droop row's planted fault reruns the droop deck at its five corners.
 
 .. list-table::
    :header-rows: 1
@@ -76,6 +82,10 @@ The prediction is runs times CPU a run, times 1.3 for eight runs side by side, o
      - CPU a run
      - CPU minutes
    * - droop
+     - 5
+     - 233 s
+     - 19
+   * - droop fault
      - 5
      - 233 s
      - 19
@@ -97,35 +107,34 @@ The prediction is runs times CPU a run, times 1.3 for eight runs side by side, o
      - 1
    * - column: access
      - 2
-     - 423 s
-     - 14
+     - 511 s
+     - 17
    * - column: farthest cell, 1.0 V
      - 16
-     - 510 s
-     - 136
+     - 400 s
+     - 107
    * - column: 0.9 V (stretch)
      - 8
      - 482 s
      - 64
+   * - drawn column
+     - 1
+     - 24 s
+     - 0.4
    * - Total
      -
      -
-     - 289
+     - 283
 
-That is 289 x 1.3 / 8, about 47 minutes, plus a minute for the netlists and the tests.
-The pattern bench would add 12 runs of about 70 CPU minutes, another 137 minutes of CI, so it stays out of CI for this landing.
-It runs from benches/outside_ci.toml by ``make pattern``, and its rows stand in signoff/pending.
-Each bench's ``minutes`` is its slowest run above times 1.3 for runs side by side and 1.5 for margin, rounded up: droop 8, hold 4, write 7, leakage 9, readphase 2 and column 33 (the access runs of commit 5bd3a8b took 17 CPU minutes before the trim predicted in one run).
+That is 283 x 1.3 / 8, about 46 minutes, plus two minutes for the netlists, the layout and the tests.
+The pattern bench would add 12 runs of 45 to 90 CPU minutes, about 66 on average with its reruns, another 129 minutes of CI, so it stays out of CI for this landing (doc/failures/pattern_ci_length.rst).
+It runs from benches/outside_ci.toml by ``make pattern`` (tt) and ``make pattern-all`` (all twelve runs), and its rows stand in signoff/pending with the figures of doc/pattern.rst.
+Each bench's ``minutes`` is its slowest run above times 1.3 for runs side by side and 1.5 for margin, rounded up: droop 8, hold 4, write 7, leakage 9, readphase 2 and column 33.
 The pattern bench carries 130.
 
 The whole specification
 -----------------------
 
-At the costs measured, the whole specification would need about 1,370 CPU minutes: the pattern 840 (12 runs of 70), the column 214, the model 50 (10 runs at its 5-minute budget), the short decks 75, the planted faults 75 (the droop fault's five runs, an LVS, a controller run and ten model runs), the controller's bench and flow 10, and the drawn column's configuration about 10.
-That is about 223 minutes of CI, 2.2 times too long.
-What must still be cut, in order:
-
-- the macro's 136 time points a 10 ns cycle, against 96 in the first short runs, and its stops, each of which reruns a part from the start;
-- trapezoidal integration for the pattern, once the whole typical pattern has been compared against Gear at reltol 1e-4 as R2 requires; that comparison was started on part 1 and stopped at the clock-edge stop, so it has no result yet;
-- the testbench's flip-flop loads, whose D pins a capacitor of 1.55 fF (the kit's figure) would stand in for;
-- the trim's second confirmation, by a prediction that allows for the close's spread from one read to the next.
+At the costs measured, the whole specification would need about 1,200 CPU minutes: the pattern 795 (12 runs of 66), the column 190, the model 50 (10 runs at its 5-minute budget), the short decks 75, the planted faults 75 (the droop fault's five runs, an LVS, a controller run and ten model runs), the controller's bench and flow 10, and the drawn column's configuration under a minute.
+That is about 195 minutes of CI, twice too long.
+The pattern is most of it, and a part cannot cost much less than now: the cost follows the device count and the events of each of its 138 cycles (doc/failures/pattern_ci_length.rst).

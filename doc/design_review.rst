@@ -28,12 +28,12 @@ Findings whose test comes with a later part say so.
      - serious
      - The 257-cycle pattern on the macro costs 35 to 70 minutes a run.
      - Device and time-point budgets, tmax scaled with the period, each pattern condition split in two parts.
-     - doc/cpu.rst. The measured part still does not fit CI, so the pattern bench stays out of it for now.
+     - doc/cpu.rst. With KLU a part costs about 45 CPU minutes, and twelve do not fit CI (doc/failures/pattern_ci_length.rst), so the pattern bench stays out of it and its runs are recorded in doc/pattern.rst.
    * - DR4
      - moderate
      - Code 7 sized on the nominal cell saturates with no guard at sf.
      - Code 7 covers the 3-sigma slowest cell of 256 plus a guard step at ss and sf, 0 C, 1.0 V.
-     - doc/strobe.rst from make strobe, with the 3-sigma read current.
+     - doc/strobe.rst from make strobe, with the 3-sigma read current; doc/crossings.rst (sf, 1.0 V, 0 C and 85 C with the code found at 25 C: code 5, no errors).
    * - DR5
      - moderate
      - STROBE latching the sense stage, dropping RWL and returning the precharge on one edge races the latch.
@@ -73,7 +73,7 @@ Findings whose test comes with a later part say so.
      - serious
      - abstol 1e-9, vntol 1e-4 and chgtol 1e-13 flipped a held cell at a clock edge.
      - Times and margins within 1% of reltol 1e-4; cheaper settings for functional benches only after a whole-pattern check.
-     - Access, latch hold and droop run at reltol 1e-4. The trim and the pattern keep Gear at reltol 1e-3, the setting of the first landing. The whole-pattern comparison against reltol 1e-4 was started on part 1 at tt and stopped at a clock-edge stop (doc/failures/slice_klu.rst), so it has no result, and trapezoidal integration is used only as the retry of a stopped deck.
+     - Access, latch hold and droop run at reltol 1e-4. The trim and the pattern keep Gear at reltol 1e-3 with KLU. The whole typical pattern (both parts, tt, code 4, development decks of the testbench before bf6e971) read the same data under Gear at reltol 1e-3 and at 1e-4, with the energy 0.25 and 0.26% apart and CLK to STROBE at most 2.15% apart over every read. Trapezoidal integration failed the check (doc/failures/trapezoidal_cell_flips.rst) and is only the last retry of a stopped deck.
    * - R3
      - serious
      - The strobe line spans a ratio of 1.4 with steps of 3 to 7%, so a guard step is a different margin at each code and code 7 cannot cover sf at 1.0 V.
@@ -103,19 +103,19 @@ Findings whose test comes with a later part say so.
      - serious
      - Planted faults that cannot fail (a strobe leg moves model and transistors alike; a footer fault cannot move a clamped RBL).
      - Model fault where the block runs do not look; droop fault that releases the precharge and grounds the SL.
-     - Not yet. The faults come with the drawn column and the model.
+     - The droop fault (tests/faults/droop_column_select.patch, the read and precharge column decoders' outputs swapped) raised the droop to 1,424 mV at ff on signoff sim and is a [[fault]] of signoff/topsram8.toml. The model fault comes with the model.
    * - R9
      - serious
      - A lone drawn column drops the coupling to the next column's WBLB.
      - Draw the neighbours' tracks at true pitch and tie them in the slice and macro.
-     - Not yet. The column is not drawn.
+     - layout/column.tcl draws the neighbours' WBL, WBLB and RBL tracks at true pitch on both sides, and the extraction gives RBL 3.4 fF to the right neighbour's WBL and 0.6 fF to each neighbour's RBL (doc/column_layout.rst). The slice and the macro do not simulate the extracted column yet (column_layout in signoff/pending).
    * - R10
      - serious
      - The model's trim used block figures at the row's corner while the transistors trim at 1.0 V and 25 C.
      - The model trims on block figures at the trim's conditions.
-     - Not yet. The model is not built.
+     - The transistors' half: doc/crossings.rst runs every corner at 1.0 V at 0 C and 85 C with the code found at 25 C, sf at 0 C included. The model is not built.
    * - R11
      - moderate
      - KLU in [spice] breaks the model's .noise.
      - KLU stays out of [spice]; transient decks add it themselves.
-     - signoff/topsram8.toml [spice]; every transient deck and command sets KLU itself, except make strobe, which uses Sparse where KLU failed an operating point (doc/failures/slice_op_klu.rst).
+     - signoff/topsram8.toml [spice]; every transient deck and command bench sets KLU itself (topsram8/bench.py), except make strobe, which uses Sparse where KLU failed an operating point (doc/failures/slice_op_klu.rst).

@@ -34,3 +34,6 @@ The same deck ran through with the inputs moved 2 ns later, as it also did with 
 Moving the inputs to a quarter period before their edge ran every stopped deck tried through, but it misread bits of the pattern (input_timing.rst), so the testbench keeps them on the falling edge.
 Instead, a deck that stops under Gear is run again with trapezoidal integration, and if that stops too, with Gear at 0.8 times the step and tmax: the stopped farthest-cell deck of sample 5 at 0.9 V (gear at 410.8 ns, trapezoidal at 60.9 ns) ran through at a tmax of 2 ns instead of 2.5 ns.
 Each retry reruns the deck from the start, and the bench says so on its error output.
+
+KLU came back once the source resistors were gone and the shunt was in place.
+The 17 column runs of commit bf6e971 with KLU (five at ss, 1.0 V, 25 MHz, among them three mismatch samples, and the twelve crossings of doc/crossings.rst) ran through with no stop, and a trim costs 250 to 320 s of CPU with it, against 300 to 500 s with the Sparse solver.

@@ -33,24 +33,35 @@ In standby every SL is grounded.
 
 ## Results
 
-Every figure so far comes from the schematic with estimated wire loads; the critical column is not drawn yet.
-The pattern bench is out of CI for its CPU cost (doc/cpu.rst), so its rows stand in signoff/pending; every figure here names the run that made it.
+Every figure comes from the schematic with estimated wire loads unless it says "extracted".
+The critical column is drawn (doc/column_layout.rst) and signed off on its own in signoff/column.toml, but the slice and the macro do not simulate its extraction yet.
+The pattern bench runs outside CI for its CPU cost (doc/failures/pattern_ci_length.rst), so its rows stand in signoff/pending with the figures of doc/pattern.rst.
+Every figure here names the run that made it.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Pattern errors, tt, 1.2 V, 100 MHz | part 2: 0 of 416 bits (104 reads); part 1: no result (stopped under Gear and trapezoidal integration) | 0 | `make pattern`, commit c9bdcfb |
-| Energy of one read and one write, row-incremental pass, tt, 1.2 V | 1.023 pJ (part 2) | 3 pJ | `make pattern`, commit c9bdcfb |
-| Trimmed code at tt (first passing code + 1), found at 1.0 V, 25 MHz, 25 C | 4 | 1 to 7 | `make pattern` |
-| Read access, ss, 1.08 V, 0 C and 85 C, trimmed code 5 | 3.81 and 4.11 ns | 6 ns | `make column` on commit 30f5940; in CI from this landing |
-| Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples | 0 errors (codes 5 and 6) | 0 | column bench, `signoff sim ... column --corner ss --at vdd=1.0 --at period_ns=40` on commit c9bdcfb; in CI from this landing |
-| Farthest cell at 0.9 V, 10 MHz, ss (stretch) | 1 bit wrong in samples 6 and 7 of 8 (doc/failures/column_0v9.rst) | 0 | column bench at 0.9 V on commit bd2ce00; in CI from this landing |
+| Pattern errors, tt, 1.2 V, 100 MHz | 0 of 416 bits in each part (104 reads each) | 0 | `make pattern-all`, commit bf6e971 (doc/pattern.rst) |
+| Pattern errors at the other corners and at 25 MHz, 1.0 V | doc/pattern.rst | 0 | `make pattern-all`, commit bf6e971 |
+| Energy of one read and one write, row-incremental pass, tt, 1.2 V | 1.051 pJ (part 1), 1.027 pJ (part 2) | 3 pJ | `make pattern-all`, commit bf6e971 |
+| Trimmed code (first passing code + 1), found at 1.0 V, 25 MHz, 25 C | 4 at tt, ff and fs, 5 at ss and sf | 1 to 7 | crossings and pattern runs, commit bf6e971 |
+| Read access, ss, 1.08 V, 0 C and 85 C, trimmed code 5 | 3.81 and 4.11 ns | 6 ns | CI of commit 8721a91 |
+| Read access at the crossings, 1.08 V: sf 85 C, fs 0 C | 3.23 and 2.89 ns, strobe margins 0.37 and 0.11 ns | 6 ns | doc/crossings.rst, commit bf6e971 |
+| Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples | 0 errors (codes 5 and 6) | 0 | CI of commit 8721a91 |
+| Farthest cell at every corner, 1.0 V, 0 C and 85 C, code found at 25 C | 0 errors in all ten runs | 0 | doc/crossings.rst, commit bf6e971 |
+| Farthest cell at 0.9 V, 10 MHz, ss (stretch) | 1 bit wrong in samples 6 and 7 of 8 (doc/failures/column_0v9.rst) | 0 | CI of commit 8721a91 |
 | Strobe delay, codes 0 to 7, 20 conditions | steps 10.5 to 15.7% | 10 to 15% a step | `make strobe` (doc/strobe.rst) |
 | Lowest passing code at 1.0 V, 25 MHz, 25 C | 3 or 4 at every corner; 5 for the 3-sigma slow cell at ss and sf | 1 to 6 | `make strobe` |
-| Unselected RBL droop, worst case (write under read), every corner | 19 to 28 mV | 150 mV | CI (droop deck) |
-| Hold noise margin, mean - 6 sigma, 1.0 V, every corner | 323 mV at worst (ff) | 100 mV | CI (hold deck, doc/margins.rst) |
-| Write margin, mean - 6 sigma, 1.0 V, every corner | 132 mV at worst (sf) | 100 mV | CI (write deck, doc/margins.rst) |
-| Read with 40% clock high, ss, 1.08 V, code 7 | 0 errors | 0 | CI (readphase deck) |
-| Standby leakage, ff, 1.32 V, 85 C (stretch) | 5.28 nA a bit | 1 nA | CI (leakage deck) |
+| Unselected RBL droop, worst case (write under read), every corner | 19 to 28 mV | 150 mV | CI of commit 8721a91 (droop deck) |
+| Hold noise margin, mean - 6 sigma, 1.0 V, every corner | 323 mV at worst (ff) | 100 mV | CI of commit 8721a91 (hold deck, doc/margins.rst) |
+| Write margin, mean - 6 sigma, 1.0 V, every corner | 132 mV at worst (sf) | 100 mV | CI of commit 8721a91 (write deck, doc/margins.rst) |
+| Read with 40% clock high, ss, 1.08 V, code 7 | 0 errors | 0 | CI of commit 8721a91 (readphase deck) |
+| Standby leakage, ff, 1.32 V, 85 C (stretch) | 5.28 nA a bit | 1 nA | CI of commit 8721a91 (leakage deck) |
+| Bit cell, drawn | 12.0 um2 (4.0 x 3.0 um) | 12 um2 (plan) | `make layout`, commit 2f05ad7 |
+| Critical column, drawn: 16 cells, sense stage with precharge, footer, write driver | 278.6 um2 (4.0 x 69.66 um) | 300 um2 (plan) | `make layout`, commit 2f05ad7 |
+| Farthest cell's RBL discharge to the sense trip, ss, 1.08 V, extracted column | 0.88 ns | 1.5 ns (plan) | signoff/column.toml, commit 2f05ad7 |
+| RBL wire capacitance, extracted | 19.7 fF (estimate 9 fF) | | `signoff extract signoff/column.toml column`, commit 2f05ad7 |
+
+![The critical column, turned on its side: write driver on the left, row 15 on the right](doc/column.png)
 
 ## Ports
 
@@ -102,10 +113,11 @@ The benches hold that code at their own supply and temperature.
 | xschem/ | the 14 leaf cells, sg13_lv devices, each size with its reason |
 | spice/ | column, array, periphery, the macro and the one-column slice; core.spice and slicecore.spice are written by spice/arrays.py |
 | topsram8/ | testbench writer, trim search, the pattern and column benches, the margin post script, make strobe, and the generator of the droop and leakage decks |
-| benches/ | the plain decks (droop, leakage, hold, write, readphase) and the pattern bench's configuration |
-| tests/ | pytest suite; tests/cases/ holds the pixel lines of the pattern with their generator |
-| signoff/ | sign-off configuration, the project's copy of the locked limits, and the open items |
-| doc/ | design review, CPU cost and CI length, strobe line, droop, margins, notes on design failures |
+| benches/ | the plain decks (droop, leakage, hold, write, readphase, and rbl for the drawn column) and the pattern bench's configuration |
+| layout/ | the Magic script that draws the critical column (`make layout`) and the script that draws doc/column.png |
+| tests/ | pytest suite; tests/cases/ holds the pixel lines of the pattern with their generator, tests/faults/ the planted faults |
+| signoff/ | the sign-off configurations (topsram8.toml for the locked rows, column.toml for the drawn column), the project's copy of the locked limits, and the open items |
+| doc/ | design review, CPU cost and CI length, strobe line, droop, margins, crossings, the pattern record, the column layout, notes on design failures |
 
 ## Sign-off
 
@@ -120,8 +132,8 @@ make setup pattern   # the main job: the typical-corner pattern, both parts side
 make setup test      # the tests
 ```
 
-`.ci/run` builds the netlists from the schematics, runs the tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
-The pattern bench is not in signoff/ yet: one part costs about 70 CPU minutes with its trim, and the twelve runs of its rows would take CI past 100 minutes, so it runs from benches/outside_ci.toml by `make pattern` and its rows stand in signoff/pending.
-The column bench (`make column` runs its access rows) is in CI from this landing: its 26 runs cost 6 to 13 CPU minutes each with their trims.
+`.ci/run` builds the netlists from the schematics, runs the tests, draws the critical column, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
+The pattern bench is not in signoff/topsram8.toml: a part costs 45 to 90 CPU minutes with its trim and reruns, and its twelve runs would take CI to about 175 minutes, so it runs from benches/outside_ci.toml by `make pattern` (tt) and `make pattern-all` (all twelve), and its rows stand in signoff/pending.
+The column bench's 26 runs cost 5 to 9 CPU minutes each with their trims.
 CI was predicted at 48 minutes from the CPU table in doc/cpu.rst.
 The specification aims at 30 minutes for CI. That cannot be reached while every slice run costs minutes of PSP evaluations and the pattern rows need the whole macro at six conditions (doc/cpu.rst).
