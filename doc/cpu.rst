@@ -127,6 +127,7 @@ The droop row's planted fault reruns the droop deck at its five corners.
      - 283
 
 That is 283 x 1.3 / 8, about 46 minutes, plus two minutes for the netlists, the layout and the tests.
+The CI of commit abb7735 on a fresh clone with an empty HOME took 32 minutes and 216 CPU minutes, with four pattern runs at the lowest priority beside it.
 The pattern bench would add 12 runs of 45 to 90 CPU minutes, about 66 on average with its reruns, another 129 minutes of CI, so it stays out of CI for this landing (doc/failures/pattern_ci_length.rst).
 It runs from benches/outside_ci.toml by ``make pattern`` (tt) and ``make pattern-all`` (all twelve runs), and its rows stand in signoff/pending with the figures of doc/pattern.rst.
 Each bench's ``minutes`` is its slowest run above times 1.3 for runs side by side and 1.5 for margin, rounded up: droop 8, hold 4, write 7, leakage 9, readphase 2 and column 33.

@@ -66,7 +66,7 @@ A run that stopped with 'timestep too small' was rerun from its start, first wit
      -
      -
      -
-     - stopped at 812.4 ns, running again on the finer grid
+     - stopped at 812.4 ns and, on the finer grid, at 1,175.5 ns; running with trapezoidal integration
    * - sf, 1.08 V, 0 C, 100 MHz
      - 2
      - 5
@@ -76,34 +76,34 @@ A run that stopped with 'timestep too small' was rerun from its start, first wit
      - first
    * - fs, 1.08 V, 85 C, 100 MHz
      - 1
-     - not finished when this record was committed
-     -
-     -
-     -
-     -
+     - 4
+     - 3 of 416, in the read of cycle 58, after a numerical flip of a cell (doc/failures/pattern_fs.rst)
+     - 0.854 pJ
+     - 2,614 s
+     - first
    * - fs, 1.08 V, 85 C, 100 MHz
      - 2
-     - not finished when this record was committed
-     -
-     -
-     -
-     -
+     - 4
+     - 0 of 416
+     - 0.832 pJ
+     - 2,457 s
+     - first
    * - ss, 1.0 V, 0 C, 25 MHz
      - 1
      - not finished when this record was committed
      -
      -
      -
-     -
+     - stopped at 5,180.8 ns; running on the finer grid
    * - ss, 1.0 V, 0 C, 25 MHz
      - 2
      - not finished when this record was committed
      -
      -
      -
-     -
+     - stopped at 1,340.8 ns on both Gear attempts; running with trapezoidal integration
 
-Four of the first eight parts stopped at the CLK buffer, while the four whole-pattern decks at tt with the kit flip-flops as output loads (the R2 check of doc/design_review.rst) ran through.
+Four of the first eight parts stopped at the CLK buffer, and so did every run at 25 MHz and part 1 at sf twice, while the four whole-pattern decks at tt with the kit flip-flops as output loads (the R2 check of doc/design_review.rst) ran through.
 Those flip-flops also loaded CLK with their clock pins (about 11 fF), which the D-pin capacitors leave out, so putting that load back on CLK is the first thing to try against the stops.
 
 The energy row is specified at tt, 1.2 V, 25 C, where both parts come to about 1.04 pJ against the 3 pJ limit and the plan's 2.5 pJ budget.

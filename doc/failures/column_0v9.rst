@@ -7,3 +7,5 @@ The failing reads are all the read of a 0: both writes land (Q follows), but at 
 At 0.9 V and 0 C the slow nMOS read stack, with its gate 0.9 V over a threshold near 0.5 V, loses more current than the starved delay line loses speed, so the code found at 1.0 V no longer covers the farthest cell.
 The row is a stretch goal and gates nothing; it stays in signoff/pending with these figures.
 A fix needs either more delay in the line's top codes at low supply or a read stack with more current at 0.9 V, and belongs to the closing of the corners.
+
+In CI of commit abb7735 (KLU, the output flip-flops as their D-pin capacitance) samples 5 and 7 of 8 misread one bit each, both at code 5; samples 1 to 4, 6 and 8 read right at codes 5 and 6.

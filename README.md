@@ -41,21 +41,21 @@ Every figure here names the run that made it.
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | Pattern errors, tt, 1.2 V, 100 MHz | 0 of 416 bits in each part (104 reads each) | 0 | `make pattern-all`, commit bf6e971 (doc/pattern.rst) |
-| Pattern errors at the other corners and at 25 MHz, 1.0 V | doc/pattern.rst | 0 | `make pattern-all`, commit bf6e971 |
+| Pattern errors at the other corners, 100 MHz | 0 bits in both parts at ss and ff and in part 2 at sf and fs; 3 bits in part 1 at fs, after a numerical cell flip (doc/failures/pattern_fs.rst); sf part 1 and both 25 MHz, 1.0 V parts still running after clock-buffer stops | 0 | `make pattern-all`, commit bf6e971 (doc/pattern.rst) |
 | Energy of one read and one write, row-incremental pass, tt, 1.2 V | 1.051 pJ (part 1), 1.027 pJ (part 2) | 3 pJ | `make pattern-all`, commit bf6e971 |
 | Trimmed code (first passing code + 1), found at 1.0 V, 25 MHz, 25 C | 4 at tt, ff and fs, 5 at ss and sf | 1 to 7 | crossings and pattern runs, commit bf6e971 |
-| Read access, ss, 1.08 V, 0 C and 85 C, trimmed code 5 | 3.81 and 4.11 ns | 6 ns | CI of commit 8721a91 |
+| Read access, ss, 1.08 V, 0 C and 85 C, trimmed code 5 | 3.74 and 4.05 ns | 6 ns | CI of commit abb7735 |
 | Read access at the crossings, 1.08 V: sf 85 C, fs 0 C | 3.23 and 2.89 ns, strobe margins 0.37 and 0.11 ns | 6 ns | doc/crossings.rst, commit bf6e971 |
-| Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples | 0 errors (codes 5 and 6) | 0 | CI of commit 8721a91 |
+| Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples | 0 errors | 0 | CI of commit abb7735 |
 | Farthest cell at every corner, 1.0 V, 0 C and 85 C, code found at 25 C | 0 errors in all ten runs | 0 | doc/crossings.rst, commit bf6e971 |
-| Farthest cell at 0.9 V, 10 MHz, ss (stretch) | 1 bit wrong in samples 6 and 7 of 8 (doc/failures/column_0v9.rst) | 0 | CI of commit 8721a91 |
+| Farthest cell at 0.9 V, 10 MHz, ss (stretch) | 1 bit wrong in samples 5 and 7 of 8 (doc/failures/column_0v9.rst) | 0 | CI of commit abb7735 |
 | Strobe delay, codes 0 to 7, 20 conditions | steps 10.5 to 15.7% | 10 to 15% a step | `make strobe` (doc/strobe.rst) |
 | Lowest passing code at 1.0 V, 25 MHz, 25 C | 3 or 4 at every corner; 5 for the 3-sigma slow cell at ss and sf | 1 to 6 | `make strobe` |
-| Unselected RBL droop, worst case (write under read), every corner | 19 to 28 mV | 150 mV | CI of commit 8721a91 (droop deck) |
-| Hold noise margin, mean - 6 sigma, 1.0 V, every corner | 323 mV at worst (ff) | 100 mV | CI of commit 8721a91 (hold deck, doc/margins.rst) |
-| Write margin, mean - 6 sigma, 1.0 V, every corner | 132 mV at worst (sf) | 100 mV | CI of commit 8721a91 (write deck, doc/margins.rst) |
-| Read with 40% clock high, ss, 1.08 V, code 7 | 0 errors | 0 | CI of commit 8721a91 (readphase deck) |
-| Standby leakage, ff, 1.32 V, 85 C (stretch) | 5.28 nA a bit | 1 nA | CI of commit 8721a91 (leakage deck) |
+| Unselected RBL droop, worst case (write under read), every corner | 19.3 to 27.8 mV | 150 mV | CI of commit abb7735 (droop deck) |
+| Hold noise margin, mean - 6 sigma, 1.0 V, every corner | 323 mV at worst (ff) | 100 mV | CI of commit abb7735 (hold deck, doc/margins.rst) |
+| Write margin, mean - 6 sigma, 1.0 V, every corner | 132 mV at worst (sf) | 100 mV | CI of commit abb7735 (write deck, doc/margins.rst) |
+| Read with 40% clock high, ss, 1.08 V, code 7 | 0 errors | 0 | CI of commit abb7735 (readphase deck) |
+| Standby leakage, ff, 1.32 V, 85 C (stretch) | 5.28 nA a bit | 1 nA | CI of commit abb7735 (leakage deck) |
 | Bit cell, drawn | 12.0 um2 (4.0 x 3.0 um) | 12 um2 (plan) | `make layout`, commit 2f05ad7 |
 | Critical column, drawn: 16 cells, sense stage with precharge, footer, write driver | 278.6 um2 (4.0 x 69.66 um) | 300 um2 (plan) | `make layout`, commit 2f05ad7 |
 | Farthest cell's RBL discharge to the sense trip, ss, 1.08 V, extracted column | 0.88 ns | 1.5 ns (plan) | signoff/column.toml, commit 2f05ad7 |
@@ -135,5 +135,5 @@ make setup test      # the tests
 `.ci/run` builds the netlists from the schematics, runs the tests, draws the critical column, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
 The pattern bench is not in signoff/topsram8.toml: a part costs 45 to 90 CPU minutes with its trim and reruns, and its twelve runs would take CI to about 175 minutes, so it runs from benches/outside_ci.toml by `make pattern` (tt) and `make pattern-all` (all twelve), and its rows stand in signoff/pending.
 The column bench's 26 runs cost 5 to 9 CPU minutes each with their trims.
-CI was predicted at 48 minutes from the CPU table in doc/cpu.rst.
+CI was predicted at 48 minutes from the CPU table in doc/cpu.rst, and the CI of commit abb7735 on a fresh clone with an empty HOME took 32 minutes (216 CPU minutes).
 The specification aims at 30 minutes for CI. That cannot be reached while every slice run costs minutes of PSP evaluations and the pattern rows need the whole macro at six conditions (doc/cpu.rst).
