@@ -26,7 +26,7 @@ def test_a_stopped_step_is_run_again_on_a_finer_grid(tmp_path, monkeypatch):
     bench.simulate(make_run(tmp_path), "slice", [Cycle()], 7, ["v(dout3)"], "probe")
     assert [name for name, _ in decks] == ["probe", "probe"]
     assert "tran 0.25n 20n 0 0.25n" in decks[0][1] and "tran 0.2n 20n 0 0.2n" in decks[1][1]
-    assert "\noption klu\noption method=gear\n" in decks[1][1]
+    assert "method=trap" not in decks[1][1]
     assert (tmp_path / "probe_first.log").read_text() == "log 1"
 
 

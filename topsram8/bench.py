@@ -9,17 +9,9 @@ from . import ngspice
 from .stimulus import control, testbench
 from .waves import Waves
 
-
-@dataclass(frozen=True)
-class Solver:
-    """ngspice options of a transient, and its tmax as a share of the clock period."""
-    options: str
-    tmax_share: float = 1 / 40
-
-
-FUNCTIONAL = Solver("klu")
+FUNCTIONAL = "klu"
 # figures judged as times
-TIMING = Solver("klu reltol=1e-4")
+TIMING = "klu reltol=1e-4"
 
 
 @dataclass
@@ -78,6 +70,6 @@ def simulate(run, top, cycles, codes, saves, name, initial=None, options=FUNCTIO
     deck += ngspice.includes(run.netlist)
     deck += testbench(cycles, period_ns, codes, vdd, top, saves, initial, high=high)
     stop = period_ns * (len(cycles) + 1)
-    deck += control(stop, period_ns, options.options, f"{name}.txt", "rusage all", options.tmax_share)
+    deck += control(stop, period_ns, options, f"{name}.txt", "rusage all")
     log = ngspice.run_or_retry(deck, run.folder, name)
     return Waves(run.folder / f"{name}.txt"), log

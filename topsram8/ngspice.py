@@ -116,8 +116,7 @@ def run_or_retry(deck, workdir, name):
     stopped logs are kept as NAME_first.log and NAME_finer.log.
     """
     workdir = Path(workdir).resolve()
-    gear = with_method(deck, "gear")
-    attempts = [("first", deck), ("finer", finer(gear)), ("trap", with_method(deck, "trap"))]
+    attempts = [("first", deck), ("finer", finer(deck)), ("trap", with_method(deck, "trap"))]
     for number, (kind, text) in enumerate(attempts):
         try:
             return run(text, workdir, name)

@@ -51,7 +51,7 @@ def main():
     saves = [f"v(DOUT{bit})" for bit in range(4)]
     deck = "* topsram8 short macro run\n" + corner_header("tt", VDD, 25) + includes()
     deck += testbench(CYCLES, PERIOD_NS, 3, VDD, "topsram8", saves)
-    options = f"method=gear reltol=1e-3 itl4=30 rshunt=1e12 {FUNCTIONAL.options}"
+    options = f"method=gear reltol=1e-3 itl4=30 rshunt=1e12 {FUNCTIONAL}"
     deck += control(edge_ns(len(CYCLES), PERIOD_NS), PERIOD_NS, options, "dout.txt", "rusage all")
 
     start = time.process_time()

@@ -113,9 +113,9 @@ def testbench(cycles, period_ns, trim, vdd, top, saves, initial=None, extra="", 
     return "\n".join(lines) + "\n"
 
 
-def control(stop_ns, period_ns, options, written, after="", tmax_share=1 / 40):
+def control(stop_ns, period_ns, options, written, after=""):
     """The .control block: one thread, tmax scaled with the period, data written as text."""
-    step = period_ns * tmax_share
+    step = period_ns / 40
     return "\n".join([
         ".control", "set num_threads=1", f"option {options}",
         f"tran {step:.4g}n {stop_ns:.4g}n 0 {step:.4g}n",
