@@ -5,7 +5,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST_DIR = build/netlist
 NETLISTS = $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: netlists setup test smoke pattern pattern-all column strobe signoff clean layout
+.PHONY: netlists setup test smoke pattern pattern-all column strobe signoff clean layout extracted trim-check
 
 netlists: $(NETLISTS)
 
@@ -25,7 +25,7 @@ setup:
 test: netlists
 	python3 -m pytest -q tests
 
-smoke: netlists
+smoke: netlists extracted
 	python3 -m topsram8.smoke
 
 pattern: netlists
@@ -44,9 +44,20 @@ signoff: netlists
 clean:
 	rm -rf build
 
-strobe: netlists
-	python3 -m topsram8.strobe
+strobe: netlists extracted
+	python3 -m topsram8.strobe --jobs 6
 
-# the critical column's layout, drawn from nothing into build/layout
+# the read-path trim against the full slice at every corner, recorded in doc/trim_check.rst
+trim-check: netlists extracted
+	python3 -m topsram8.trimcheck
+
+# the critical column's layout, drawn from nothing into build/layout; Magic's own output goes to a log
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/column.tcl </dev/null
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/column.tcl </dev/null >build/layout.log 2>&1 || { tail -40 build/layout.log; exit 1; }
+	@test -s build/layout/column.mag || { tail -40 build/layout.log; echo "no build/layout/column.mag"; exit 1; }
+
+# the drawn column's extraction, which runs outside sign-off take for column 15
+extracted: layout
+	signoff extract signoff/column.toml column

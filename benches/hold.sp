@@ -8,9 +8,9 @@ hold noise margin of 200 bit cells
 .param rq=500 rqb=1e12
 
 .subckt hold_cell vdd wbl wwl rwl rbl sl sweep_q sweep_qb
-xc wbl wbl wwl rwl rbl sl vdd 0 bitcell
-rq xc.q sweep_q {rq}
-rqb xc.qb sweep_qb {rqb}
+xc wbl wbl wwl rwl rbl sl q qb vdd 0 bitcell
+rq q sweep_q {rq}
+rqb qb sweep_qb {rqb}
 .ends
 
 .subckt hold_row vdd wbl wwl rwl rbl sl sweep_q sweep_qb
@@ -69,7 +69,7 @@ set wr_vecnames
 set vectors = ( vdd )
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
   foreach col 0 1 2 3 4 5 6 7 8 9
-    set vectors = ( $vectors xr{$row}.x{$col}.xc.q xr{$row}.x{$col}.xc.qb )
+    set vectors = ( $vectors xr{$row}.x{$col}.q xr{$row}.x{$col}.qb )
   end
 end
 save $vectors

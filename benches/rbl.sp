@@ -1,6 +1,6 @@
 * topsram8 critical column, read of the farthest cell (row 15) onto RBL
 
-.include $ROOT/spice/column_layout.spice
+.include $ROOT/spice/column.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies, the input buffers on their own rail
@@ -37,8 +37,8 @@ XDUT WBL WBLB RBL CS SDE PCB SSL SSLB D EN SO
 CSO SO 0 2f
 
 * row 15 holds a 1 on QB, so its M7 conducts
-.ic v(xdut.xc15.q)=0
-.ic v(xdut.xc15.qb)={vdd}
+.ic v(xdut.q15)=0
+.ic v(xdut.qb15)={vdd}
 
 .save v(rwl15) v(rbl) v(xdut.xs.sn) v(so)
 .option klu

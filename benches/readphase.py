@@ -6,13 +6,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from topsram8.bench import cell_nodes  # noqa: E402
 from topsram8.stimulus import Cycle, edge_ns, sample_ns, testbench  # noqa: E402
 
 PERIOD_NS = 10
 HIGH = 0.4
 TRIM = 7
-CELL = "xdut.xcore.xcol15.xc{row}"
-LEVELS = ["column", "slicecore", "periphery", "slice"]
+LEVELS = ["slicecore", "registers", "read_periphery", "write_periphery", "slice"]
 
 # column 15 is data bit 3 at column address 3; row 15 holds a 0 and row 14 a 1
 CYCLES = [Cycle(), Cycle(read=63, expect=0), Cycle(read=59, expect=1), Cycle(read=63, expect=0), Cycle()]
@@ -25,8 +25,7 @@ def stored(row):
 def deck():
     initial = {}
     for row in range(16):
-        initial[f"{CELL.format(row=row)}.q"] = stored(row)
-        initial[f"{CELL.format(row=row)}.qb"] = 1 - stored(row)
+        initial |= cell_nodes(15, row, stored(row), 1)
     body = testbench(CYCLES, PERIOD_NS, TRIM, 1, "slice", ["v(dout3)"], initial, high=HIGH)
 
     # levels of one volt become the corner's supply
@@ -48,7 +47,7 @@ def deck():
              "* written by benches/readphase.py, do not edit", "",
              *[f".include $ROOT/spice/{level}.spice" for level in LEVELS],
              body,
-             ".option method=gear reltol=1e-3 itl4=30 klu",
+             ".option method=gear reltol=1e-3 klu",
              f".tran {tmax:.4g}n {stop:.4g}n 0 {tmax:.4g}n",
              *checks,
              f".meas tran errors param='{' + '.join(terms)}'",

@@ -1,66 +1,43 @@
 * topsram8 read phase at a 40% clock high time, slice, code 7
 * written by benches/readphase.py, do not edit
 
-.include $ROOT/spice/column.spice
 .include $ROOT/spice/slicecore.spice
-.include $ROOT/spice/periphery.spice
+.include $ROOT/spice/registers.spice
+.include $ROOT/spice/read_periphery.spice
+.include $ROOT/spice/write_periphery.spice
 .include $ROOT/spice/slice.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
-* supplies, the drivers on their own so that the macro's energy is read alone
+* the macro's supply, which alone carries its energy
 VDD VDD 0 {vdd}
-VDRV VDRV 0 {vdd}
 
-* inputs through a kit buffer
-VCLK BCLK 0 PWL(0.0000n 0 10.0000n 0 10.3000n {vdd} 14.0000n {vdd} 14.3000n 0 20.0000n 0 20.3000n {vdd} 24.0000n {vdd} 24.3000n 0 30.0000n 0 30.3000n {vdd} 34.0000n {vdd} 34.3000n 0 40.0000n 0 40.3000n {vdd} 44.0000n {vdd} 44.3000n 0 50.0000n 0 50.3000n {vdd} 54.0000n {vdd} 54.3000n 0)
-XBCLK CLK BCLK VDRV 0 sg13g2_buf_1
-VRE BRE 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
-XBRE RE BRE VDRV 0 sg13g2_buf_1
-VWE BWE 0 PWL(0.0000n 0)
-XBWE WE BWE VDRV 0 sg13g2_buf_1
-VRA0 BRA0 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
-XBRA0 RA0 BRA0 VDRV 0 sg13g2_buf_1
-VRA1 BRA1 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
-XBRA1 RA1 BRA1 VDRV 0 sg13g2_buf_1
-VRA2 BRA2 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 25.0000n {vdd} 25.3000n 0 35.0000n 0 35.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
-XBRA2 RA2 BRA2 VDRV 0 sg13g2_buf_1
-VRA3 BRA3 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
-XBRA3 RA3 BRA3 VDRV 0 sg13g2_buf_1
-VRA4 BRA4 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
-XBRA4 RA4 BRA4 VDRV 0 sg13g2_buf_1
-VRA5 BRA5 0 PWL(0.0000n 0 15.0000n 0 15.3000n {vdd} 45.0000n {vdd} 45.3000n 0)
-XBRA5 RA5 BRA5 VDRV 0 sg13g2_buf_1
-VWA0 BWA0 0 PWL(0.0000n 0)
-XBWA0 WA0 BWA0 VDRV 0 sg13g2_buf_1
-VWA1 BWA1 0 PWL(0.0000n 0)
-XBWA1 WA1 BWA1 VDRV 0 sg13g2_buf_1
-VWA2 BWA2 0 PWL(0.0000n 0)
-XBWA2 WA2 BWA2 VDRV 0 sg13g2_buf_1
-VWA3 BWA3 0 PWL(0.0000n 0)
-XBWA3 WA3 BWA3 VDRV 0 sg13g2_buf_1
-VWA4 BWA4 0 PWL(0.0000n 0)
-XBWA4 WA4 BWA4 VDRV 0 sg13g2_buf_1
-VWA5 BWA5 0 PWL(0.0000n 0)
-XBWA5 WA5 BWA5 VDRV 0 sg13g2_buf_1
-VDIN0 BDIN0 0 PWL(0.0000n 0)
-XBDIN0 DIN0 BDIN0 VDRV 0 sg13g2_buf_1
-VDIN1 BDIN1 0 PWL(0.0000n 0)
-XBDIN1 DIN1 BDIN1 VDRV 0 sg13g2_buf_1
-VDIN2 BDIN2 0 PWL(0.0000n 0)
-XBDIN2 DIN2 BDIN2 VDRV 0 sg13g2_buf_1
-VDIN3 BDIN3 0 PWL(0.0000n 0)
-XBDIN3 DIN3 BDIN3 VDRV 0 sg13g2_buf_1
-VTRIM0 BTRIM0 0 PWL(0.0000n {vdd})
-XBTRIM0 TRIM0 BTRIM0 VDRV 0 sg13g2_buf_1
-VTRIM1 BTRIM1 0 PWL(0.0000n {vdd})
-XBTRIM1 TRIM1 BTRIM1 VDRV 0 sg13g2_buf_1
-VTRIM2 BTRIM2 0 PWL(0.0000n {vdd})
-XBTRIM2 TRIM2 BTRIM2 VDRV 0 sg13g2_buf_1
+* inputs
+VCLK CLK 0 PWL(0.0000n 0 10.0000n 0 10.3000n {vdd} 14.0000n {vdd} 14.3000n 0 20.0000n 0 20.3000n {vdd} 24.0000n {vdd} 24.3000n 0 30.0000n 0 30.3000n {vdd} 34.0000n {vdd} 34.3000n 0 40.0000n 0 40.3000n {vdd} 44.0000n {vdd} 44.3000n 0 50.0000n 0 50.3000n {vdd} 54.0000n {vdd} 54.3000n 0)
+VRE RE 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+VWE WE 0 PWL(0.0000n 0)
+VRA0 RA0 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+VRA1 RA1 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+VRA2 RA2 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 27.5000n {vdd} 27.8000n 0 37.5000n 0 37.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+VRA3 RA3 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+VRA4 RA4 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+VRA5 RA5 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+VWA0 WA0 0 PWL(0.0000n 0)
+VWA1 WA1 0 PWL(0.0000n 0)
+VWA2 WA2 0 PWL(0.0000n 0)
+VWA3 WA3 0 PWL(0.0000n 0)
+VWA4 WA4 0 PWL(0.0000n 0)
+VWA5 WA5 0 PWL(0.0000n 0)
+VDIN0 DIN0 0 PWL(0.0000n 0)
+VDIN1 DIN1 0 PWL(0.0000n 0)
+VDIN2 DIN2 0 PWL(0.0000n 0)
+VDIN3 DIN3 0 PWL(0.0000n 0)
+VTRIM0 TRIM0 0 PWL(0.0000n {vdd})
+VTRIM1 TRIM1 0 PWL(0.0000n {vdd})
+VTRIM2 TRIM2 0 PWL(0.0000n {vdd})
 
 * device under test
 XDUT CLK RE WE RA0 RA1 RA2 RA3 RA4 RA5
-+ WA0 WA1 WA2 WA3 WA4 WA5
-+ DIN0 DIN1 DIN2 DIN3 TRIM0 TRIM1 TRIM2 DOUT0 DOUT1 DOUT2 DOUT3 VDD 0 slice
++ WA0 WA1 WA2 WA3 WA4 WA5 DIN0 DIN1 DIN2 DIN3 TRIM0 TRIM1
++ TRIM2 DOUT0 DOUT1 DOUT2 DOUT3
++ VDD 0 slice
 
 * each output drives a kit flip-flop's D pin and wiring
 CLDOUT0 DOUT0 0 2.65f
@@ -76,44 +53,78 @@ CDOUT3 DOUT3 0 20f
 .ic v(xdut.xper.xctrl.rckb)={vdd}
 .ic v(xdut.xper.xctrl.rs)=0
 
+* the other latches
+.ic v(xdut.xreg.xfre.s)={vdd}
+.ic v(xdut.xreg.xfwe.s)={vdd}
+.ic v(xdut.xreg.xfra0.s)={vdd}
+.ic v(xdut.xreg.xfra1.s)={vdd}
+.ic v(xdut.xreg.xfra2.s)={vdd}
+.ic v(xdut.xreg.xfra3.s)={vdd}
+.ic v(xdut.xreg.xfra4.s)={vdd}
+.ic v(xdut.xreg.xfra5.s)={vdd}
+.ic v(xdut.xreg.xfwa0.s)={vdd}
+.ic v(xdut.xreg.xfwa1.s)={vdd}
+.ic v(xdut.xreg.xfwa2.s)={vdd}
+.ic v(xdut.xreg.xfwa3.s)={vdd}
+.ic v(xdut.xreg.xfwa4.s)={vdd}
+.ic v(xdut.xreg.xfwa5.s)={vdd}
+.ic v(xdut.xreg.xfd0.s)={vdd}
+.ic v(xdut.xreg.xfd1.s)={vdd}
+.ic v(xdut.xreg.xfd2.s)={vdd}
+.ic v(xdut.xreg.xfd3.s)={vdd}
+.ic v(xdut.xcore.xcol15.xs_ln)=0
+.ic v(xdut.xcore.so15)={vdd}
+.ic v(xdut.xcore.xcol15.xw_ln)=0
+.ic v(xdut.xcore.xcol15.xw_x)={vdd}
+.ic v(xdut.xcore.xwn14.ln)=0
+.ic v(xdut.xcore.xwn14.x)={vdd}
+.ic v(xdut.xcore.xd0.l)=0
+.ic v(xdut.xcore.xd0.lb)={vdd}
+.ic v(xdut.xcore.xd1.l)=0
+.ic v(xdut.xcore.xd1.lb)={vdd}
+.ic v(xdut.xcore.xd2.l)=0
+.ic v(xdut.xcore.xd2.lb)={vdd}
+.ic v(xdut.xcore.xd3.l)=0
+.ic v(xdut.xcore.xd3.lb)={vdd}
+
 * stored data at the start
-.ic v(xdut.xcore.xcol15.xc0.q)={vdd}
-.ic v(xdut.xcore.xcol15.xc0.qb)=0
-.ic v(xdut.xcore.xcol15.xc1.q)={vdd}
-.ic v(xdut.xcore.xcol15.xc1.qb)=0
-.ic v(xdut.xcore.xcol15.xc2.q)={vdd}
-.ic v(xdut.xcore.xcol15.xc2.qb)=0
-.ic v(xdut.xcore.xcol15.xc3.q)={vdd}
-.ic v(xdut.xcore.xcol15.xc3.qb)=0
-.ic v(xdut.xcore.xcol15.xc4.q)={vdd}
-.ic v(xdut.xcore.xcol15.xc4.qb)=0
-.ic v(xdut.xcore.xcol15.xc5.q)={vdd}
-.ic v(xdut.xcore.xcol15.xc5.qb)=0
-.ic v(xdut.xcore.xcol15.xc6.q)={vdd}
-.ic v(xdut.xcore.xcol15.xc6.qb)=0
-.ic v(xdut.xcore.xcol15.xc7.q)={vdd}
-.ic v(xdut.xcore.xcol15.xc7.qb)=0
-.ic v(xdut.xcore.xcol15.xc8.q)={vdd}
-.ic v(xdut.xcore.xcol15.xc8.qb)=0
-.ic v(xdut.xcore.xcol15.xc9.q)={vdd}
-.ic v(xdut.xcore.xcol15.xc9.qb)=0
-.ic v(xdut.xcore.xcol15.xc10.q)={vdd}
-.ic v(xdut.xcore.xcol15.xc10.qb)=0
-.ic v(xdut.xcore.xcol15.xc11.q)={vdd}
-.ic v(xdut.xcore.xcol15.xc11.qb)=0
-.ic v(xdut.xcore.xcol15.xc12.q)={vdd}
-.ic v(xdut.xcore.xcol15.xc12.qb)=0
-.ic v(xdut.xcore.xcol15.xc13.q)={vdd}
-.ic v(xdut.xcore.xcol15.xc13.qb)=0
-.ic v(xdut.xcore.xcol15.xc14.q)={vdd}
-.ic v(xdut.xcore.xcol15.xc14.qb)=0
-.ic v(xdut.xcore.xcol15.xc15.q)=0
-.ic v(xdut.xcore.xcol15.xc15.qb)={vdd}
+.ic v(xdut.xcore.xcol15.q0)={vdd}
+.ic v(xdut.xcore.xcol15.qb0)=0
+.ic v(xdut.xcore.xcol15.q1)={vdd}
+.ic v(xdut.xcore.xcol15.qb1)=0
+.ic v(xdut.xcore.xcol15.q2)={vdd}
+.ic v(xdut.xcore.xcol15.qb2)=0
+.ic v(xdut.xcore.xcol15.q3)={vdd}
+.ic v(xdut.xcore.xcol15.qb3)=0
+.ic v(xdut.xcore.xcol15.q4)={vdd}
+.ic v(xdut.xcore.xcol15.qb4)=0
+.ic v(xdut.xcore.xcol15.q5)={vdd}
+.ic v(xdut.xcore.xcol15.qb5)=0
+.ic v(xdut.xcore.xcol15.q6)={vdd}
+.ic v(xdut.xcore.xcol15.qb6)=0
+.ic v(xdut.xcore.xcol15.q7)={vdd}
+.ic v(xdut.xcore.xcol15.qb7)=0
+.ic v(xdut.xcore.xcol15.q8)={vdd}
+.ic v(xdut.xcore.xcol15.qb8)=0
+.ic v(xdut.xcore.xcol15.q9)={vdd}
+.ic v(xdut.xcore.xcol15.qb9)=0
+.ic v(xdut.xcore.xcol15.q10)={vdd}
+.ic v(xdut.xcore.xcol15.qb10)=0
+.ic v(xdut.xcore.xcol15.q11)={vdd}
+.ic v(xdut.xcore.xcol15.qb11)=0
+.ic v(xdut.xcore.xcol15.q12)={vdd}
+.ic v(xdut.xcore.xcol15.qb12)=0
+.ic v(xdut.xcore.xcol15.q13)={vdd}
+.ic v(xdut.xcore.xcol15.qb13)=0
+.ic v(xdut.xcore.xcol15.q14)={vdd}
+.ic v(xdut.xcore.xcol15.qb14)=0
+.ic v(xdut.xcore.xcol15.q15)=0
+.ic v(xdut.xcore.xcol15.qb15)={vdd}
 
 
 .save v(dout3)
 
-.option method=gear reltol=1e-3 itl4=30 klu
+.option method=gear reltol=1e-3 klu
 .tran 0.125n 60n 0 0.125n
 .meas tran dout_1 find v(dout3) at=29.9n
 .meas tran dout_2 find v(dout3) at=39.9n

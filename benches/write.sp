@@ -8,14 +8,14 @@ write margin of 200 bit cells
 * Every line of a cell has its own resistor. A flip kicks the lines of its own cell, and on
 * shared lines it set off other cells near their flip points.
 .subckt write_cell vdd wbl_source wblb_source wwl_source rwl_source rbl_source sl_source
-xc wbl wblb wwl rwl rbl sl vdd 0 bitcell
+xc wbl wblb wwl rwl rbl sl q qb vdd 0 bitcell
 rwbl wbl_source wbl 500
 rwblb wblb_source wblb 500
 rwwl wwl_source wwl 500
 rrwl rwl_source rwl 500
 rrbl rbl_source rbl 500
 rsl sl_source sl 500
-.nodeset v(xc.q)={vdd} v(xc.qb)=0
+.nodeset v(q)={vdd} v(qb)=0
 .ends
 
 .subckt write_row vdd wbl_source wblb_source wwl_source rwl_source rbl_source sl_source
@@ -70,7 +70,7 @@ set wr_vecnames
 set vectors = ( vdd )
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
   foreach col 0 1 2 3 4 5 6 7 8 9
-    set vectors = ( $vectors xr{$row}.x{$col}.xc.q xr{$row}.x{$col}.xc.qb xr{$row}.x{$col}.wbl )
+    set vectors = ( $vectors xr{$row}.x{$col}.q xr{$row}.x{$col}.qb xr{$row}.x{$col}.wbl )
   end
 end
 save $vectors

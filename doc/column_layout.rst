@@ -12,7 +12,7 @@ row 15 on the right.
 
 .. image:: column.png
 
-``signoff/column.toml`` checks the drawn column against ``spice/column_layout.spice``. That
+``signoff/column.toml`` checks the drawn column against ``spice/column.spice``. That
 schematic is ``spice/column.spice`` without its wire capacitors, with the neighbours' bit lines
 added as ports that touch no device.
 
@@ -118,7 +118,7 @@ applicable: lef, rebuilt, goals``.
 check       result  note
 ==========  ======  ============================================================
 drc         pass    the kit's KLayout deck on the GDS that Magic writes
-lvs         pass    Magic extraction and netgen against spice/column_layout.spice
+lvs         pass    Magic extraction and netgen against spice/column.spice
 pex         pass    capacitance only
 spec        pass    rbl_discharge at ss
 faults      pass    tests/faults/layout_rbl_shield.patch fails lvs
@@ -205,9 +205,9 @@ includes the neighbours' tracks 4 um to each side.
 Open points
 -----------
 
-RBL is heavier than the estimate, so slice and macro runs that use ``spice/column.spice`` are
-optimistic on the read path until the column's extracted netlist replaces it. SL is heavier
-too.
+RBL and SL are heavier than their estimates. Every slice, read-path and macro run of
+signoff/topsram8.toml now takes this extraction as column 15, and the column bench prints each
+extracted load beside its estimate; the other fifteen columns keep the estimates.
 
 The neighbours' tracks are straight lines over the full height. Below the array a real
 neighbour carries WBL and WBLB on Metal3 and RBL on Metal4 and Metal2 near its right edge, so

@@ -1,10 +1,12 @@
 CPU cost and CI length
 ======================
 
-Every figure below is CPU time of ngspice's analyses, summed from the logs of the run named, on the schematic.
-The runs were made with six to eight ngspice processes on the 8 cores, so they are higher than a run alone would be.
-The macro has 3,776 sg13_lv devices and the slice 1,346, and each testbench adds 24 kit input buffers and four D-pin capacitors.
-Every slice and macro run uses Gear at reltol 1e-3 with KLU from commit bf6e971; the Sparse solver cost about half as much again (doc/failures/pattern_ci_length.rst).
+Every figure below is CPU time of ngspice's analyses (or, for a trim, of its whole libngspice session), taken from the logs of the run named, on the machine that runs CI: 8 cores (AMD EPYC), one thread an ngspice run.
+Unless a row says otherwise, each run was made with seven to ten runs side by side on those 8 cores, so no factor for contention is added.
+The macro has 3,776 sg13_lv devices and the slice 1,346; column 15 of both is the drawn column's extraction.
+Every slice and macro run uses Gear at reltol 1e-3 with KLU, a time step and tmax of a fortieth of the period but at most 0.4 ns, and since the kit buffers left the testbench, ideal 0.3 ns input edges.
+
+This machine's `make smoke` (tt, 1.2 V, 100 MHz, macro, ten cycles, alone) costs 22.1 s of CPU a cycle (102 time points a cycle), measured in the session that made this table; an older table is scaled by the ratio of this figure to the smoke recorded with it.
 
 Measured runs
 -------------
@@ -14,65 +16,113 @@ Measured runs
 
    * - Bench, condition
      - CPU a run
-     - Budget a run
+     - Runs side by side
      - Run
-   * - pattern, one part, 100 MHz
-     - 2,690 to 3,344 s where the macro ran through at its first attempt (ss, 1.08 V: the trim 263 s, the macro 2,449 s, 138 cycles, 15,509 time points, 92,254 iterations); 4,610 to 5,376 s where it stopped and ran again (tt, ff)
-     - 35 min with its trim
-     - signoff sim benches/outside_ci.toml pattern, commit bf6e971
-   * - pattern, every run
-     - doc/pattern.rst
-     - 35 min (40 at 25 MHz)
-     - the same run
-   * - trim search, 1.0 V, 25 C, 25 MHz
-     - 235 to 470 s: the measurement 115 to 147 s, each confirmation 120 to 185 s, and a second confirmation in 7 of 17 trims
-     - 2.5 min
-     - the column runs below
-   * - column, 1.08 V, 100 MHz (trim and access)
-     - 374 s (fs, 0 C) and 511 s (sf, 85 C), of which the access run 80 to 82 s
-     - 4 min
-     - crossings of doc/crossings.rst, commit bf6e971
-   * - column, 1.0 V, 25 MHz (trim and farthest cell)
-     - 288 to 498 s, mean 385 s, over 15 runs of which 3 mismatch samples
-     - 4 min
-     - crossings and signoff sim ... column --corner ss --at vdd=1.0 --at period_ns=40 --samples 3
-   * - column, ss, 0.9 V, 100 ns (trim and farthest cell), 8 samples
-     - 368 to 642 s, mean 482 s, on the Sparse solver
-     - 4 min
-     - signoff sim ... --at vdd=0.9 --at period_ns=100 --samples 8, commit bd2ce00
    * - droop, each corner
-     - 167 to 233 s
-     - 0.5 to 2 min
-     - CI of commit 5bd3a8b
+     - 134 to 172 s, mean 151 s
+     - 7 to 8
+     - signoff sim signoff/topsram8.toml droop -j 2, with kit buffers in front of the pins
    * - hold, each corner and sample
-     - 12 to 96 s
-     - 0.5 to 2 min
-     - signoff sim ... hold, doc/margins.rst
+     - 12 to 96 s, mean 46 s
+     - 7 to 9
+     - signoff sim ... hold -j 3
    * - write, each corner and sample
-     - 131 to 211 s
-     - 0.5 to 2 min
-     - signoff sim ... write, doc/margins.rst
+     - 123 to 173 s, mean 145 s
+     - 7 to 9
+     - signoff sim ... write -j 2
    * - leakage, ff
-     - 105 to 250 s
-     - 0.5 to 2 min
-     - signoff sim ... leakage --corner ff
+     - 125 s
+     - 8
+     - signoff sim ... leakage --corner ff, with kit buffers
    * - readphase, ss
-     - about 40 s
-     -
-     - signoff sim ... readphase --corner ss
+     - 35 s
+     - 8
+     - signoff sim ... readphase --corner ss, with kit buffers
+   * - pulses, ff, 0 and 85 C
+     - 16 s
+     - 2
+     - signoff sim ... pulses --corner ff --at temp=0,85
+   * - column, ss, 1.08 V, 100 MHz, 0 and 85 C (trim on the read path, access)
+     - 212 and 221 s (trim 125 and 136 s with 1 ns steps, access deck 87 and 85 s)
+     - 7 to 9
+     - signoff sim ... column --corner ss --at temp=0,85 --samples 0, with kit buffers
+   * - column, ss, 1.0 V, 25 MHz, 16 mismatch samples (trim on the slice, farthest cell)
+     - 223 to 260 s, mean 236 s
+     - 8
+     - signoff sim ... column --corner ss --at vdd=1.0 --at period_ns=40 --samples 16 -j 8
+   * - column, ss, 0.9 V, 10 MHz, 8 mismatch samples (stretch)
+     - 241 to 271 s, mean 247 s (trim 179 to 207 s, deck 54 to 64 s)
+     - 5 to 7
+     - signoff sim ... column --corner ss --at vdd=0.9 --at period_ns=100 --samples 8 -j 8
+   * - trim on the read path, 1.0 V, 25 C, 25 MHz, each corner
+     - 98 to 128 s
+     - 10
+     - make trim-check (doc/trim_check.rst)
+   * - trim on the slice, same conditions
+     - 192 to 235 s
+     - 10
+     - make trim-check
+   * - pattern, tt, 1.2 V, 100 MHz, one part (trim and 113 macro cycles)
+     - 2,615 and 2,652 s (the trim 101 and 111 s)
+     - 8 to 9
+     - make pattern (doc/pattern.rst)
    * - drawn column (signoff/column.toml): DRC, LVS, extraction, rbl row and the layout fault
      - 24 s
-     - 
+     - 1
      - signoff run signoff/column.toml, commit 2f05ad7
 
-A deck that stops is rerun from its start, first with Gear on a finer grid and then with trapezoidal integration, so a stopped run costs up to three times its macro figure.
-None of the column runs in this table stopped, and four of the first eight pattern parts did.
+Solver settings for the functional benches (R14)
+------------------------------------------------
+
+The fs part 1 pattern deck of commit 580e3fd, where a cell with its wordline at 0 V had flipped in one 214 ps step, was run to cycle 40 with each setting below (development runs, seven to nine side by side, the quarter-period input timing).
+Cycles 33 to 39 hold the first seven reads, so the read data, CLK to STROBE and the supply energy of cycles 2 to 40 are compared against Gear at reltol 1e-4 (R2's check for functional benches: the same data, the strobe within 3%).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting (Gear, reltol 1e-3, KLU unless named)
+     - Row 1 cell of column 3
+     - Newton iterations, 40 cycles
+     - CLK to STROBE against reltol 1e-4
+     - Energy against reltol 1e-4
+   * - itl4 30 and itl4 10 (default), tmax a fortieth of the period
+     - flips in cycle 27 in both
+     - 20,610 (30 cycles: 14,168 with either itl4)
+     - +1.8%
+     - -0.86%
+   * - tmax a sixtieth of the period
+     - holds
+     - 21,640 (+5.0%)
+     - +1.8%
+     - +0.39%
+   * - tmax a hundredth of the period
+     - holds
+     - 23,345 (+13.3%)
+     - +2.3%
+     - +0.35%
+   * - tmax a fortieth, storage nodes loaded with 0.6 and 0.75 fF of wire
+     - holds
+     - 20,974 (+1.8%)
+     - +1.7%
+     - +0.14%
+   * - reltol 1e-4, tmax a fortieth
+     - holds
+     - 47,212
+     -
+     -
+
+Every run read all seven words right, and itl4 never binds (equal iteration counts at 10 and 30), so it is back at its default.
+The storage-node wire is both the cheapest setting that holds the cell and a truer schematic, so it was kept with tmax at a fortieth of the period (doc/failures/pattern_fs.rst).
+Earlier screens on the first 24 cycles of the tt part 2 deck, against reltol 1e-4: reltol 2e-3 saved 12% of the iterations but moved the strobe 3.8% (fails R2's check); 3e-3 saved 16% with the strobe 1.8% and the energy 0.65% off, but reltol stays at 1e-3, where R2's whole-pattern check was made; Gear of first order (maxord 1) cost 2.9 times as much.
+Changing the inputs a quarter period before the edge cost 18,154 Newton iterations on those 24 cycles, against 18,952 with the inputs a quarter period after the edge (doc/failures/input_timing.rst).
+Since then the 25 MHz runs cap tmax at 0.4 ns (doc/failures/slow_clock_steps.rst), which cost nothing measurable on the trims.
+
 
 CI of this landing
 ------------------
 
-The prediction is runs times CPU a run, times 1.3 for eight runs side by side, over 8 cores.
-The droop row's planted fault reruns the droop deck at its five corners.
+The prediction is, for each bench, its runs times its mean CPU a run measured above with runs side by side, summed, over 8 cores, times 1.2 for packing.
+The droop row's planted fault runs the droop deck again at its five corners; the farthest-cell figure is that of the circuits of this commit; the 0.9 V runs were measured before the control block's delay-node wires and the access runs with the kit buffers and 1 ns trim steps.
 
 .. list-table::
    :header-rows: 1
@@ -83,59 +133,63 @@ The droop row's planted fault reruns the droop deck at its five corners.
      - CPU minutes
    * - droop
      - 5
-     - 233 s
-     - 19
-   * - droop fault
+     - 151 s
+     - 12.6
+   * - droop, its planted fault
      - 5
-     - 233 s
-     - 19
+     - 151 s
+     - 12.6
    * - hold
      - 10
-     - 96 s
-     - 16
+     - 46 s
+     - 7.7
    * - write
      - 10
-     - 211 s
-     - 35
+     - 145 s
+     - 24.2
    * - leakage
      - 1
-     - 250 s
-     - 4
+     - 125 s
+     - 2.1
    * - readphase
      - 1
-     - 60 s
-     - 1
-   * - column: access
+     - 35 s
+     - 0.6
+   * - pulses
      - 2
-     - 511 s
-     - 17
-   * - column: farthest cell, 1.0 V
+     - 16 s
+     - 0.5
+   * - column: access, 1.08 V
+     - 2
+     - 217 s
+     - 7.2
+   * - column: farthest cell, 1.0 V, 16 samples
      - 16
-     - 400 s
-     - 107
-   * - column: 0.9 V (stretch)
+     - 236 s
+     - 62.9
+   * - column: 0.9 V (stretch), 8 samples
      - 8
-     - 482 s
-     - 64
-   * - drawn column
+     - 247 s
+     - 32.9
+   * - drawn column (signoff/column.toml)
      - 1
-     - 24 s
-     - 0.4
+     - 40 s
+     - 0.7
    * - Total
      -
      -
-     - 283
+     - 164
 
-That is 283 x 1.3 / 8, about 46 minutes, plus two minutes for the netlists, the layout and the tests.
-The CI of commit abb7735 on a fresh clone with an empty HOME took 32 minutes and 216 CPU minutes, with four pattern runs at the lowest priority beside it.
-The pattern bench would add 12 runs of 45 to 90 CPU minutes, about 66 on average with its reruns, another 129 minutes of CI, so it stays out of CI for this landing (doc/failures/pattern_ci_length.rst).
-It runs from benches/outside_ci.toml by ``make pattern`` (tt) and ``make pattern-all`` (all twelve runs), and its rows stand in signoff/pending with the figures of doc/pattern.rst.
-Each bench's ``minutes`` is its slowest run above times 1.3 for runs side by side and 1.5 for margin, rounded up: droop 8, hold 4, write 7, leakage 9, readphase 2 and column 33.
-The pattern bench carries 130.
+That is 164 x 1.2 / 8, about 25 minutes, plus about three minutes for the Python packages, the netlists, the tests and the layout: 28 minutes predicted.
+CI_MEASURED
+
+The pattern bench would add twelve runs; at the tt part's 2,652 s (the parts at the other corners and at 25 MHz were not measured on this design) that is 530 CPU minutes, and the landing would come to about 107 minutes of CI with the three minutes of set-up, over 100.
+So the pattern bench stays out of CI for this landing, in benches/outside_ci.toml, and its rows stand in signoff/pending (doc/failures/pattern_ci_length.rst).
+
+Each bench's ``minutes`` is its slowest run above times 1.5, rounded up: droop 5, hold 3, write 5, leakage 4, pulses 1 and column 7 (its slowest run 271 s, at 0.9 V), and readphase 2, since its run took 39 s from start to end and 1.5 times that is within a second of one minute; the pattern bench carries 67 from the tt part.
 
 The whole specification
 -----------------------
 
-At the costs measured, the whole specification would need about 1,200 CPU minutes: the pattern 795 (12 runs of 66), the column 190, the model 50 (10 runs at its 5-minute budget), the short decks 75, the planted faults 75 (the droop fault's five runs, an LVS, a controller run and ten model runs), the controller's bench and flow 10, and the drawn column's configuration under a minute.
-That is about 195 minutes of CI, twice too long.
-The pattern is most of it, and a part cannot cost much less than now: the cost follows the device count and the events of each of its 138 cycles (doc/failures/pattern_ci_length.rst).
+With the model bench (10 runs at the plan's 2.5 CPU minutes, and as many again for its planted fault), the controller's bench and its stock-flow run (about 10 CPU minutes together) and the pattern at the tt part's cost, the whole specification comes to about 756 CPU minutes, 116 minutes of CI with the set-up on this machine, against the plan's 90.
+The pattern is 530 of those minutes: its cycle costs what `make smoke` costs (22.5 s against 22.1 s), and 113 cycles are what the sequence needs.

@@ -73,7 +73,7 @@ Findings whose test comes with a later part say so.
      - serious
      - abstol 1e-9, vntol 1e-4 and chgtol 1e-13 flipped a held cell at a clock edge.
      - Times and margins within 1% of reltol 1e-4; cheaper settings for functional benches only after a whole-pattern check.
-     - Access, latch hold and droop run at reltol 1e-4. The trim and the pattern keep Gear at reltol 1e-3 with KLU. The whole typical pattern (both parts, tt, code 4, development decks of the testbench before bf6e971) read the same data under Gear at reltol 1e-3 and at 1e-4, with the energy 0.25 and 0.26% apart and CLK to STROBE at most 2.15% apart over every read. Trapezoidal integration failed the check (doc/failures/trapezoidal_cell_flips.rst) and is only the last retry of a stopped deck.
+     - Access, latch hold and droop run at reltol 1e-4. The trim and the pattern keep Gear at reltol 1e-3 with KLU. The whole typical pattern (both parts, tt, code 4, development decks of the testbench before bf6e971) read the same data under Gear at reltol 1e-3 and at 1e-4, with the energy 0.25 and 0.26% apart and CLK to STROBE at most 2.15% apart over every read. Trapezoidal integration failed the check (doc/failures/trapezoidal_cell_flips.rst) and is not used.
    * - R3
      - serious
      - The strobe line spans a ratio of 1.4 with steps of 3 to 7%, so a guard step is a different margin at each code and code 7 cannot cover sf at 1.0 V.
@@ -93,7 +93,7 @@ Findings whose test comes with a later part say so.
      - minor
      - The RBL coupling estimates carry no reason.
      - Each wire load states its length and spacing.
-     - Comments in spice/column.spice, spice/arrays.py and spice/periphery.spice.
+     - Comments in spice/arrays.py (which writes spice/schematic_column.spice) and in spice/read_periphery.spice and spice/write_periphery.spice.
    * - R7
      - serious
      - The CPU table left out the runs side by side, the trims of the pattern parts and most of the column and model work.
@@ -119,3 +119,68 @@ Findings whose test comes with a later part say so.
      - KLU in [spice] breaks the model's .noise.
      - KLU stays out of [spice]; transient decks add it themselves.
      - signoff/topsram8.toml [spice]; every transient deck and command bench sets KLU itself (topsram8/bench.py), except make strobe, which uses Sparse where KLU failed an operating point (doc/failures/slice_op_klu.rst).
+   * - R12
+     - serious
+     - The pattern did not fit CI: a part of 138 cycles cost 45 to 90 CPU minutes with its reruns.
+     - A read and a write share every cycle (113 cycles a part, reads eight cycles behind the writes); no reruns; the trim moves to the read path; every bench costed in doc/cpu.rst.
+     - tests/test_pattern.py checks the sequence; doc/cpu.rst costs it. The pattern still costs about 44 CPU minutes a part at tt (doc/pattern.rst), so its twelve runs stay out of CI (the prediction in doc/cpu.rst) and its rows stay in signoff/pending.
+   * - R13
+     - serious
+     - With inputs a quarter period before the edge, the tt pattern misread 16 bits of part 2.
+     - Cause found on a rerun with the read clock, its set pulse, wordlines, column selects, SLAT and four cells saved: four cells of column 0 flipped in one 134 ps step with their wordlines at 0 V, a numerical flip (doc/failures/input_timing.rst). Every bench now changes its inputs a quarter period before the sampling edge; each cell's storage nodes carry their wire.
+     - The set pulse is 6.4 and 7.4 fanout-of-four delays at ff, 1.32 V (row set_pulse, benches/pulses.sp, in CI); the same part on today's testbench read all 104 words right (development run, doc/failures/input_timing.rst). The setup and hold run for the datasheet comes with the datasheet.
+   * - R14
+     - serious
+     - A cell with its wordline at 0 V flipped in one 214 ps step at fs; itl4 was 30.
+     - itl4 back to its default (it never binds); each schematic cell's Q and QB carry 0.6 and 0.75 fF of wire, which held the cell at +1.8% iterations, cheaper than a tmax of a sixtieth (+5.0%) or a hundredth (+13.3%) of the period; no retry ladder, a stop is a failure.
+     - The comparison on the fs part 1 deck in doc/cpu.rst and doc/failures/pattern_fs.rst. The stops found on the way were cured in the bench and the circuit: the pins are driven from their sources without kit buffers (doc/failures/testbench_buffers.rst), every step is at most 0.25 ns, and the control block's long-channel delay nodes carry their 1 fF of wire (doc/failures/slow_clock_steps.rst); the 16 farthest-cell samples, the trim check at every corner and the tt pattern ran through with no stop.
+   * - R15
+     - serious
+     - The trim codes, access, strobe range and droop were sized on a bitline two and a half times too light.
+     - The drawn column is column 15 of the slice, the read path and the macro in every run of signoff/topsram8.toml; the delay line's stage loads went from 1.5 to 2 um and its legs were refitted (doc/failures/strobe_extracted_column.rst).
+     - access, droop and farthest_cell in CI on the extraction; make strobe on the extraction (doc/strobe.rst); the column bench prints the extracted RBL, SL, WBL and WBLB loads beside their estimates.
+   * - R16
+     - moderate
+     - The CI prediction counted contention twice.
+     - CI = runs times CPU measured side by side, over 8 cores, times 1.2.
+     - doc/cpu.rst.
+   * - R17
+     - minor
+     - The column's two areas were not told apart, and its picture showed no device.
+     - The README gives the drawn cell's box (with the neighbours' tracks) and the column's own pitch times height; doc/column_detail.png shows two bit cells and the sense stage.
+     - README.md; layout/png.py.
+   * - R18
+     - minor
+     - The strobe's top step at ff was 15.6 to 15.7%.
+     - Legs refitted with the heavier stage load.
+     - doc/strobe.rst: steps of 11.3 to 14.2% at all 20 conditions.
+   * - R19
+     - serious
+     - Budgets below the measured figures.
+     - Each bench's measured CPU beside its budget.
+     - doc/cpu.rst.
+   * - R20
+     - serious
+     - A trim that reads each discharging cell at a different code sees no trip at a fast code, and slice cycles cost 6 to 8 s under Gear.
+     - Trips at code 7, latch closes at codes 0 to 7, then the slowest cell at the code and the code below, in one ngspice session through libngspice (topsram8/session.py), on the read path (spice/readpath.spice) for runs without mismatch; a mismatch sample trims on the slice, since the read path draws another die (doc/failures/trim_sample.rst).
+     - tests/test_trim.py, tests/test_session.py; doc/trim_check.rst (make trim-check): the read path finds the slice's code at every corner.
+   * - R21
+     - serious
+     - The model's strobe sigma from 200 whole lines costs nine macros.
+     - One stage at one code, combined and scaled.
+     - Not yet: the model is not built (error_model in signoff/pending).
+   * - R22
+     - serious
+     - Row-incremental patterns read a word before its row-mates are written, so a half-selecting write goes unseen.
+     - The checkerboard and its inverse step the column address first; line A stays row-incremental.
+     - tests/test_pattern.py (row-mates and the next row of the columns written before each checkerboard read).
+   * - R23
+     - serious
+     - The drawn column's 51 ports did not fit the array's 45-port instances.
+     - Only column 15 takes the drawn column (spice/column.spice, its LVS schematic); the others are schematic_column with estimated loads; left tracks tie to column 14 in the macro, right tracks to VSS; in the slice and read path a neighbouring write driver drives the left write bitlines.
+     - `signoff validate signoff/topsram8.toml`; spice/arrays.py writes the cores; every slice and macro run.
+   * - R24
+     - serious
+     - One commit's CI took 31 minutes on one machine and 63 on another.
+     - CI predicted on the machine that runs it from CPU measured there side by side, or the table scaled by today's make smoke.
+     - doc/cpu.rst with this machine's make smoke.

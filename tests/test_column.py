@@ -4,7 +4,7 @@ from topsram8 import column
 from topsram8.stimulus import Cycle
 from topsram8.waves import Waves
 
-NAMES = ["clk", "dout3", "xdut.xper.strobe", "xdut.xcore.xcol15.xs.sn", "xdut.ssl", "xdut.pcb3",
+NAMES = ["clk", "dout3", "xdut.xper.strobe", "xdut.xcore.xcol15.xs_sn", "xdut.ssl", "xdut.pcb3",
          "xdut.xcore.rwl15"]
 
 
@@ -28,9 +28,9 @@ def waves_with(tmp_path, edges):
 
 
 def timing_edges(**moved):
-    times = {"clk": 10.5, "dout3": 14.0, "xdut.xper.strobe": 13.0, "xdut.xcore.xcol15.xs.sn": 12.5,
+    times = {"clk": 10.5, "dout3": 14.0, "xdut.xper.strobe": 13.0, "xdut.xcore.xcol15.xs_sn": 12.5,
              "xdut.ssl": 13.2, "xdut.pcb3": 13.9, "xdut.xcore.rwl15": 13.8} | moved
-    rising = {"clk": True, "dout3": False, "xdut.xper.strobe": True, "xdut.xcore.xcol15.xs.sn": True,
+    rising = {"clk": True, "dout3": False, "xdut.xper.strobe": True, "xdut.xcore.xcol15.xs_sn": True,
               "xdut.ssl": False, "xdut.pcb3": False, "xdut.xcore.rwl15": False}
     return {name: edge(times[name], rising[name]) for name in NAMES}
 

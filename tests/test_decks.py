@@ -107,11 +107,13 @@ def test_follow_supply_refuses_other_levels(text):
 def test_checkerboard_alternates_in_both_directions():
     initial = decks.checkerboard()
     assert len(initial) == 2 * 256
-    assert initial["xdut.xcore.xcol0.xc0.q"] == 0
-    assert initial["xdut.xcore.xcol1.xc0.q"] == 1
-    assert initial["xdut.xcore.xcol0.xc1.q"] == 1
-    assert initial["xdut.xcore.xcol15.xc15.q"] == 0
-    assert all(initial[name] + initial[name + "b"] == 1 for name in initial if name.endswith(".q"))
+    assert initial["xdut.xcore.xcol0.q0"] == 0
+    assert initial["xdut.xcore.xcol1.q0"] == 1
+    assert initial["xdut.xcore.xcol0.q1"] == 1
+    assert initial["xdut.xcore.xcol15.q15"] == 0
+    stored = [name for name in initial if ".q" in name and ".qb" not in name]
+    assert len(stored) == 256
+    assert all(initial[name] + initial[name.replace(".q", ".qb")] == 1 for name in stored)
 
 
 @pytest.mark.parametrize("name, write", [("droop", decks.droop_deck), ("leakage", decks.leakage_deck)])

@@ -106,7 +106,7 @@ def hold_files(folder, cells, q_trip=0.5):
     for name, (q, qb) in (("hold_q.txt", forced_q), ("hold_qb.txt", forced_qb)):
         columns = {"v-sweep": q if name == "hold_q.txt" else qb, "vdd": [1.0] * 4}
         for cell in cells:
-            columns[f"{cell}.xc.q"], columns[f"{cell}.xc.qb"] = q, qb
+            columns[f"{cell}.q"], columns[f"{cell}.qb"] = q, qb
         write_table(folder / name, columns)
 
 
@@ -120,7 +120,7 @@ def test_hold_margins_from_files(tmp_path):
 def test_hold_margins_fail_on_an_unforced_node(tmp_path):
     hold_files(tmp_path, ["xr0.x0"])
     columns = read_sweep(tmp_path / "hold_q.txt")
-    columns["xr0.x0.xc.q"] = [0.5] * 4
+    columns["xr0.x0.q"] = [0.5] * 4
     write_table(tmp_path / "hold_q.txt", columns)
     with pytest.raises(ValueError):
         hold_margins(tmp_path)
@@ -135,10 +135,10 @@ def test_hold_margins_fail_on_a_missing_file(tmp_path):
 
 @pytest.mark.parametrize("text", [
     "",
-    "v-sweep vdd xr0.x0.xc.q xr0.x0.xc.qb\n0 1 0 1\n",
-    "v-sweep vdd xr0.x0.xc.q xr0.x0.xc.qb\n0 1 0 1\n1 1 1\n",
-    "v-sweep vdd xr0.x0.xc.q xr0.x0.xc.qb\n0 1 0 1\n1 1 nan 0\n",
-    "v-sweep vdd xr0.x0.xc.q xr0.x0.xc.qb\n0 1 0 1\n1 1 x 0\n",
+    "v-sweep vdd xr0.x0.q xr0.x0.qb\n0 1 0 1\n",
+    "v-sweep vdd xr0.x0.q xr0.x0.qb\n0 1 0 1\n1 1 1\n",
+    "v-sweep vdd xr0.x0.q xr0.x0.qb\n0 1 0 1\n1 1 nan 0\n",
+    "v-sweep vdd xr0.x0.q xr0.x0.qb\n0 1 0 1\n1 1 x 0\n",
 ])
 def test_read_sweep_fails_on_a_garbled_file(tmp_path, text):
     (tmp_path / "sweep.txt").write_text(text)
@@ -151,8 +151,8 @@ def write_file(folder, flips):
     columns = {"v-sweep": wbl, "vdd": [1.0] * 101}
     for number, flip in enumerate(flips):
         _, q = sweep_down(flip)
-        columns[f"xr0.x{number}.xc.q"] = q
-        columns[f"xr0.x{number}.xc.qb"] = [1.0 - value for value in q]
+        columns[f"xr0.x{number}.q"] = q
+        columns[f"xr0.x{number}.qb"] = [1.0 - value for value in q]
         columns[f"xr0.x{number}.wbl"] = wbl
     write_table(folder / "write.txt", columns)
 

@@ -10,32 +10,100 @@ def test_checkerboard_words():
     assert pattern.checkerboard(4) == 0xF and pattern.inverse(4) == 0x0
 
 
-def test_half_is_row_incremental():
+LINES = [[(3 * k) % 16 for k in range(64)], [(5 * k + 1) % 16 for k in range(64)]]
+
+
+def test_half_steps_the_column_address_first():
     rows, words = pattern.half(2)
     assert list(rows) == list(range(8, 16))
-    assert words[:3] == [32, 36, 40] and words[8] == 33 and len(words) == 32
+    assert words[:5] == [32, 33, 34, 35, 36] and len(words) == 32
+    assert pattern.row_incremental(words)[:3] == [32, 36, 40]
     with pytest.raises(ValueError):
         pattern.half(3)
 
 
-def test_sequence_writes_each_pattern_whole_before_reading_it():
-    lines = [[(3 * k) % 16 for k in range(64)], [(5 * k + 1) % 16 for k in range(64)]]
-    cycles, energy = pattern.sequence(1, lines)
-    written = {}
-    for cycle in cycles:
-        if cycle.read is not None and cycle.expect is not None and cycle.read in written:
-            assert written[cycle.read] == cycle.expect
+def events(cycles):
+    """(cycle, word, value) of every write, and of every read with its expected value."""
+    writes = [(k, c.write[0], c.write[1]) for k, c in enumerate(cycles) if c.write]
+    reads = [(k, c.read, c.expect) for k, c in enumerate(cycles) if c.read is not None]
+    return writes, reads
+
+
+@pytest.mark.parametrize("part", [1, 2])
+def test_every_word_of_the_half_is_written_and_read_with_each_pattern(part):
+    cycles, _ = pattern.sequence(part, LINES)
+    writes, reads = events(cycles)
+    written = {(word, value) for _, word, value in writes}
+    read = {(word, value) for _, word, value in reads}
+    for values in ([pattern.checkerboard(w) for w in range(64)],
+                   [pattern.inverse(w) for w in range(64)], LINES[0]):
+        for word in pattern.half(part)[1]:
+            assert (word, values[word]) in written and (word, values[word]) in read
+    assert 105 <= len(cycles) <= 120
+    assert all(c.read is None or c.expect is not None for c in cycles)
+
+
+@pytest.mark.parametrize("part", [1, 2])
+def test_each_read_expects_the_last_value_written_at_least_eight_cycles_before(part):
+    cycles, _ = pattern.sequence(part, LINES)
+    last = {}
+    for index, cycle in enumerate(cycles):
+        if cycle.read is not None and cycle.read in last:
+            written_at, value = last[cycle.read]
+            assert value == cycle.expect
+            assert index - written_at >= 8
         if cycle.write:
             assert cycle.write[0] != cycle.read
-            written[cycle.write[0]] = cycle.write[1]
-    reads = [cycle for cycle in cycles if cycle.read is not None]
-    assert len(reads) == 3 * 32 + 8
-    assert all(written[word] == lines[1][word] for word in pattern.half(1)[1])
-    assert len(energy) == 31
-    assert all(cycles[k].read is not None and cycles[k].write is not None for k in energy)
-    # the other half is only read, and holds the inverse checkerboard
-    assert all(cycle.expect == pattern.inverse(cycle.read) for cycle in reads[-8:])
-    assert all(cycle.read >= 32 for cycle in reads[-8:])
+            last[cycle.write[0]] = (index, cycle.write[1])
+
+
+@pytest.mark.parametrize("part", [1, 2])
+def test_checkerboard_reads_follow_the_writes_to_their_row_and_the_next_row(part):
+    cycles, _ = pattern.sequence(part, LINES)
+    writes, reads = events(cycles)
+    rows = pattern.half(part)[0]
+    # the checkerboard is each word's first write and the inverse its second
+    nth = {}
+    for k, word, value in writes:
+        nth.setdefault(word, []).append((k, value))
+    checked = 0
+    for k, word, value in reads:
+        before = [at for at, _ in nth.get(word, []) if at < k]
+        if len(before) not in (1, 2):
+            continue
+        pass_index = len(before) - 1
+        assert value == (pattern.checkerboard, pattern.inverse)[pass_index](word)
+        row, column = word >> 2, word & 3
+        mates = [row * 4 + c for c in range(4)]
+        if row + 1 in rows:
+            mates.append((row + 1) * 4 + column)
+        assert all(nth[mate][pass_index][0] < k for mate in mates), (word, k)
+        checked += 1
+    assert checked == 64
+
+
+@pytest.mark.parametrize("part", [1, 2])
+def test_read_back_covers_the_other_half_with_both_values(part):
+    cycles, _ = pattern.sequence(part, LINES)
+    writes, reads = events(cycles)
+    back = reads[-8:]
+    rows = pattern.half(part)[0]
+    assert sorted(word >> 2 for _, word, _ in back) == [r for r in range(16) if r not in rows]
+    assert all(value == pattern.inverse(word) for _, word, value in back)
+    assert {value for _, _, value in back} == {0x0, 0xF}
+    assert sorted(word & 3 for _, word, _ in back) == [0, 0, 1, 1, 2, 2, 3, 3]
+    assert not {word for _, word, _ in writes} & {word for _, word, _ in back}
+
+
+def test_energy_cycles_read_line_a_while_writing_line_b():
+    cycles, energy = pattern.sequence(1, LINES)
+    assert len(energy) == 8
+    order = pattern.row_incremental(pattern.half(1)[1])
+    # line A's last reads and line B's first writes, both row-incremental
+    assert [cycles[k].read for k in energy] == order[24:]
+    assert [cycles[k].write[0] for k in energy] == order[:8]
+    assert all(cycles[k].expect == LINES[0][cycles[k].read] for k in energy)
+    assert all(cycles[k].write[1] == LINES[1][cycles[k].write[0]] for k in energy)
 
 
 def test_pixel_lines_of_the_project(tmp_path):

@@ -31,13 +31,13 @@ def test_out_of_range_cycles_fail(cycle, trim):
         pin_levels(cycle, trim)
 
 
-def test_inputs_change_half_a_period_before_their_edge():
+def test_inputs_change_a_quarter_period_before_their_edge():
     points = waveforms([Cycle(), Cycle(write=(0, 1))], period_ns=10, trim=0, vdd=1.2)
     rise = [time for time, value in points["DIN0"] if value == 1.2]
-    assert rise == [pytest.approx(15.3)]
+    assert rise == [pytest.approx(17.8)]
     clock_highs = [time for time, value in points["CLK"] if value == 1.2]
     assert clock_highs[:2] == [pytest.approx(10.3), pytest.approx(15.0)]
-    assert points["WE"][-1] == (pytest.approx(15.3), 1.2)
+    assert points["WE"][-1] == (pytest.approx(17.8), 1.2)
 
 
 def write_dout(path, rows):
@@ -69,3 +69,40 @@ def test_edges_keep_their_width_past_one_microsecond():
     from topsram8.stimulus import pwl
     text = pwl([(5000.0, 0.0), (5000.3, 1.2)])
     assert text == "5000.0000n 0 5000.3000n 1.2"
+
+
+def test_slot_parameters_of_the_read_path():
+    from topsram8.stimulus import slot_parameters
+    values = slot_parameters([Cycle(), Cycle(read=0b111101)], [7, 2], 3, "readpath")
+    assert values["re_0"] == 0 and values["re_1"] == 1 and values["re_2"] == 0
+    assert [values[f"ra{bit}_1"] for bit in range(6)] == [1, 0, 1, 1, 1, 1]
+    assert [values[f"trim{bit}_1"] for bit in range(3)] == [0, 1, 0]
+    assert [values[f"trim{bit}_2"] for bit in range(3)] == [0, 1, 0]
+    assert "we_0" not in values and "din0_0" not in values
+    with pytest.raises(ValueError):
+        slot_parameters([Cycle()] * 4, [0] * 4, 3, "readpath")
+
+
+def test_slot_waveforms_change_a_quarter_period_before_the_edge():
+    from topsram8.stimulus import slot_waveforms
+    points = slot_waveforms(2, 40, "readpath")
+    assert points["RE"][3] == (pytest.approx(70.0), "{vdd*re_0}")
+    assert points["RE"][4] == (pytest.approx(70.3), "{vdd*re_1}")
+    assert points["TRIM0"][3] == (pytest.approx(70.0), "{vdd*trim0_0}")
+    assert points["CLK"][5:7] == [(pytest.approx(80.0), 0.0), (pytest.approx(80.3), "{vdd}")]
+
+
+def test_slot_sources_keep_the_pin_order_of_the_plain_testbench():
+    from topsram8.stimulus import slot_waveforms
+    assert list(slot_waveforms(2, 10, "slice")) == list(waveforms([Cycle()], 10, 0, 1.0))
+
+
+def test_every_latch_of_each_top_starts_set():
+    from topsram8.stimulus import latch_states
+    macro = latch_states("topsram8", 1.2)
+    assert macro["xdut.xreg.xfwe.s"] == 1.2 and macro["xdut.xcore.xcol3.xs.ln"] == 0
+    assert macro["xdut.xcore.xcol15.xw_x"] == 1.2 and macro["xdut.xcore.so15"] == 1.2
+    assert sum(1 for node in macro if node.endswith(".s")) == 18 and len(macro) == 18 + 16 * 4 + 8
+    path = latch_states("readpath", 1.0)
+    assert "xdut.xfra5.s" in path and "xdut.xcore.xwn14.x" in path and "xdut.xcore.xcol3.xs.ln" not in path
+    assert "xdut.xreg.xfwe.s" in latch_states("slice", 1.0)

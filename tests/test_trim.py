@@ -68,3 +68,37 @@ def test_measurement_reads_every_row_with_each_code_once_on_the_cells_that_hold_
     assert len(codes) == trim.ROWS
     assert [code for row, code in enumerate(codes) if trim.stored(row)] == list(range(trim.CODES))
     assert all(code == trim.CODES - 1 for row, code in enumerate(codes) if not trim.stored(row))
+
+
+def test_confirmation_steps_the_code_down_only_in_a_cycle_with_re_low():
+    cycles, codes = trim.confirm_cycles(4, 9)
+    assert codes == [4, 4, 3]
+    assert [c.read for c in cycles] == [trim.word(9), None, trim.word(9)]
+    assert cycles[0].expect == trim.word_value(9) == 0x0
+    cycles, codes = trim.confirm_cycles(0, 9)
+    assert codes == [0] and len(cycles) == 1
+
+
+def test_measurement_fits_the_slots_of_the_deck():
+    cycles, codes = trim.measure_cycles()
+    assert len(cycles) == len(codes) == trim.SLOTS
+    assert [c.read for c in cycles] == [trim.word(r) for r in range(16)]
+    assert trim.read_sample_ns(0) == 60
+
+
+def test_trim_check_reads_a_trim_printout_and_refuses_a_garbled_one():
+    from topsram8 import trimcheck
+    text = ("trim: first passing code 5, predicted 4, confirmations [(4, False, None), (5, True, False)], "
+            "27 cycles, cpu 88 s\ncode = 6\n")
+    result = trimcheck.parse(text)
+    assert (result["code"], result["first"], result["predicted"], result["cpu_s"]) == (6, "5", 4, 88)
+    with pytest.raises(ValueError):
+        trimcheck.parse(text.replace("code = 6", "code 6"))
+
+
+def test_a_mismatch_sample_is_trimmed_on_its_own_netlist():
+    from topsram8.bench import Run
+    run = Run(header=".lib x mos_ss_mismatch\n", netlist=None, process="ss", vdd=1.0, temp=0,
+              period_ns=40, seed=3, folder=".")
+    assert trim.trim_top(run) == "slice"
+    assert trim.trim_top(Run(**{**run.__dict__, "header": ".lib x mos_ss\n"})) == "readpath"

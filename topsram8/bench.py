@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ngspice
-from .stimulus import control, testbench
+from .stimulus import column_node, control, testbench
 from .waves import Waves
 
 FUNCTIONAL = "klu"
@@ -57,8 +57,8 @@ def retarget(header, vdd, temp, period_ns):
 
 def cell_nodes(column, row, value, vdd):
     """.ic values that store a bit in one cell of the core."""
-    prefix = f"xdut.xcore.xcol{column}.xc{row}"
-    return {f"{prefix}.q": vdd * value, f"{prefix}.qb": vdd * (1 - value)}
+    return {column_node(column, f"q{row}"): vdd * value,
+            column_node(column, f"qb{row}"): vdd * (1 - value)}
 
 
 def simulate(run, top, cycles, codes, saves, name, initial=None, options=FUNCTIONAL, high=0.5,
@@ -71,5 +71,5 @@ def simulate(run, top, cycles, codes, saves, name, initial=None, options=FUNCTIO
     deck += testbench(cycles, period_ns, codes, vdd, top, saves, initial, high=high)
     stop = period_ns * (len(cycles) + 1)
     deck += control(stop, period_ns, options, f"{name}.txt", "rusage all")
-    log = ngspice.run_or_retry(deck, run.folder, name)
+    log = ngspice.run(deck, run.folder, name)
     return Waves(run.folder / f"{name}.txt"), log

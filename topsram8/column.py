@@ -2,8 +2,8 @@
 
 import sys
 
-from . import bench, trim
-from .stimulus import Cycle, edge_ns, sample_ns
+from . import bench, trim, wiring
+from .stimulus import Cycle, column_node, edge_ns, sample_ns
 from .trim import COLUMN, word, word_value
 from .waves import bits, wrong_bits
 
@@ -12,7 +12,7 @@ GROUP = COLUMN % 4
 # the farthest cell holds 0 in the checkerboard, so its read discharges the RBL
 assert not trim.stored(FARTHEST)
 
-TIMING_SAVES = ["v(clk)", "v(dout3)", "v(xdut.xper.strobe)", f"v(xdut.xcore.xcol{COLUMN}.xs.sn)",
+TIMING_SAVES = ["v(clk)", "v(dout3)", "v(xdut.xper.strobe)", f"v({column_node(COLUMN, 'xs.sn')})",
                 "v(xdut.ssl)", f"v(xdut.pcb{GROUP})", f"v(xdut.xcore.rwl{FARTHEST})"]
 
 
@@ -58,7 +58,7 @@ def read_timing(waves, index, period_ns, vdd):
     clock = cross("clk", True)
     out = cross("dout3", False)
     strobe = cross("xdut.xper.strobe", True)
-    trip = cross(f"xdut.xcore.xcol{COLUMN}.xs.sn", True)
+    trip = cross(column_node(COLUMN, "xs.sn"), True)
     closed = cross("xdut.ssl", False)
     restore = min(cross(f"xdut.pcb{GROUP}", False), cross(f"xdut.xcore.rwl{FARTHEST}", False))
     return {"t_access_ns": (out - clock) * 1e9, "margin_ns": (strobe - trip) * 1e9,
@@ -67,6 +67,10 @@ def read_timing(waves, index, period_ns, vdd):
 
 def main():
     run = bench.from_environment()
+    lines, figures = wiring.report(run.netlist)
+    print("\n".join(lines))
+    for name, value in figures.items():
+        print(f"{name} = {value:.3g}")
     found = trim.production_trim(run)
     trim.report(found, run)
     initial = trim.checkerboard(run.vdd)

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 MINIMUM_CELLS = 200
-CELL = re.compile(r"(.+)\.xc\.(q|qb)")
+CELL = re.compile(r"(.+)\.(q|qb)")
 
 
 def read_sweep(path):

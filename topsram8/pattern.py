@@ -1,5 +1,6 @@
-"""Whole-macro pattern: trim on the slice, then the four row-incremental passes over half the words."""
+"""Whole-macro pattern: trim, then checkerboard, inverse and pixel lines over half the words, reads beside writes."""
 
+import os
 import sys
 import time
 from pathlib import Path
@@ -32,42 +33,59 @@ def pixel_lines(path=PIXELS):
     return [[int(digit, 16) for digit in line] for line in lines]
 
 
+LAG = 8
+LINE_B_WORDS = 16
+
+
 def half(part):
-    """Rows of a part, and its words in row-incremental order (row address first)."""
+    """Rows of a part, and its words in column-address-first order."""
     if part not in (1, 2):
         raise ValueError(f"part {part}: 1 or 2")
     rows = range(8 * (part - 1), 8 * part)
-    return rows, [row * 4 + column for column in range(4) for row in rows]
+    return rows, [row * 4 + column for row in rows for column in range(4)]
+
+
+def row_incremental(words):
+    """The same words with the row address stepping first."""
+    return sorted(words, key=lambda word: (word & 3, word >> 2))
+
+
+def read_back(part):
+    """One word of each row of the other half, which still holds the inverse checkerboard: every
+    column address twice, and 0x0 and 0xF four times each."""
+    other = range(8, 16) if part == 1 else range(0, 8)
+    words = [row * 4 + (row // 2) % 4 for row in other]
+    return [(word, inverse(word)) for word in words]
 
 
 def sequence(part, lines):
-    """Cycles of one part, and the indices of the cycles that read line A while writing line B."""
+    """Cycles of one part, and the cycles that read line A while writing line B.
+
+    One stream of writes (checkerboard, inverse, line A, the first words of line B) and one of
+    reads (the same patterns, then the read-back) run side by side, the reads LAG cycles behind.
+    """
     rows, words = half(part)
     line_a, line_b = lines
-    cycles = [Cycle()]
+    pixels = row_incremental(words)
+    writes = ([(word, checkerboard(word)) for word in words]
+              + [(word, inverse(word)) for word in words]
+              + [(word, line_a[word]) for word in pixels]
+              + [(word, line_b[word]) for word in pixels[:LINE_B_WORDS]])
+    reads = ([(word, checkerboard(word)) for word in words]
+             + [(word, inverse(word)) for word in words]
+             + [(word, line_a[word]) for word in pixels] + read_back(part))
+    line_a_reads = range(2 * len(words), 3 * len(words))
+    line_b_writes = range(3 * len(words), len(writes))
 
-    # pass 1: checkerboard
-    cycles += [Cycle(write=(word, checkerboard(word))) for word in words]
-
-    # passes 2 to 4: read each word while writing the next pattern into the word read before it
-    reads = ([(word, checkerboard(word)) for word in words] + [(word, inverse(word)) for word in words]
-             + [(word, line_a[word]) for word in words])
-    writes = ([(word, inverse(word)) for word in words] + [(word, line_a[word]) for word in words]
-              + [(word, line_b[word]) for word in words])
-    energy = []
-    for index in range(len(reads) + 1):
-        read = reads[index] if index < len(reads) else None
-        write = writes[index - 1] if index else None
+    cycles, energy = [Cycle()], []
+    for step in range(max(len(writes), len(reads) + LAG)):
+        write = writes[step] if step < len(writes) else None
+        index = step - LAG
+        read = reads[index] if 0 <= index < len(reads) else None
         cycles.append(Cycle(read=read[0] if read else None, write=write,
                             expect=read[1] if read else None))
-        if read and write and index >= 2 * len(words) + 1:
+        if index in line_a_reads and step in line_b_writes:
             energy.append(len(cycles) - 1)
-
-    # the other half still holds its inverse checkerboard
-    other = range(8, 16) if part == 1 else range(0, 8)
-    for row in other:
-        word = row * 4 + row % 4
-        cycles.append(Cycle(read=word, expect=inverse(word)))
     return cycles, energy
 
 
@@ -121,8 +139,8 @@ def main():
     print(f"energy_pj = {energy_pj(waves, energy_cycles, run.period_ns, run.vdd):.4g}")
     print(f"code = {found.code}")
     print(f"trim_temp_c = {trim.TRIM_TEMP}")
-    print(f"cycles: {len(cycles)} macro, {found.cycles} slice; "
-          f"cpu {time.process_time() - started + sum(__import__('os').times()[2:4]):.0f} s")
+    print(f"cycles: {len(cycles)} macro, {found.cycles} read path; "
+          f"cpu {time.process_time() - started + sum(os.times()[2:4]):.0f} s, of which the trim {found.cpu_s:.0f} s")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from .bench import FUNCTIONAL
-from .ngspice import corner_header, includes, run_or_retry
+from .ngspice import corner_header, includes, run
 from .stimulus import Cycle, control, edge_ns, sample_ns, testbench
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,12 +51,12 @@ def main():
     saves = [f"v(DOUT{bit})" for bit in range(4)]
     deck = "* topsram8 short macro run\n" + corner_header("tt", VDD, 25) + includes()
     deck += testbench(CYCLES, PERIOD_NS, 3, VDD, "topsram8", saves)
-    options = f"method=gear reltol=1e-3 itl4=30 rshunt=1e12 {FUNCTIONAL}"
+    options = f"method=gear reltol=1e-3 rshunt=1e12 {FUNCTIONAL}"
     deck += control(edge_ns(len(CYCLES), PERIOD_NS), PERIOD_NS, options, "dout.txt", "rusage all")
 
     start = time.process_time()
     try:
-        log = run_or_retry(deck, work, "deck")
+        log = run(deck, work, "deck")
     except RuntimeError as error:
         sys.exit(f"smoke: {error}")
     cpu = time.process_time() - start + sum(os.times()[2:4])

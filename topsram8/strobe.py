@@ -8,7 +8,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .ngspice import corner_header, cpu_seconds, includes, run, run_or_retry
+from .bench import cell_nodes
+from .ngspice import corner_header, cpu_seconds, includes, run
 from .stimulus import Cycle, edge_ns, testbench
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,12 +25,13 @@ STACKS = 200
 SEED = 11
 SIGMAS = 3
 
-# Sparse, not KLU: KLU met a singular matrix in the operating point of the slice at ff, 0 C
-OPTIONS = "method=gear reltol=1e-3 itl4=30 rshunt=1e12"
+# Sparse, not KLU: KLU met a singular matrix in the operating point of the slice at ff, 0 C.
+# Reltol 1e-4, since the steps are judged as times to a share of a percent.
+OPTIONS = "method=gear reltol=1e-4 rshunt=1e12"
 
 # farthest cell of column 15: row 15, column address 3, data bit 3
 WORD = 63
-CELL = "xdut.xcore.xcol15.xc{row}"
+COLUMN = 15
 NODES = {"rck": "xdut.xper.rck", "strobe": "xdut.xper.strobe", "rbl": "xdut.xcore.rbl15",
          "rwl": "xdut.xcore.rwl15", "dout": "dout3"}
 
@@ -165,8 +167,7 @@ def slice_deck(process, vdd, temp, period_ns, high=0.5):
     initial = {}
     for row in range(16):
         stored = 0 if row == 15 else 1
-        initial[f"{CELL.format(row=row)}.q"] = stored * vdd
-        initial[f"{CELL.format(row=row)}.qb"] = (1 - stored) * vdd
+        initial |= cell_nodes(COLUMN, row, stored, vdd)
     saves = [f"v({node})" for node in NODES.values()]
     stop = edge_ns(len(cycles), period_ns)
     deck = f"* strobe against trip, slice\n{corner_header(process, vdd, temp)}{includes()}"
@@ -183,7 +184,7 @@ def run_condition(process, vdd, temp, period_ns):
     work = WORK / name
     vtrip = parse_vtrip(run(vtrip_deck(process, vdd, temp), work, "vtrip"))
     deck, cycles = slice_deck(process, vdd, temp, period_ns)
-    log = run_or_retry(deck, work, "slice")
+    log = run(deck, work, "slice")
     table = read_table(work / "slice.txt")
     reads = []
     for index, cycle in enumerate(cycles):
@@ -233,7 +234,7 @@ def table_rst(headers, rows):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corners", nargs="*", default=list(CORNERS))
-    parser.add_argument("--jobs", type=int, default=2, choices=[1, 2])
+    parser.add_argument("--jobs", type=int, default=2, choices=range(1, 9))
     parser.add_argument("--temps", nargs="*", type=int, default=[0, 25, 85])
     args = parser.parse_args(argv)
 
@@ -276,8 +277,9 @@ def document(results, sigmas):
         "",
         "The strobe delay line has four current-starved stages whose nMOS legs follow a thermometer",
         "decode of TRIM, so each code removes one leg and lengthens the delay by a fixed share.",
-        "The figures below come from the schematic, on the slice (column 15, row 15 storing a 0),",
-        f"from `make strobe` (Gear, reltol 1e-3, {cpu:.0f} CPU seconds over {len(results)} slice runs).",
+        "The figures below come from the slice with column 15 as its drawn extraction (row 15",
+        "storing a 0) and the rest of the periphery as schematic, from `make strobe` (Gear,",
+        f"reltol 1e-4, {cpu:.0f} CPU seconds over {len(results)} slice runs).",
         f"Trim conditions are {TRIM_VDD:g} V and {TRIM_PERIOD_NS} ns, and each corner's own supply is run at",
         f"{OWN_PERIOD_NS} ns and 25 C. Delays are RCK rising to STROBE rising at half the supply.",
         "",

@@ -1,9 +1,17 @@
-"""Production trim of the strobe code on the slice, fastest code first, by prediction and confirmation."""
+"""Production trim of the strobe code, fastest code first, in one ngspice session on the read path."""
 
+import argparse
+import os
+import sys
+import time
+import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
 
-from .bench import cell_nodes, retarget, simulate
-from .stimulus import Cycle, edge_ns, sample_ns
+from .bench import FUNCTIONAL, Run, cell_nodes, retarget
+from .ngspice import CONFIG, corner_header, includes
+from .session import Session
+from .stimulus import Cycle, edge_ns, slot_parameters, testbench, time_step
 from .waves import bits, wrong_bits
 
 # production trim conditions: wafer sort
@@ -16,9 +24,10 @@ ADDRESS = 3
 ROWS = 16
 CODES = 8
 MOST_CONFIRMATIONS = 8
+# one read of each row; the run starts a period before the first edge
+SLOTS = ROWS
 
-SAVES = ["v(xdut.xper.rck)", "v(xdut.sslb)", f"v(xdut.xcore.so{COLUMN})",
-         "v(dout3)"]
+SAVES = ["v(xdut.xper.rck)", "v(xdut.sslb)", f"v(xdut.xcore.so{COLUMN})", "v(dout3)"]
 # The sense latch passes a rising SN to its node LN through the pMOS of its transmission gate,
 # since the nMOS stops one threshold short of the rail. SSLB, one inverter ahead of SSL, turns
 # that pMOS off and the latch's feedback nMOS on, so the latch decides as SSLB leaves ground.
@@ -47,57 +56,59 @@ def checkerboard(vdd):
     return initial
 
 
-def read_sequence(rows):
-    """Reads of the given rows, each rewriting its checkerboard value into the word read before it."""
-    cycles, previous = [], None
-    for row in rows:
-        write = (word(previous), word_value(previous)) if previous is not None else None
-        cycles.append(Cycle(read=word(row), write=write, expect=word_value(row)))
-        previous = row
-    return cycles, previous
+def measure_codes():
+    """Code of each read of the measurement pass, row 0 first: every cell that discharges its RBL
+    at the slowest code, the cells between them at codes 0 to 7."""
+    ones = iter(range(CODES))
+    return [CODES - 1 if not stored(row) else next(ones) for row in range(ROWS)]
 
 
-def edges_in(waves, name, level, count, period_ns, rising=True):
-    """Crossing time of a vector in each cycle after the first edge; None where it stays."""
+def measure_cycles():
+    return [Cycle(read=word(row), expect=word_value(row)) for row in range(ROWS)], measure_codes()
+
+
+def confirm_cycles(code, row):
+    """The slowest cell at the code and, after a cycle with RE low in which the code steps down,
+    at the code below."""
+    read = Cycle(read=word(row), expect=word_value(row))
+    if code == 0:
+        return [read], [code]
+    return [read, Cycle(), read], [code, code, code - 1]
+
+
+def read_sample_ns(index):
+    """DOUT of a trim read is taken half a period after its edge, long after the strobe."""
+    return edge_ns(index, TRIM_PERIOD_NS) + TRIM_PERIOD_NS / 2
+
+
+def edges_in(waves, name, level, slots, period_ns, rising=True):
+    """Crossing time of a vector in each slot after its edge; None where it stays."""
     times = []
-    for index in range(count):
+    for index in range(slots):
         start = edge_ns(index, period_ns) * 1e-9
         times.append(waves.crossing(name, level, rising, start, start + period_ns * 1e-9))
     return times
 
 
-def measure_codes():
-    """Code of each read of the measurement pass, which reads the rows in the confirmation's order:
-    every cell that discharges its RBL at the slowest code, the cells between them at codes 0 to 7."""
-    ones = iter(range(CODES))
-    return [CODES - 1 if not stored(row) else next(ones) for row in range(ROWS)]
-
-
-def measure(run, header, work_name="trim_measure"):
-    """One pass at the trim's conditions: each discharging cell's trip time (the transparent sense
-    latch's output SO starting to fall) at the slowest code, and for every code the time at which
-    the sense latches close (SSLB rising), both from the read clock's rise.
-
-    The reads and the writes that rewrite the previous word are those of the confirmation, so each
-    discharging cell is read while the column's write bitlines rewrite a 1, as they do there."""
-    vdd, period = TRIM_VDD, TRIM_PERIOD_NS
-    cycles, _ = read_sequence(range(ROWS))
-    codes = measure_codes()
-    waves, log = simulate(run, "slice", cycles, codes, SAVES, work_name,
-                          initial=checkerboard(vdd), header=header, vdd=vdd, period_ns=period)
-    rck = edges_in(waves, "xdut.xper.rck", vdd / 2, len(cycles), period)
-    close = edges_in(waves, "xdut.sslb", CLOSE_SHARE * vdd, len(cycles), period)
-    sense = edges_in(waves, f"xdut.xcore.so{COLUMN}", TRIP_SHARE * vdd, len(cycles), period,
+def trips_and_closes(waves, vdd, period_ns):
+    """Each discharging cell's trip (the transparent sense latch's output SO starting to fall) and
+    each code's latch close (SSLB rising), in seconds from the read clock's rise."""
+    cycles, codes = measure_cycles()
+    rck = edges_in(waves, "xdut.xper.rck", vdd / 2, len(cycles), period_ns)
+    close = edges_in(waves, "xdut.sslb", CLOSE_SHARE * vdd, len(cycles), period_ns)
+    sense = edges_in(waves, f"xdut.xcore.so{COLUMN}", TRIP_SHARE * vdd, len(cycles), period_ns,
                      rising=False)
     trip, close_time = {}, {}
     for index, cycle in enumerate(cycles):
+        if cycle.read is None:
+            continue
         if rck[index] is None or close[index] is None:
             raise RuntimeError(f"trim measurement: no read clock or latch close in cycle {index}")
         row = cycle.read // 4
         if not stored(row):
             trip[row] = None if sense[index] is None else sense[index] - rck[index]
         close_time.setdefault(codes[index], close[index] - rck[index])
-    return trip, close_time, log
+    return trip, close_time
 
 
 def predict(trip, close_time):
@@ -118,48 +129,19 @@ def slowest_row(trip):
     return max(trip, key=lambda row: float("inf") if trip[row] is None else trip[row])
 
 
-def confirm(run, header, code, slow_row, work_name):
-    """Every checkerboard read at the code, then the slowest cell at the code below.
-    Returns (all reads right, slowest cell right at the code below or None at code 0)."""
-    vdd, period = TRIM_VDD, TRIM_PERIOD_NS
-    cycles, last = read_sequence(range(ROWS))
-    codes = [code] * len(cycles)
-    if code > 0:
-        # the code changes only in a cycle with RE low
-        cycles += [Cycle(write=(word(last), word_value(last))),
-                   Cycle(read=word(slow_row), expect=word_value(slow_row))]
-        codes += [code - 1] * 2
-    waves, log = simulate(run, "slice", cycles, codes, SAVES, work_name,
-                          initial=checkerboard(vdd), header=header, vdd=vdd, period_ns=period)
+def reads_right(waves, cycles, vdd):
+    """Whether each read of the cycles returned its expected bit on DOUT3."""
     right = []
     for index, cycle in enumerate(cycles):
-        if cycle.expect is None:
-            continue
-        level = bits(waves, ["dout3"], sample_ns(index, period) * 1e-9, vdd)
-        right.append(wrong_bits(level, cycle.expect >> 3) == 0)
-    if code == 0:
-        return all(right), None
-    return all(right[:ROWS]), right[ROWS]
+        if cycle.expect is not None:
+            level = bits(waves, ["dout3"], read_sample_ns(index) * 1e-9, vdd)
+            right.append(wrong_bits(level, cycle.expect >> 3) == 0)
+    return right
 
 
-@dataclass
-class Trim:
-    code: int
-    first_passing: int | None
-    predicted: int
-    trip_ns: dict
-    close_ns: dict
-    confirmations: list = field(default_factory=list)
-    cycles: int = 0
-
-    @property
-    def failed(self):
-        return self.first_passing is None
-
-
-def decide(code, all_right, lower_right, passing, failing):
+def decide(code, right, lower_right, passing, failing):
     """Next step of the search: ('done', code), ('fail', None) or ('try', next code)."""
-    if all_right:
+    if right:
         passing.add(code)
         if code == 0 or lower_right is False or code - 1 in failing:
             return "done", code
@@ -172,34 +154,111 @@ def decide(code, all_right, lower_right, passing, failing):
     return "try", code + 1
 
 
-def production_trim(run):
+@dataclass
+class Trim:
+    code: int
+    first_passing: int | None
+    predicted: int
+    trip_ns: dict
+    close_ns: dict
+    confirmations: list = field(default_factory=list)
+    cycles: int = 0
+    cpu_s: float = 0.0
+    top: str = "readpath"
+
+    @property
+    def failed(self):
+        return self.first_passing is None
+
+
+class TrimRun:
+    """The trim's deck, loaded once; each pass sets its cycles with alterparam."""
+
+    def __init__(self, run, top):
+        self.top = top
+        header = retarget(run.header, TRIM_VDD, TRIM_TEMP, TRIM_PERIOD_NS)
+        cycles, codes = measure_cycles()
+        deck = f"* topsram8 production trim on the {top}\n" + header + includes(run.netlist)
+        deck += testbench(cycles, TRIM_PERIOD_NS, codes, TRIM_VDD, top, SAVES, checkerboard(TRIM_VDD),
+                          slots=SLOTS)
+        deck += f".option {FUNCTIONAL}\n.end\n"
+        self.session = Session(run.folder / "trim")
+        self.session.load(deck, "trim")
+        self.cycles = 0
+
+    def simulate(self, cycles, codes, name):
+        """The cycles from time 0, up to half a period after the last edge."""
+        self.session.alter(slot_parameters(cycles, codes, SLOTS, self.top))
+        step = time_step(TRIM_PERIOD_NS)
+        stop = read_sample_ns(len(cycles) - 1) + 1
+        self.cycles += len(cycles)
+        return self.session.transient(step, stop, step, SAVES, name)
+
+
+def trim_top(run):
+    """The read path, or the full slice for a mismatch sample: the mismatch models draw each device
+    in the order of the netlist, so only the slice's own netlist gives the die that its test uses."""
+    return "slice" if "_mismatch" in run.header else "readpath"
+
+
+def production_trim(run, top=None):
     """The code for this die: first passing code at 1.0 V, 25 MHz, 25 C plus one guard step."""
-    header = retarget(run.header, TRIM_VDD, TRIM_TEMP, TRIM_PERIOD_NS)
-    trip, close_time, _ = measure(run, header)
+    top = top or trim_top(run)
+    started = time.process_time()
+    trim = TrimRun(run, top)
+    waves = trim.simulate(*measure_cycles(), "measure")
+    trip, close_time = trips_and_closes(waves, TRIM_VDD, TRIM_PERIOD_NS)
     predicted = predict(trip, close_time)
     slow = slowest_row(trip)
     result = Trim(code=CODES - 1, first_passing=None, predicted=predicted,
-                  trip_ns={row: None if time is None else time * 1e9 for row, time in trip.items()},
-                  close_ns={code: time * 1e9 for code, time in close_time.items()},
-                  cycles=ROWS)
+                  trip_ns={row: None if value is None else value * 1e9 for row, value in trip.items()},
+                  close_ns={code: value * 1e9 for code, value in close_time.items()}, top=top)
+
     passing, failing, code = set(), set(), predicted
     for attempt in range(MOST_CONFIRMATIONS):
-        all_right, lower_right = confirm(run, header, code, slow, f"trim_confirm{attempt}")
-        result.cycles += ROWS + (2 if code else 0)
-        result.confirmations.append((code, all_right, lower_right))
-        step, code = decide(code, all_right, lower_right, passing, failing)
-        if step == "done":
-            result.first_passing = code
-            result.code = min(code + 1, CODES - 1)
-            return result
-        if step == "fail":
+        cycles, codes = confirm_cycles(code, slow)
+        waves = trim.simulate(cycles, codes, f"confirm{attempt}")
+        right = reads_right(waves, cycles, TRIM_VDD)
+        lower_right = right[1] if code else None
+        result.confirmations.append((code, right[0], lower_right))
+        step, code = decide(code, right[0], lower_right, passing, failing)
+        if step != "try":
+            if step == "done":
+                result.first_passing = code
+                result.code = min(code + 1, CODES - 1)
+            result.cycles = trim.cycles
+            result.cpu_s = time.process_time() - started
             return result
     raise RuntimeError(f"trim search undecided after {MOST_CONFIRMATIONS} confirmations")
 
 
 def report(found, run):
     """Says where the code was found and where it is held."""
-    print(f"trim: code {found.code} found at {TRIM_VDD} V, {TRIM_TEMP} C, "
+    print(f"trim: code {found.code} found on the {found.top} at {TRIM_VDD} V, {TRIM_TEMP} C, "
           f"{1e3 / TRIM_PERIOD_NS:g} MHz; held at {run.vdd:g} V, {run.temp:g} C")
     print(f"trim: first passing code {found.first_passing}, predicted {found.predicted}, "
-          f"confirmations {found.confirmations}")
+          f"confirmations {found.confirmations}, {found.cycles} cycles, cpu {found.cpu_s:.0f} s")
+
+
+def main():
+    """A trim outside sign-off, on the read path or the full slice, at one process corner."""
+    parser = argparse.ArgumentParser(description=main.__doc__)
+    parser.add_argument("--process", required=True)
+    parser.add_argument("--top", choices=["readpath", "slice"], default="readpath")
+    parser.add_argument("--folder", type=Path, required=True)
+    arguments = parser.parse_args()
+    with open(CONFIG, "rb") as handle:
+        options = tomllib.load(handle)["spice"]["options"]
+    header = corner_header(arguments.process, TRIM_VDD, TRIM_TEMP) + f".option {options}\n"
+    run = Run(header=header + f".param period_ns={TRIM_PERIOD_NS}\n", netlist=None,
+              process=arguments.process, vdd=TRIM_VDD, temp=TRIM_TEMP, period_ns=TRIM_PERIOD_NS,
+              seed=1, folder=arguments.folder)
+    found = production_trim(run, arguments.top)
+    report(found, run)
+    print(f"code = {found.code}")
+    cpu = time.process_time() + sum(os.times()[2:4])
+    print(f"cpu_s = {cpu:.0f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -10,8 +10,11 @@ C {ipin.sym} 0 60 0 0 {name=p3 lab=WWL}
 C {ipin.sym} 0 90 0 0 {name=p4 lab=RWL}
 C {iopin.sym} 0 120 0 0 {name=p5 lab=RBL}
 C {iopin.sym} 0 150 0 0 {name=p6 lab=SL}
-C {iopin.sym} 0 180 0 0 {name=p7 lab=VDD}
-C {iopin.sym} 0 210 0 0 {name=p8 lab=VSS}
+C {iopin.sym} 0 180 0 0 {name=p7 lab=Q}
+C {iopin.sym} 0 210 0 0 {name=p8 lab=QB}
+C {iopin.sym} 0 240 0 0 {name=p9 lab=VDD}
+C {iopin.sym} 0 270 0 0 {name=p10 lab=VSS}
+T {storage nodes as ports, so that a column can load them with their wire} 40 300 0 0 0.2 0.2 {}
 T {storage} 480 -100 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 0 0 {name=MPU1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 30 0 1 {name=l1 lab=Q}

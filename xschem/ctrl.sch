@@ -119,42 +119,42 @@ C {lab_pin.sym} 280 800 0 0 {name=l78 lab=STROBE}
 C {lab_pin.sym} 320 830 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 320 800 0 1 {name=l80 lab=VSS}
 T {local STROBEB, minimum} 260 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 640 0 0 {name=MS2P l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 640 0 0 {name=MS2P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 670 0 1 {name=l81 lab=S2}
 C {lab_pin.sym} 540 640 0 0 {name=l82 lab=STROBEB}
 C {lab_pin.sym} 580 610 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 580 640 0 1 {name=l84 lab=VDD}
-T {L=0.3u, strobe copy delay} 520 682 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 800 0 0 {name=MS2N l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=1u, output latch window} 520 682 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 800 0 0 {name=MS2N l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 770 0 1 {name=l85 lab=S2}
 C {lab_pin.sym} 540 800 0 0 {name=l86 lab=STROBEB}
 C {lab_pin.sym} 580 830 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 580 800 0 1 {name=l88 lab=VSS}
-T {L=0.3u, strobe copy delay} 520 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 640 0 0 {name=MS3P l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L=1u, output latch window} 520 842 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 640 0 0 {name=MS3P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 670 0 1 {name=l89 lab=S3}
 C {lab_pin.sym} 800 640 0 0 {name=l90 lab=S2}
 C {lab_pin.sym} 840 610 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} 840 640 0 1 {name=l92 lab=VDD}
-T {L=0.3u, strobe copy delay} 780 682 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 800 0 0 {name=MS3N l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=1u, output latch window} 780 682 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 800 0 0 {name=MS3N l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 770 0 1 {name=l93 lab=S3}
 C {lab_pin.sym} 800 800 0 0 {name=l94 lab=S2}
 C {lab_pin.sym} 840 830 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 840 800 0 1 {name=l96 lab=VSS}
-T {L=0.3u, strobe copy delay} 780 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 640 0 0 {name=MS4P l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L=1u, output latch window} 780 842 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 640 0 0 {name=MS4P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 670 0 1 {name=l97 lab=STRD}
 C {lab_pin.sym} 1060 640 0 0 {name=l98 lab=S3}
 C {lab_pin.sym} 1100 610 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 1100 640 0 1 {name=l100 lab=VDD}
-T {L=0.3u, strobe copy delay} 1040 682 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 800 0 0 {name=MS4N l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=1u, output latch window} 1040 682 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 800 0 0 {name=MS4N l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 770 0 1 {name=l101 lab=STRD}
 C {lab_pin.sym} 1060 800 0 0 {name=l102 lab=S3}
 C {lab_pin.sym} 1100 830 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 1100 800 0 1 {name=l104 lab=VSS}
-T {L=0.3u, strobe copy delay} 1040 842 0 0 0.2 0.2 {}
+T {L=1u, output latch window} 1040 842 0 0 0.2 0.2 {}
 T {read phase} 220 1020 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1120 0 0 {name=MP1P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1150 0 1 {name=l105 lab=P1K}
@@ -472,6 +472,43 @@ C {lab_pin.sym} 3400 2880 0 0 {name=l310 lab=WPB}
 C {lab_pin.sym} 3440 2910 0 1 {name=l311 lab=VSS}
 C {lab_pin.sym} 3440 2880 0 1 {name=l312 lab=VSS}
 T {drives the pulse decoder} 3380 2922 0 0 0.2 0.2 {}
+T {local wire of each long-channel delay node, about 5 um at 0.2 fF/um (doc/failures/slow_clock_steps.rst)} 4560 60 0 0 0.25 0.25 {}
+C {capa.sym} 4600 200 0 0 {name=CW1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 4600 170 0 0 {name=l950 lab=S2}
+C {lab_pin.sym} 4600 230 0 0 {name=l951 lab=VSS}
+C {capa.sym} 4760 200 0 0 {name=CW2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 4760 170 0 0 {name=l952 lab=S3}
+C {lab_pin.sym} 4760 230 0 0 {name=l953 lab=VSS}
+C {capa.sym} 4920 200 0 0 {name=CW3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 4920 170 0 0 {name=l954 lab=STRD}
+C {lab_pin.sym} 4920 230 0 0 {name=l955 lab=VSS}
+C {capa.sym} 5080 200 0 0 {name=CW4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 5080 170 0 0 {name=l956 lab=WD1}
+C {lab_pin.sym} 5080 230 0 0 {name=l957 lab=VSS}
+C {capa.sym} 5240 200 0 0 {name=CW5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 5240 170 0 0 {name=l958 lab=WD2}
+C {lab_pin.sym} 5240 230 0 0 {name=l959 lab=VSS}
+C {capa.sym} 5400 200 0 0 {name=CW6 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 5400 170 0 0 {name=l960 lab=WD3}
+C {lab_pin.sym} 5400 230 0 0 {name=l961 lab=VSS}
+C {capa.sym} 5560 200 0 0 {name=CW7 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 5560 170 0 0 {name=l962 lab=WD4}
+C {lab_pin.sym} 5560 230 0 0 {name=l963 lab=VSS}
+C {capa.sym} 5720 200 0 0 {name=CW8 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 5720 170 0 0 {name=l964 lab=WD5}
+C {lab_pin.sym} 5720 230 0 0 {name=l965 lab=VSS}
+C {capa.sym} 5880 200 0 0 {name=CW9 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 5880 170 0 0 {name=l966 lab=WD6}
+C {lab_pin.sym} 5880 230 0 0 {name=l967 lab=VSS}
+C {capa.sym} 6040 200 0 0 {name=CW10 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 6040 170 0 0 {name=l968 lab=E1}
+C {lab_pin.sym} 6040 230 0 0 {name=l969 lab=VSS}
+C {capa.sym} 6200 200 0 0 {name=CW11 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 6200 170 0 0 {name=l970 lab=E2}
+C {lab_pin.sym} 6200 230 0 0 {name=l971 lab=VSS}
+C {capa.sym} 6360 200 0 0 {name=CW12 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 6360 170 0 0 {name=l972 lab=E3}
+C {lab_pin.sym} 6360 230 0 0 {name=l973 lab=VSS}
 T {read clock latch} 220 3100 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 3200 0 0 {name=MK1P l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 3230 0 1 {name=l400 lab=E1}

@@ -229,55 +229,55 @@ C {lab_pin.sym} 280 1560 0 0 {name=l541 lab=IN}
 C {lab_pin.sym} 320 1530 0 1 {name=l542 lab=N1}
 C {lab_pin.sym} 320 1560 0 1 {name=l543 lab=VSS}
 T {wide, so the legs set the current} 260 1602 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1560 0 0 {name=MS1B l=1u w=0.58u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1560 0 0 {name=MS1B l=1u w=0.585u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 1590 0 1 {name=l544 lab=VSS}
 C {lab_pin.sym} 540 1560 0 0 {name=l545 lab=VDD}
 C {lab_pin.sym} 580 1530 0 1 {name=l546 lab=X1}
 C {lab_pin.sym} 580 1560 0 1 {name=l547 lab=VSS}
 T {base leg, sets code 7} 520 1602 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 1560 0 0 {name=MS1L1 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 1560 0 0 {name=MS1L1 l=1u w=0.755u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 1590 0 1 {name=l548 lab=VSS}
 C {lab_pin.sym} 800 1560 0 0 {name=l549 lab=EN1}
 C {lab_pin.sym} 840 1530 0 1 {name=l550 lab=X1}
 C {lab_pin.sym} 840 1560 0 1 {name=l551 lab=VSS}
 T {leg 1, on below code 1, 12.5% step} 780 1602 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1560 0 0 {name=MS1L2 l=1u w=0.68u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1560 0 0 {name=MS1L2 l=1u w=0.495u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 1590 0 1 {name=l552 lab=VSS}
 C {lab_pin.sym} 1060 1560 0 0 {name=l553 lab=EN2}
 C {lab_pin.sym} 1100 1530 0 1 {name=l554 lab=X1}
 C {lab_pin.sym} 1100 1560 0 1 {name=l555 lab=VSS}
 T {leg 2, on below code 2, 12.5% step} 1040 1602 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1560 0 0 {name=MS1L3 l=1u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1560 0 0 {name=MS1L3 l=1u w=0.345u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 1590 0 1 {name=l556 lab=VSS}
 C {lab_pin.sym} 1320 1560 0 0 {name=l557 lab=EN3}
 C {lab_pin.sym} 1360 1530 0 1 {name=l558 lab=X1}
 C {lab_pin.sym} 1360 1560 0 1 {name=l559 lab=VSS}
 T {leg 3, on below code 3, 12.5% step} 1300 1602 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1560 0 0 {name=MS1L4 l=2u w=0.49u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1560 0 0 {name=MS1L4 l=2u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1590 0 1 {name=l560 lab=VSS}
 C {lab_pin.sym} 1580 1560 0 0 {name=l561 lab=EN4}
 C {lab_pin.sym} 1620 1530 0 1 {name=l562 lab=X1}
 C {lab_pin.sym} 1620 1560 0 1 {name=l563 lab=VSS}
 T {leg 4, on below code 4, 12.5% step, L=2u below 0.3u} 1560 1602 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 1560 0 0 {name=MS1L5 l=2u w=0.37u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 1560 0 0 {name=MS1L5 l=2u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 1590 0 1 {name=l564 lab=VSS}
 C {lab_pin.sym} 1840 1560 0 0 {name=l565 lab=EN5}
 C {lab_pin.sym} 1880 1530 0 1 {name=l566 lab=X1}
 C {lab_pin.sym} 1880 1560 0 1 {name=l567 lab=VSS}
 T {leg 5, on below code 5, 12.5% step, L=2u below 0.3u} 1820 1602 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 1560 0 0 {name=MS1L6 l=2u w=0.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 1560 0 0 {name=MS1L6 l=2u w=0.255u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 1590 0 1 {name=l568 lab=VSS}
 C {lab_pin.sym} 2100 1560 0 0 {name=l569 lab=EN6}
 C {lab_pin.sym} 2140 1530 0 1 {name=l570 lab=X1}
 C {lab_pin.sym} 2140 1560 0 1 {name=l571 lab=VSS}
 T {leg 6, on below code 6, 12.5% step, L=2u below 0.3u} 2080 1602 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 1560 0 0 {name=MS1L7 l=2u w=0.23u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 1560 0 0 {name=MS1L7 l=2u w=0.205u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 1590 0 1 {name=l572 lab=VSS}
 C {lab_pin.sym} 2360 1560 0 0 {name=l573 lab=EN7}
 C {lab_pin.sym} 2400 1530 0 1 {name=l574 lab=X1}
 C {lab_pin.sym} 2400 1560 0 1 {name=l575 lab=VSS}
 T {leg 7, on below code 7, 12.5% step, L=2u below 0.3u} 2340 1602 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=MS1C l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=MS1C l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1830 0 1 {name=l576 lab=VSS}
 C {lab_pin.sym} 280 1800 0 0 {name=l577 lab=N1}
 C {lab_pin.sym} 320 1770 0 1 {name=l578 lab=VSS}
@@ -308,55 +308,55 @@ C {lab_pin.sym} 280 2260 0 0 {name=l593 lab=N2}
 C {lab_pin.sym} 320 2230 0 1 {name=l594 lab=N3}
 C {lab_pin.sym} 320 2260 0 1 {name=l595 lab=VSS}
 T {wide, so the legs set the current} 260 2302 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 2260 0 0 {name=MS2B l=1u w=0.58u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 2260 0 0 {name=MS2B l=1u w=0.585u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 2290 0 1 {name=l596 lab=VSS}
 C {lab_pin.sym} 540 2260 0 0 {name=l597 lab=VDD}
 C {lab_pin.sym} 580 2230 0 1 {name=l598 lab=X2}
 C {lab_pin.sym} 580 2260 0 1 {name=l599 lab=VSS}
 T {base leg, sets code 7} 520 2302 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 2260 0 0 {name=MS2L1 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 2260 0 0 {name=MS2L1 l=1u w=0.755u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 2290 0 1 {name=l600 lab=VSS}
 C {lab_pin.sym} 800 2260 0 0 {name=l601 lab=EN1}
 C {lab_pin.sym} 840 2230 0 1 {name=l602 lab=X2}
 C {lab_pin.sym} 840 2260 0 1 {name=l603 lab=VSS}
 T {leg 1, on below code 1, 12.5% step} 780 2302 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 2260 0 0 {name=MS2L2 l=1u w=0.68u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 2260 0 0 {name=MS2L2 l=1u w=0.495u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 2290 0 1 {name=l604 lab=VSS}
 C {lab_pin.sym} 1060 2260 0 0 {name=l605 lab=EN2}
 C {lab_pin.sym} 1100 2230 0 1 {name=l606 lab=X2}
 C {lab_pin.sym} 1100 2260 0 1 {name=l607 lab=VSS}
 T {leg 2, on below code 2, 12.5% step} 1040 2302 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 2260 0 0 {name=MS2L3 l=1u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 2260 0 0 {name=MS2L3 l=1u w=0.345u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 2290 0 1 {name=l608 lab=VSS}
 C {lab_pin.sym} 1320 2260 0 0 {name=l609 lab=EN3}
 C {lab_pin.sym} 1360 2230 0 1 {name=l610 lab=X2}
 C {lab_pin.sym} 1360 2260 0 1 {name=l611 lab=VSS}
 T {leg 3, on below code 3, 12.5% step} 1300 2302 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2260 0 0 {name=MS2L4 l=2u w=0.49u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2260 0 0 {name=MS2L4 l=2u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 2290 0 1 {name=l612 lab=VSS}
 C {lab_pin.sym} 1580 2260 0 0 {name=l613 lab=EN4}
 C {lab_pin.sym} 1620 2230 0 1 {name=l614 lab=X2}
 C {lab_pin.sym} 1620 2260 0 1 {name=l615 lab=VSS}
 T {leg 4, on below code 4, 12.5% step, L=2u below 0.3u} 1560 2302 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 2260 0 0 {name=MS2L5 l=2u w=0.37u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 2260 0 0 {name=MS2L5 l=2u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 2290 0 1 {name=l616 lab=VSS}
 C {lab_pin.sym} 1840 2260 0 0 {name=l617 lab=EN5}
 C {lab_pin.sym} 1880 2230 0 1 {name=l618 lab=X2}
 C {lab_pin.sym} 1880 2260 0 1 {name=l619 lab=VSS}
 T {leg 5, on below code 5, 12.5% step, L=2u below 0.3u} 1820 2302 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 2260 0 0 {name=MS2L6 l=2u w=0.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 2260 0 0 {name=MS2L6 l=2u w=0.255u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 2290 0 1 {name=l620 lab=VSS}
 C {lab_pin.sym} 2100 2260 0 0 {name=l621 lab=EN6}
 C {lab_pin.sym} 2140 2230 0 1 {name=l622 lab=X2}
 C {lab_pin.sym} 2140 2260 0 1 {name=l623 lab=VSS}
 T {leg 6, on below code 6, 12.5% step, L=2u below 0.3u} 2080 2302 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 2260 0 0 {name=MS2L7 l=2u w=0.23u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 2260 0 0 {name=MS2L7 l=2u w=0.205u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 2290 0 1 {name=l624 lab=VSS}
 C {lab_pin.sym} 2360 2260 0 0 {name=l625 lab=EN7}
 C {lab_pin.sym} 2400 2230 0 1 {name=l626 lab=X2}
 C {lab_pin.sym} 2400 2260 0 1 {name=l627 lab=VSS}
 T {leg 7, on below code 7, 12.5% step, L=2u below 0.3u} 2340 2302 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2500 0 0 {name=MS2C l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2500 0 0 {name=MS2C l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2530 0 1 {name=l628 lab=VSS}
 C {lab_pin.sym} 280 2500 0 0 {name=l629 lab=N3}
 C {lab_pin.sym} 320 2470 0 1 {name=l630 lab=VSS}
@@ -387,55 +387,55 @@ C {lab_pin.sym} 280 2960 0 0 {name=l645 lab=N4}
 C {lab_pin.sym} 320 2930 0 1 {name=l646 lab=N5}
 C {lab_pin.sym} 320 2960 0 1 {name=l647 lab=VSS}
 T {wide, so the legs set the current} 260 3002 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 2960 0 0 {name=MS3B l=1u w=0.58u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 2960 0 0 {name=MS3B l=1u w=0.585u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 2990 0 1 {name=l648 lab=VSS}
 C {lab_pin.sym} 540 2960 0 0 {name=l649 lab=VDD}
 C {lab_pin.sym} 580 2930 0 1 {name=l650 lab=X3}
 C {lab_pin.sym} 580 2960 0 1 {name=l651 lab=VSS}
 T {base leg, sets code 7} 520 3002 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 2960 0 0 {name=MS3L1 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 2960 0 0 {name=MS3L1 l=1u w=0.755u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 2990 0 1 {name=l652 lab=VSS}
 C {lab_pin.sym} 800 2960 0 0 {name=l653 lab=EN1}
 C {lab_pin.sym} 840 2930 0 1 {name=l654 lab=X3}
 C {lab_pin.sym} 840 2960 0 1 {name=l655 lab=VSS}
 T {leg 1, on below code 1, 12.5% step} 780 3002 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 2960 0 0 {name=MS3L2 l=1u w=0.68u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 2960 0 0 {name=MS3L2 l=1u w=0.495u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 2990 0 1 {name=l656 lab=VSS}
 C {lab_pin.sym} 1060 2960 0 0 {name=l657 lab=EN2}
 C {lab_pin.sym} 1100 2930 0 1 {name=l658 lab=X3}
 C {lab_pin.sym} 1100 2960 0 1 {name=l659 lab=VSS}
 T {leg 2, on below code 2, 12.5% step} 1040 3002 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 2960 0 0 {name=MS3L3 l=1u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 2960 0 0 {name=MS3L3 l=1u w=0.345u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 2990 0 1 {name=l660 lab=VSS}
 C {lab_pin.sym} 1320 2960 0 0 {name=l661 lab=EN3}
 C {lab_pin.sym} 1360 2930 0 1 {name=l662 lab=X3}
 C {lab_pin.sym} 1360 2960 0 1 {name=l663 lab=VSS}
 T {leg 3, on below code 3, 12.5% step} 1300 3002 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2960 0 0 {name=MS3L4 l=2u w=0.49u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2960 0 0 {name=MS3L4 l=2u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 2990 0 1 {name=l664 lab=VSS}
 C {lab_pin.sym} 1580 2960 0 0 {name=l665 lab=EN4}
 C {lab_pin.sym} 1620 2930 0 1 {name=l666 lab=X3}
 C {lab_pin.sym} 1620 2960 0 1 {name=l667 lab=VSS}
 T {leg 4, on below code 4, 12.5% step, L=2u below 0.3u} 1560 3002 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 2960 0 0 {name=MS3L5 l=2u w=0.37u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 2960 0 0 {name=MS3L5 l=2u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 2990 0 1 {name=l668 lab=VSS}
 C {lab_pin.sym} 1840 2960 0 0 {name=l669 lab=EN5}
 C {lab_pin.sym} 1880 2930 0 1 {name=l670 lab=X3}
 C {lab_pin.sym} 1880 2960 0 1 {name=l671 lab=VSS}
 T {leg 5, on below code 5, 12.5% step, L=2u below 0.3u} 1820 3002 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 2960 0 0 {name=MS3L6 l=2u w=0.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 2960 0 0 {name=MS3L6 l=2u w=0.255u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 2990 0 1 {name=l672 lab=VSS}
 C {lab_pin.sym} 2100 2960 0 0 {name=l673 lab=EN6}
 C {lab_pin.sym} 2140 2930 0 1 {name=l674 lab=X3}
 C {lab_pin.sym} 2140 2960 0 1 {name=l675 lab=VSS}
 T {leg 6, on below code 6, 12.5% step, L=2u below 0.3u} 2080 3002 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 2960 0 0 {name=MS3L7 l=2u w=0.23u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 2960 0 0 {name=MS3L7 l=2u w=0.205u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 2990 0 1 {name=l676 lab=VSS}
 C {lab_pin.sym} 2360 2960 0 0 {name=l677 lab=EN7}
 C {lab_pin.sym} 2400 2930 0 1 {name=l678 lab=X3}
 C {lab_pin.sym} 2400 2960 0 1 {name=l679 lab=VSS}
 T {leg 7, on below code 7, 12.5% step, L=2u below 0.3u} 2340 3002 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3200 0 0 {name=MS3C l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3200 0 0 {name=MS3C l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 3230 0 1 {name=l680 lab=VSS}
 C {lab_pin.sym} 280 3200 0 0 {name=l681 lab=N5}
 C {lab_pin.sym} 320 3170 0 1 {name=l682 lab=VSS}
@@ -466,55 +466,55 @@ C {lab_pin.sym} 280 3660 0 0 {name=l697 lab=N6}
 C {lab_pin.sym} 320 3630 0 1 {name=l698 lab=N7}
 C {lab_pin.sym} 320 3660 0 1 {name=l699 lab=VSS}
 T {wide, so the legs set the current} 260 3702 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 3660 0 0 {name=MS4B l=1u w=0.58u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 3660 0 0 {name=MS4B l=1u w=0.585u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 3690 0 1 {name=l700 lab=VSS}
 C {lab_pin.sym} 540 3660 0 0 {name=l701 lab=VDD}
 C {lab_pin.sym} 580 3630 0 1 {name=l702 lab=X4}
 C {lab_pin.sym} 580 3660 0 1 {name=l703 lab=VSS}
 T {base leg, sets code 7} 520 3702 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 3660 0 0 {name=MS4L1 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 3660 0 0 {name=MS4L1 l=1u w=0.755u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 3690 0 1 {name=l704 lab=VSS}
 C {lab_pin.sym} 800 3660 0 0 {name=l705 lab=EN1}
 C {lab_pin.sym} 840 3630 0 1 {name=l706 lab=X4}
 C {lab_pin.sym} 840 3660 0 1 {name=l707 lab=VSS}
 T {leg 1, on below code 1, 12.5% step} 780 3702 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 3660 0 0 {name=MS4L2 l=1u w=0.68u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 3660 0 0 {name=MS4L2 l=1u w=0.495u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 3690 0 1 {name=l708 lab=VSS}
 C {lab_pin.sym} 1060 3660 0 0 {name=l709 lab=EN2}
 C {lab_pin.sym} 1100 3630 0 1 {name=l710 lab=X4}
 C {lab_pin.sym} 1100 3660 0 1 {name=l711 lab=VSS}
 T {leg 2, on below code 2, 12.5% step} 1040 3702 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 3660 0 0 {name=MS4L3 l=1u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 3660 0 0 {name=MS4L3 l=1u w=0.345u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 3690 0 1 {name=l712 lab=VSS}
 C {lab_pin.sym} 1320 3660 0 0 {name=l713 lab=EN3}
 C {lab_pin.sym} 1360 3630 0 1 {name=l714 lab=X4}
 C {lab_pin.sym} 1360 3660 0 1 {name=l715 lab=VSS}
 T {leg 3, on below code 3, 12.5% step} 1300 3702 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3660 0 0 {name=MS4L4 l=2u w=0.49u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3660 0 0 {name=MS4L4 l=2u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 3690 0 1 {name=l716 lab=VSS}
 C {lab_pin.sym} 1580 3660 0 0 {name=l717 lab=EN4}
 C {lab_pin.sym} 1620 3630 0 1 {name=l718 lab=X4}
 C {lab_pin.sym} 1620 3660 0 1 {name=l719 lab=VSS}
 T {leg 4, on below code 4, 12.5% step, L=2u below 0.3u} 1560 3702 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 3660 0 0 {name=MS4L5 l=2u w=0.37u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 3660 0 0 {name=MS4L5 l=2u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 3690 0 1 {name=l720 lab=VSS}
 C {lab_pin.sym} 1840 3660 0 0 {name=l721 lab=EN5}
 C {lab_pin.sym} 1880 3630 0 1 {name=l722 lab=X4}
 C {lab_pin.sym} 1880 3660 0 1 {name=l723 lab=VSS}
 T {leg 5, on below code 5, 12.5% step, L=2u below 0.3u} 1820 3702 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 3660 0 0 {name=MS4L6 l=2u w=0.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 3660 0 0 {name=MS4L6 l=2u w=0.255u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 3690 0 1 {name=l724 lab=VSS}
 C {lab_pin.sym} 2100 3660 0 0 {name=l725 lab=EN6}
 C {lab_pin.sym} 2140 3630 0 1 {name=l726 lab=X4}
 C {lab_pin.sym} 2140 3660 0 1 {name=l727 lab=VSS}
 T {leg 6, on below code 6, 12.5% step, L=2u below 0.3u} 2080 3702 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 3660 0 0 {name=MS4L7 l=2u w=0.23u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 3660 0 0 {name=MS4L7 l=2u w=0.205u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 3690 0 1 {name=l728 lab=VSS}
 C {lab_pin.sym} 2360 3660 0 0 {name=l729 lab=EN7}
 C {lab_pin.sym} 2400 3630 0 1 {name=l730 lab=X4}
 C {lab_pin.sym} 2400 3660 0 1 {name=l731 lab=VSS}
 T {leg 7, on below code 7, 12.5% step, L=2u below 0.3u} 2340 3702 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3900 0 0 {name=MS4C l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3900 0 0 {name=MS4C l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 3930 0 1 {name=l732 lab=VSS}
 C {lab_pin.sym} 280 3900 0 0 {name=l733 lab=N7}
 C {lab_pin.sym} 320 3870 0 1 {name=l734 lab=VSS}

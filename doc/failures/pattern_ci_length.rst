@@ -16,3 +16,7 @@ With these cuts a part cost 2,690 to 3,344 s with its trim where the macro ran t
 Twelve runs at the mean of those six, 66 CPU minutes, are about 129 minutes of CI on their own, and even with no stop they would be about 97, against 46 for all the benches now in CI.
 The analysis is that the cost is set by the device count and the events of each cycle: 3,776 PSP devices at about 6 us an evaluation, 5 to 6 Newton iterations a point and about 115 points a cycle give 15 to 19 s a cycle, and a part has 138 cycles that the four passes and the check of the other half need.
 So the pattern bench stays out of CI for this landing, and its twelve runs are made outside CI and recorded in doc/pattern.rst.
+
+The sequence of the plan's revision (a read and a write in every cycle, 113 cycles a part) and the trim on the read path cut a part at tt to 2,615 and 2,652 s of CPU with its trim (`make pattern`, doc/pattern.rst), 44 CPU minutes, with no stop and no rerun.
+A macro cycle costs about 22.5 s there, against 22.1 s for `make smoke` alone on the same machine, so the cycle itself is no cheaper: 3,776 PSP devices, about 155 time points and 810 Newton iterations a cycle.
+Twelve such parts are about 530 CPU minutes, 80 minutes of CI at 8 cores and 1.2 for packing, on top of the benches already in CI, so the landing would pass 100 minutes (doc/cpu.rst), and the pattern bench stays out of CI once more.

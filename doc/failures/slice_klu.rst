@@ -37,3 +37,5 @@ Each retry reruns the deck from the start, and the bench says so on its error ou
 
 KLU came back once the source resistors were gone and the shunt was in place.
 The 17 column runs of commit bf6e971 with KLU (five at ss, 1.0 V, 25 MHz, among them three mismatch samples, and the twelve crossings of doc/crossings.rst) ran through with no stop, and a trim costs 250 to 320 s of CPU with it, against 300 to 500 s with the Sparse solver.
+
+The retry ladder is gone, and the kit buffers with it: every stop listed here named a node of the testbench's input buffers, and a die that stopped with them ran through with its pins driven straight from the sources (testbench_buffers.rst).

@@ -1,0 +1,80 @@
+"""Wire capacitance of the drawn column's extraction beside the estimates it replaces."""
+
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+from .ngspice import EXTRACTED
+
+NETS = ["RBL", "SL", "WBL", "WBLB"]
+# the schematic column's loads, with the core's RBL coupling to the left neighbour's WBLB
+ESTIMATES = {"RBL": {"VSS": 7.0, "WBL": 1.0, "WBLB_L": 1.0}, "SL": {"VSS": 8.0},
+             "WBL": {"VSS": 8.0, "RBL": 1.0}, "WBLB": {"VSS": 8.0}}
+PREFIXES = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}
+
+
+def femtofarads(text):
+    match = re.fullmatch(r"([-+\d.eE]+)([afpnu]?)F?", text, re.IGNORECASE)
+    if not match:
+        raise ValueError(f"unreadable capacitance {text}")
+    value = float(match[1])
+    return value * PREFIXES[match[2].lower()] if match[2] else value * 1e15
+
+
+def couplings(netlist, subckt="column"):
+    """Capacitance between each pair of nets of one subcircuit, in fF, by upper-case net name."""
+    pairs, inside, found = defaultdict(float), False, False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == subckt
+            found |= inside
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "cC":
+            if len(words) < 4:
+                raise ValueError(f"{netlist}: unreadable capacitor line: {line}")
+            first, second = sorted((words[1].upper(), words[2].upper()))
+            pairs[(first, second)] += femtofarads(words[3])
+    if not found:
+        raise ValueError(f"{netlist}: no subcircuit {subckt}")
+    return dict(pairs)
+
+
+def net_table(pairs, net, smallest=0.3):
+    """Total capacitance of a net and its couplings of at least `smallest` fF, largest first."""
+    net = net.upper()
+    mine = {(b if a == net else a): value for (a, b), value in pairs.items() if net in (a, b)}
+    if not mine:
+        raise ValueError(f"no capacitance on {net}")
+    total = sum(mine.values())
+    return total, sorted(((other, value) for other, value in mine.items() if value >= smallest),
+                         key=lambda item: -item[1])
+
+
+def report(netlist):
+    pairs = couplings(netlist)
+    lines, figures = [], {}
+    for net in NETS:
+        total, parts = net_table(pairs, net)
+        estimate = ESTIMATES[net]
+        figures[f"{net.lower()}_ff"] = total
+        lines.append(f"wiring: {net} {total:.1f} fF extracted, {sum(estimate.values()):.0f} fF estimated")
+        for other, value in parts:
+            lines.append(f"wiring:   to {other} {value:.2f} fF (estimate {estimate.get(other, 0):g} fF)")
+    return lines, figures
+
+
+def main(argv=None):
+    netlist = (argv or sys.argv[1:] or [EXTRACTED])[0]
+    lines, figures = report(netlist)
+    print("\n".join(lines))
+    for name, value in figures.items():
+        print(f"{name} = {value:.3g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -33,35 +33,42 @@ In standby every SL is grounded.
 
 ## Results
 
-Every figure comes from the schematic with estimated wire loads unless it says "extracted".
-The critical column is drawn (doc/column_layout.rst) and signed off on its own in signoff/column.toml, but the slice and the macro do not simulate its extraction yet.
-The pattern bench runs outside CI for its CPU cost (doc/failures/pattern_ci_length.rst), so its rows stand in signoff/pending with the figures of doc/pattern.rst.
-Every figure here names the run that made it.
+Each figure names the run that made it and says whether it comes from the schematic or the drawn column's extraction.
+In every run of signoff/topsram8.toml column 15 is the drawn column's extraction (`signoff extract`), with its neighbours' tracks tied to column 14 and VSS in the macro and to a neighbouring write driver in the slice; the other fifteen columns are schematic with estimated wire loads.
+The hold and write margins are taken on the schematic bit cell.
+The pattern bench runs outside CI for its CPU cost (doc/cpu.rst), so its rows stand in signoff/pending with the figures of doc/pattern.rst.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Pattern errors, tt, 1.2 V, 100 MHz | 0 of 416 bits in each part (104 reads each) | 0 | `make pattern-all`, commit bf6e971 (doc/pattern.rst) |
-| Pattern errors at the other corners, 100 MHz | 0 bits in both parts at ss and ff and in part 2 at sf and fs; 3 bits in part 1 at fs, after a numerical cell flip (doc/failures/pattern_fs.rst); sf part 1 and both 25 MHz, 1.0 V parts still running after clock-buffer stops | 0 | `make pattern-all`, commit bf6e971 (doc/pattern.rst) |
-| Energy of one read and one write, row-incremental pass, tt, 1.2 V | 1.051 pJ (part 1), 1.027 pJ (part 2) | 3 pJ | `make pattern-all`, commit bf6e971 |
-| Trimmed code (first passing code + 1), found at 1.0 V, 25 MHz, 25 C | 4 at tt, ff and fs, 5 at ss and sf | 1 to 7 | crossings and pattern runs, commit bf6e971 |
-| Read access, ss, 1.08 V, 0 C and 85 C, trimmed code 5 | 3.74 and 4.05 ns | 6 ns | CI of commit abb7735 |
-| Read access at the crossings, 1.08 V: sf 85 C, fs 0 C | 3.23 and 2.89 ns, strobe margins 0.37 and 0.11 ns | 6 ns | doc/crossings.rst, commit bf6e971 |
-| Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples | 0 errors | 0 | CI of commit abb7735 |
-| Farthest cell at every corner, 1.0 V, 0 C and 85 C, code found at 25 C | 0 errors in all ten runs | 0 | doc/crossings.rst, commit bf6e971 |
-| Farthest cell at 0.9 V, 10 MHz, ss (stretch) | 1 bit wrong in samples 5 and 7 of 8 (doc/failures/column_0v9.rst) | 0 | CI of commit abb7735 |
-| Strobe delay, codes 0 to 7, 20 conditions | steps 10.5 to 15.7% | 10 to 15% a step | `make strobe` (doc/strobe.rst) |
-| Lowest passing code at 1.0 V, 25 MHz, 25 C | 3 or 4 at every corner; 5 for the 3-sigma slow cell at ss and sf | 1 to 6 | `make strobe` |
-| Unselected RBL droop, worst case (write under read), every corner | 19.3 to 27.8 mV | 150 mV | CI of commit abb7735 (droop deck) |
-| Hold noise margin, mean - 6 sigma, 1.0 V, every corner | 323 mV at worst (ff) | 100 mV | CI of commit abb7735 (hold deck, doc/margins.rst) |
-| Write margin, mean - 6 sigma, 1.0 V, every corner | 132 mV at worst (sf) | 100 mV | CI of commit abb7735 (write deck, doc/margins.rst) |
-| Read with 40% clock high, ss, 1.08 V, code 7 | 0 errors | 0 | CI of commit abb7735 (readphase deck) |
-| Standby leakage, ff, 1.32 V, 85 C (stretch) | 5.28 nA a bit | 1 nA | CI of commit abb7735 (leakage deck) |
-| Bit cell, drawn | 12.0 um2 (4.0 x 3.0 um) | 12 um2 (plan) | `make layout`, commit 2f05ad7 |
-| Critical column, drawn: 16 cells, sense stage with precharge, footer, write driver | 278.6 um2 (4.0 x 69.66 um) | 300 um2 (plan) | `make layout`, commit 2f05ad7 |
-| Farthest cell's RBL discharge to the sense trip, ss, 1.08 V, extracted column | 0.88 ns | 1.5 ns (plan) | signoff/column.toml, commit 2f05ad7 |
-| RBL wire capacitance, extracted | 19.7 fF (estimate 9 fF) | | `signoff extract signoff/column.toml column`, commit 2f05ad7 |
+| Pattern errors, tt, 1.2 V, 100 MHz, both parts (104 reads each), extracted column | 0 of 416 bits in each part | 0 | `make pattern` before the control block's 1 fF delay-node wires (doc/pattern.rst) |
+| Pattern errors at the other corners and at 1.0 V, 25 MHz | not run on this design; the record of commit bf6e971 is in doc/pattern.rst | 0 | `make pattern-all` |
+| Energy of one read and one write (line A read while line B is written), tt, 1.2 V, extracted column | 1.146 pJ (part 1), 1.099 pJ (part 2) | 3 pJ | `make pattern`, as above |
+| Trimmed code (first passing code + 1) at 1.0 V, 25 MHz, 25 C, extracted column | 4 at tt, ff and fs, 5 at ss and sf (read path and slice agree) | 1 to 7 | `make trim-check` (doc/trim_check.rst) |
+| Read access, ss, 1.08 V, 0 C and 85 C, extracted column | ACCESS_FIG | 6 ns | CI_RUN |
+| Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples, extracted column | FARTHEST_FIG | 0 | CI_RUN |
+| Farthest cell at 0.9 V, 10 MHz, ss, 8 samples (stretch), extracted column | V09_FIG | 0 | CI_RUN |
+| Unselected RBL droop, worst case, every corner, extracted column | DROOP_FIG | 150 mV | CI_RUN |
+| Hold noise margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | HOLD_FIG | 100 mV | CI_RUN |
+| Write margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | WRITE_FIG | 100 mV | CI_RUN |
+| Read with 40% clock high, ss, 1.08 V, code 7, extracted column | READPHASE_FIG | 0 | CI_RUN |
+| Narrowest latch-setting pulse, ff, 1.32 V, 0 and 85 C (schematic periphery) | PULSE_FIG | 3 FO4 | CI_RUN |
+| Standby leakage, ff, 1.32 V, 85 C (stretch) | LEAK_FIG | 1 nA | CI_RUN |
+| Strobe delay, codes 0 to 7, 20 conditions, extracted column | steps 11.3 to 14.2% | 10 to 15% a step | `make strobe` (doc/strobe.rst) |
+| Lowest passing code at 1.0 V, 25 MHz, 25 C, extracted column | 3 (tt, ff, fs), 4 (sf), 5 (ss); 6 for the 3-sigma slowest cell at ss, 5 at sf; the code plus its guard passes at 0 and 85 C | 1 to 6 | `make strobe` (doc/strobe.rst) |
+| Farthest cell's RBL discharge to the sense trip, ss, 1.08 V, extracted column | 0.88 ns | 1.5 ns (plan) | `signoff run signoff/column.toml` |
+| Extracted loads of the drawn column (estimates of the schematic columns) | RBL 19.7 fF (9), SL 24.1 fF (8), WBL 11.7 fF (9), WBLB 23.1 fF (8) | | column bench, `python3 -m topsram8.wiring` |
+| Bit cell, drawn | 12.0 um2 (4.0 x 3.0 um) | 12 um2 (plan) | `make layout` |
+| Critical column, drawn, its own area | 278.6 um2 (4.0 x 69.66 um) | 300 um2 (plan) | `make layout` |
 
-![The critical column, turned on its side: write driver on the left, row 15 on the right](doc/column.png)
+doc/strobe.rst comes from `make strobe` on the delay line of this design, before the output latch window's longer inverters, the testbench without kit buffers, the 0.25 ns step and the control block's delay-node wires; none of these lies on the path from RCK to STROBE or on the RBL's discharge that the table measures, and the trims of this design find first passing codes of 3 and 4 (doc/trim_check.rst) against 3 to 5 in that table.
+
+The column has two areas.
+Its own area, pitch times height, is 278.6 um2 (4.0 um by 69.66 um: 16 cells of 12.0 um2 and 86.6 um2 of periphery), the figure that the array's 16 columns add up.
+The sign-off report's `column.area_um2` of 820.6 um2 is the drawn cell's bounding box, which also holds the neighbours' bit-line tracks drawn 4 um to each side for the coupling (doc/column_layout.rst).
+
+| The whole column, on its side: write driver on the left, row 15 on the right | Rows 0 and 1 with the sense stage and precharge below them |
+|---|---|
+| ![The critical column, turned on its side](doc/column.png) | ![Two bit cells and the sense stage](doc/column_detail.png) |
 
 ## Ports
 
@@ -100,10 +107,12 @@ In a cycle with RE low, SDE is asserted and every SL is grounded.
 
 The delay line has four current-starved stages whose nMOS legs are switched by a thermometer decode of TRIM, so each code is 10 to 15% slower than the one below (doc/strobe.rst).
 The code is trimmed once, at wafer sort: 1.0 V, 25 MHz, 25 C.
-The trim search (topsram8/trim.py) runs on the slice, the macro's periphery with the critical column 15 and the other columns as loads.
-One pass reads the column's sixteen cells in the order the confirmation uses: the eight discharging cells at code 7, to note when each sense latch output starts to fall, and the cells between them at codes 0 to 7, to note when the latches close (SSLB rising).
-The predicted code is then confirmed: every cell of the column's checkerboard must read right at the code, each read rewriting the word read before it, and the slowest cell must fail at the code below (after one RE-low cycle for the code change).
-Where the two disagree the search steps, and it returns the first passing code plus one guard step, saturating at 7.
+The trim search (topsram8/trim.py) runs in one ngspice session through libngspice (topsram8/session.py), so that every pass keeps the same die.
+Without mismatch it runs on the read path (spice/readpath.spice: the control block, the delay line, the read decoders and row drivers, and the drawn column with its loads; the input registers and the write path are replaced by their settled levels), which finds the same code as the full slice at every corner (doc/trim_check.rst); a mismatch sample trims on the slice itself, since the read path's netlist draws another die (doc/failures/trim_sample.rst).
+The cells are preloaded with the checkerboard.
+One pass reads the column's sixteen cells: the eight discharging cells at code 7, to note when each sense output starts to fall, and the eight others at codes 0 to 7, to note when the latches close.
+The predicted code is then confirmed: the slowest cell must read right at the code and, after one RE-low cycle for the code change, fail at the code below.
+Where either disagrees the search steps, and it returns the first passing code plus one guard step, saturating at 7.
 The benches hold that code at their own supply and temperature.
 
 ## Files
@@ -111,10 +120,10 @@ The benches hold that code at their own supply and temperature.
 | Path | Contents |
 |---|---|
 | xschem/ | the 14 leaf cells, sg13_lv devices, each size with its reason |
-| spice/ | column, array, periphery, the macro and the one-column slice; core.spice and slicecore.spice are written by spice/arrays.py |
-| topsram8/ | testbench writer, trim search, the pattern and column benches, the margin post script, make strobe, and the generator of the droop and leakage decks |
-| benches/ | the plain decks (droop, leakage, hold, write, readphase, and rbl for the drawn column) and the pattern bench's configuration |
-| layout/ | the Magic script that draws the critical column (`make layout`) and the script that draws doc/column.png |
+| spice/ | the drawn column's LVS schematic (column.spice), the other columns (schematic_column.spice), the cores of the macro, the slice and the read path, the registers, the read and write periphery, the macro, the one-column slice and the read path; the column and core files are written by spice/arrays.py |
+| topsram8/ | testbench writer, libngspice session, trim search and its check against the slice, the pattern and column benches with the extracted wiring report, the margin post script, make strobe, make smoke, and the generator of the droop and leakage decks |
+| benches/ | the plain decks (droop, leakage, hold, write, readphase, pulses, and rbl for the drawn column) and the pattern bench's configuration |
+| layout/ | the Magic script that draws the critical column (`make layout`) and the script that draws doc/column.png and doc/column_detail.png |
 | tests/ | pytest suite; tests/cases/ holds the pixel lines of the pattern with their generator, tests/faults/ the planted faults |
 | signoff/ | the sign-off configurations (topsram8.toml for the locked rows, column.toml for the drawn column), the project's copy of the locked limits, and the open items |
 | doc/ | design review, CPU cost and CI length, strobe line, droop, margins, crossings, the pattern record, the column layout, notes on design failures |
@@ -133,7 +142,5 @@ make setup test      # the tests
 ```
 
 `.ci/run` builds the netlists from the schematics, runs the tests, draws the critical column, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
-The pattern bench is not in signoff/topsram8.toml: a part costs 45 to 90 CPU minutes with its trim and reruns, and its twelve runs would take CI to about 175 minutes, so it runs from benches/outside_ci.toml by `make pattern` (tt) and `make pattern-all` (all twelve), and its rows stand in signoff/pending.
-The column bench's 26 runs cost 5 to 9 CPU minutes each with their trims.
-CI was predicted at 48 minutes from the CPU table in doc/cpu.rst, and the CI of commit abb7735 on a fresh clone with an empty HOME took 32 minutes (216 CPU minutes).
-The specification aims at 30 minutes for CI. That cannot be reached while every slice run costs minutes of PSP evaluations and the pattern rows need the whole macro at six conditions (doc/cpu.rst).
+The pattern bench is not in signoff/topsram8.toml: a part costs about 44 CPU minutes with its trim, and its twelve runs would take CI past 100 minutes (doc/cpu.rst), so it runs from benches/outside_ci.toml by `make pattern` (tt) and `make pattern-all` (all twelve), and its rows stand in signoff/pending.
+CI_LENGTH
