@@ -181,7 +181,8 @@ The droop row's planted fault runs the droop deck again at its five corners; the
      - 164
 
 That is 164 x 1.2 / 8, about 25 minutes, plus about three minutes for the Python packages, the netlists, the tests and the layout: 28 minutes predicted.
-CI_MEASURED
+The first CI of commit d69c5ce took 22.8 minutes and failed: the droop and leakage decks included the drawn column's extraction from build/extracted/, which CI does not make, so neither deck ran and the droop fault could catch nothing; the decks now include spice/column.spice, which sign-off replaces by the extraction.
+The CI of commit aa320b8 on a fresh clone with an empty HOME took 24.0 minutes (176 CPU minutes of user time), against the 28 predicted, and ended in SIGNOFF OPEN with no deck stopped.
 
 The pattern bench would add twelve runs; at the tt part's 2,652 s (the parts at the other corners and at 25 MHz were not measured on this design) that is 530 CPU minutes, and the landing would come to about 107 minutes of CI with the three minutes of set-up, over 100.
 So the pattern bench stays out of CI for this landing, in benches/outside_ci.toml, and its rows stand in signoff/pending (doc/failures/pattern_ci_length.rst).

@@ -128,7 +128,7 @@ Findings whose test comes with a later part say so.
      - serious
      - With inputs a quarter period before the edge, the tt pattern misread 16 bits of part 2.
      - Cause found on a rerun with the read clock, its set pulse, wordlines, column selects, SLAT and four cells saved: four cells of column 0 flipped in one 134 ps step with their wordlines at 0 V, a numerical flip (doc/failures/input_timing.rst). Every bench now changes its inputs a quarter period before the sampling edge; each cell's storage nodes carry their wire.
-     - The set pulse is 6.4 and 7.4 fanout-of-four delays at ff, 1.32 V (row set_pulse, benches/pulses.sp, in CI); the same part on today's testbench read all 104 words right (development run, doc/failures/input_timing.rst). The setup and hold run for the datasheet comes with the datasheet.
+     - The set pulse is 8.3 and 9.5 fanout-of-four delays at ff, 1.32 V, 0 and 85 C (row set_pulse, benches/pulses.sp, CI of commit aa320b8; 6.4 and 7.4 before the control block's delay nodes took their 1 fF wires); the same part on today's testbench read all 104 words right (development run, doc/failures/input_timing.rst). The setup and hold run for the datasheet comes with the datasheet.
    * - R14
      - serious
      - A cell with its wordline at 0 V flipped in one 214 ps step at fs; itl4 was 30.

@@ -9,3 +9,5 @@ The row is a stretch goal and gates nothing; it stays in signoff/pending with th
 A fix needs either more delay in the line's top codes at low supply or a read stack with more current at 0.9 V, and belongs to the closing of the corners.
 
 In CI of commit abb7735 (KLU, the output flip-flops as their D-pin capacitance) samples 5 and 7 of 8 misread one bit each, both at code 5; samples 1 to 4, 6 and 8 read right at codes 5 and 6.
+
+On the drawn column's extraction, whose RBL carries 19.7 fF against the 9 fF estimated, the same row misread the farthest cell by one bit in 6 of its 8 samples in the CI of commit aa320b8 (codes 6 and 7 found at 1.0 V); it stays a stretch row that gates nothing.

@@ -22,7 +22,7 @@ Both are development runs of the tt part 2 deck outside sign-off, on the schemat
 
 The read clock's set pulse was checked against the rule that every latch-setting pulse is at least three fanout-of-four delays wide at ff, 1.32 V.
 The deck benches/pulses.sp (project row set_pulse) measures SETB low for 280 ps at 0 C and 341 ps at 85 C against a fanout-of-four delay of 44 and 46 ps, 6.4 and 7.4 delays, and the write pulse for 1.9 to 2.4 ns.
-So the set pulse is not the cause.
+So the set pulse is not the cause. Since the control block's delay nodes took their 1 fF wires (slow_clock_steps.rst), the pulse is 8.3 and 9.5 delays (CI of commit aa320b8).
 
 Fix
 ---

@@ -44,15 +44,15 @@ The pattern bench runs outside CI for its CPU cost (doc/cpu.rst), so its rows st
 | Pattern errors at the other corners and at 1.0 V, 25 MHz | not run on this design; the record of commit bf6e971 is in doc/pattern.rst | 0 | `make pattern-all` |
 | Energy of one read and one write (line A read while line B is written), tt, 1.2 V, extracted column | 1.146 pJ (part 1), 1.099 pJ (part 2) | 3 pJ | `make pattern`, as above |
 | Trimmed code (first passing code + 1) at 1.0 V, 25 MHz, 25 C, extracted column | 4 at tt, ff and fs, 5 at ss and sf (read path and slice agree) | 1 to 7 | `make trim-check` (doc/trim_check.rst) |
-| Read access, ss, 1.08 V, 0 C and 85 C, extracted column | ACCESS_FIG | 6 ns | CI_RUN |
-| Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples, extracted column | FARTHEST_FIG | 0 | CI_RUN |
-| Farthest cell at 0.9 V, 10 MHz, ss, 8 samples (stretch), extracted column | V09_FIG | 0 | CI_RUN |
-| Unselected RBL droop, worst case, every corner, extracted column | DROOP_FIG | 150 mV | CI_RUN |
-| Hold noise margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | HOLD_FIG | 100 mV | CI_RUN |
-| Write margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | WRITE_FIG | 100 mV | CI_RUN |
-| Read with 40% clock high, ss, 1.08 V, code 7, extracted column | READPHASE_FIG | 0 | CI_RUN |
-| Narrowest latch-setting pulse, ff, 1.32 V, 0 and 85 C (schematic periphery) | PULSE_FIG | 3 FO4 | CI_RUN |
-| Standby leakage, ff, 1.32 V, 85 C (stretch) | LEAK_FIG | 1 nA | CI_RUN |
+| Read access, ss, 1.08 V, 0 C and 85 C, extracted column | 4.55 and 4.97 ns at the trimmed code 5 | 6 ns | CI of commit aa320b8 |
+| Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples, extracted column | 0 errors in all 16 samples (codes 6 and 7) | 0 | CI of commit aa320b8 |
+| Farthest cell at 0.9 V, 10 MHz, ss, 8 samples (stretch), extracted column | 1 bit wrong in 6 of 8 samples (doc/failures/column_0v9.rst) | 0 | CI of commit aa320b8 |
+| Unselected RBL droop, worst case, every corner, extracted column | 4.6 to 6.8 mV | 150 mV | CI of commit aa320b8 |
+| Hold noise margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | 323 mV at worst (ff) | 100 mV | CI of commit aa320b8 |
+| Write margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | 132 mV at worst (sf) | 100 mV | CI of commit aa320b8 |
+| Read with 40% clock high, ss, 1.08 V, code 7, extracted column | 0 errors | 0 | CI of commit aa320b8 |
+| Narrowest latch-setting pulse, ff, 1.32 V, 0 and 85 C (schematic periphery) | 8.3 FO4 at worst (RCK set pulse, 0 C) | 3 FO4 | CI of commit aa320b8 |
+| Standby leakage, ff, 1.32 V, 85 C (stretch) | 5.20 nA a bit (doc/failures/standby_leakage.rst) | 1 nA | CI of commit aa320b8 |
 | Strobe delay, codes 0 to 7, 20 conditions, extracted column | steps 11.3 to 14.2% | 10 to 15% a step | `make strobe` (doc/strobe.rst) |
 | Lowest passing code at 1.0 V, 25 MHz, 25 C, extracted column | 3 (tt, ff, fs), 4 (sf), 5 (ss); 6 for the 3-sigma slowest cell at ss, 5 at sf; the code plus its guard passes at 0 and 85 C | 1 to 6 | `make strobe` (doc/strobe.rst) |
 | Farthest cell's RBL discharge to the sense trip, ss, 1.08 V, extracted column | 0.88 ns | 1.5 ns (plan) | `signoff run signoff/column.toml` |
@@ -143,4 +143,5 @@ make setup test      # the tests
 
 `.ci/run` builds the netlists from the schematics, runs the tests, draws the critical column, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
 The pattern bench is not in signoff/topsram8.toml: a part costs about 44 CPU minutes with its trim, and its twelve runs would take CI past 100 minutes (doc/cpu.rst), so it runs from benches/outside_ci.toml by `make pattern` (tt) and `make pattern-all` (all twelve), and its rows stand in signoff/pending.
-CI_LENGTH
+CI was predicted at 28 minutes from the CPU table in doc/cpu.rst (164 CPU minutes of benches, this machine's `make smoke` at 22.1 s a cycle), and the CI of commit aa320b8 on a fresh clone with an empty HOME took 24.0 minutes (176 CPU minutes) and ended in SIGNOFF OPEN for topsram8 and SIGNOFF PASS for the drawn column.
+The whole specification, with the pattern at its measured cost and the model and controller at the plan's budgets, comes to about 116 minutes on this machine (doc/cpu.rst), so the pattern's cost per cycle is what stands between it and the plan's 90.
