@@ -20,6 +20,20 @@ SHOWN = {(1, 0), (5, 0), (31, 0), (14, 0), (7, 0), (6, 0), (8, 0), (19, 0), (10,
          (30, 0), (49, 0), (50, 0)}
 
 
+def layer_view(gds):
+    """A view of a GDS file in the kit's colours, with only the SHOWN layers on a white ground."""
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(LYP)
+    view.max_hier()
+    for layer in view.each_layer():
+        layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    return view
+
+
 def main():
     if not os.path.exists(GDS):
         sys.exit(f"{GDS} is missing; run make layout first")
@@ -31,15 +45,7 @@ def main():
     turned = os.path.join(tempfile.mkdtemp(), "column.gds")
     layout.write(turned)
 
-    view = lay.LayoutView()
-    view.load_layout(turned, True)
-    view.load_layer_props(LYP)
-    view.max_hier()
-    for layer in view.each_layer():
-        layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
+    view = layer_view(turned)
     view.zoom_fit()
 
     box = view.active_cellview().cell.dbbox()
@@ -52,15 +58,7 @@ def main():
 
 def detail():
     """Two bit cells and the sense stage upright, large enough to tell the devices apart."""
-    view = lay.LayoutView()
-    view.load_layout(GDS, True)
-    view.load_layer_props(LYP)
-    view.max_hier()
-    for layer in view.each_layer():
-        layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
+    view = layer_view(GDS)
     x1, y1, x2, y2 = DETAIL_BOX
     view.zoom_box(db.DBox(x1, y1, x2, y2))
     height = int(DETAIL_WIDTH * (y2 - y1) / (x2 - x1))

@@ -90,8 +90,7 @@ def top_pins(top):
 def slot_waveforms(slots, period_ns, top, high=0.5):
     """PWL points with one parameter a pin and cycle (pin_slot, times vdd), so that alterparam can
     set every cycle's inputs of a loaded deck; inputs change SETUP_SHARE of a period before their edge."""
-    # the sources, and with them the buffers, keep the pin order of waveforms(), so that a slice
-    # deck draws the same mismatch sample from the same seed
+    # the sources keep the pin order of waveforms(), so that both kinds of deck read alike
     points = {pin: [(0.0, 0.0 if pin == "CLK" else f"{{vdd*{pin.lower()}_0}}")] for pin in top_pins(top)[0]}
     for index in range(slots):
         rise = edge_ns(index, period_ns)
