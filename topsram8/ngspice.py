@@ -50,6 +50,12 @@ def corner_header(process, vdd, temp, seed=None):
     return os.path.expandvars("\n".join(lines)) + "\n"
 
 
+# case matters: a deck may print its own figure named "errors"
+STOP = re.compile(r"[Tt]imestep too small")
+# an initial condition on a node that does not exist is only a warning to ngspice
+FAILURE = re.compile(r"^\s*(Error|ERROR)\b|doAnalyses|aborted|IC on non-existent node", re.MULTILINE)
+
+
 class TimestepError(RuntimeError):
     """ngspice gave up on a time step."""
 
@@ -66,12 +72,9 @@ def run(deck, workdir, name):
     result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=workdir,
                             env=env, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     log = (workdir / f"{name}.log").read_text(errors="replace")
-    # case matters: a deck may print its own figure named "errors"
-    if re.search(r"[Tt]imestep too small", log):
+    if STOP.search(log):
         raise TimestepError(f"ngspice stopped with 'timestep too small' on {workdir / name}.sp")
-    # an initial condition on a node that does not exist is only a warning to ngspice
-    if result.returncode or re.search(r"^\s*(Error|ERROR)\b|doAnalyses|aborted|IC on non-existent node",
-                                      log, re.MULTILINE):
+    if result.returncode or FAILURE.search(log):
         raise RuntimeError(f"ngspice failed on {workdir / name}.sp, see {name}.log")
     return log
 

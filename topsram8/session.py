@@ -6,16 +6,12 @@ again on the same mismatch sample, without a new model load.
 
 import ctypes
 import os
-import re
 from pathlib import Path
 
-from .ngspice import SPICEINIT
+from .ngspice import FAILURE, SPICEINIT, STOP
 from .waves import Waves
 
 LIBRARY = os.environ.get("NGSPICE_LIBRARY", "libngspice.so")
-# case matters: a deck may print its own figure named "errors"
-# an initial condition on a node that does not exist is only a warning to ngspice
-FAILURE = re.compile(r"^\s*(Error|ERROR)\b|[Tt]imestep too small|doAnalyses|aborted|IC on non-existent node")
 
 PRINTER = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 EXITER = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
@@ -51,7 +47,8 @@ class Session:
     def _print(self, text, ident, user):
         line = text.decode(errors="replace")
         self.log.write(line + "\n")
-        if FAILURE.search(line.split(" ", 1)[-1]):
+        text = line.split(" ", 1)[-1]
+        if STOP.search(text) or FAILURE.search(text):
             self.failures.append(line)
         return 0
 
