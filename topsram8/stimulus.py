@@ -18,6 +18,11 @@ TMAX_SHARE = 40
 TMAX_NS = 0.25
 # largest D-pin capacitance of sg13g2_dfrbp_1 in the kit's typical Liberty (fall, 1.2 V, 25 C)
 FLOP_PIN_FF = 2.65
+# Each input pin is driven through the output resistance of the kit's sg13g2_buf_2, whose delay in
+# the typical Liberty grows by 1.40 ns a pF (ln 2 times 2 kOhm), and loaded with its wire, about
+# 50 um of Metal2 at 0.19 fF/um; the clock pin's wire is in spice/read_periphery.spice.
+DRIVE_OHM = 2000
+PIN_WIRE_FF = 10
 # the drawn column, which takes its extraction
 CRITICAL = 15
 
@@ -159,10 +164,10 @@ def testbench(cycles, period_ns, trim, vdd, top, saves, initial=None, extra="", 
     """Deck body: supply, input sources, the device under test and its output loads. With `slots`,
     the inputs of that many cycles are parameters (slot_waveforms), first set to `cycles`."""
     lines = ["* the macro's supply, which alone carries its energy", f"VDD VDD 0 {vdd}", ""]
-    # Each pin is driven by its source with a 0.3 ns edge. Kit buffers between the sources and the
-    # pins stopped Gear with 'timestep too small' at their own nodes, in the smoke run, the tt
-    # pattern and a trim of one mismatch die, and the same die ran through with its pins driven
-    # straight from the sources (doc/failures/testbench_buffers.rst).
+    # Each pin's source has a 0.3 ns edge and drives the pin through a buffer's output resistance.
+    # Kit buffers between the sources and the pins stopped Gear with 'timestep too small' at their
+    # own nodes (doc/failures/testbench_buffers.rst); sources straight on the pins stopped Gear and
+    # flipped held cells in the steps across their edges at ff and sf (doc/failures/input_drive.rst).
     pins, outputs = top_pins(top)
     if slots:
         codes = trim if isinstance(trim, (list, tuple)) else [trim] * len(cycles)
@@ -171,9 +176,12 @@ def testbench(cycles, period_ns, trim, vdd, top, saves, initial=None, extra="", 
         sources = slot_waveforms(slots, period_ns, top, high)
     else:
         sources = waveforms(cycles, period_ns, trim, vdd, high)
-    lines.append("* inputs")
+    lines.append("* inputs, each through a buffer's output resistance, with the pin's wire")
     for pin, points in sources.items():
-        lines.append(f"V{pin} {pin} 0 PWL({pwl(points)})")
+        lines.append(f"V{pin} {pin}_S 0 PWL({pwl(points)})")
+        lines.append(f"R{pin} {pin}_S {pin} {DRIVE_OHM}")
+        if pin != "CLK":
+            lines.append(f"CW{pin} {pin} 0 {PIN_WIRE_FF}f")
     ports = pins + outputs
     lines += ["", "* device under test", f"XDUT {' '.join(ports[:9])}"]
     lines += [f"+ {' '.join(ports[k:k + 12])}" for k in range(9, len(ports), 12)]
