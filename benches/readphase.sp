@@ -9,29 +9,72 @@
 * the macro's supply, which alone carries its energy
 VDD VDD 0 {vdd}
 
-* inputs
-VCLK CLK 0 PWL(0.0000n 0 10.0000n 0 10.3000n {vdd} 14.0000n {vdd} 14.3000n 0 20.0000n 0 20.3000n {vdd} 24.0000n {vdd} 24.3000n 0 30.0000n 0 30.3000n {vdd} 34.0000n {vdd} 34.3000n 0 40.0000n 0 40.3000n {vdd} 44.0000n {vdd} 44.3000n 0 50.0000n 0 50.3000n {vdd} 54.0000n {vdd} 54.3000n 0)
-VRE RE 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
-VWE WE 0 PWL(0.0000n 0)
-VRA0 RA0 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
-VRA1 RA1 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
-VRA2 RA2 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 27.5000n {vdd} 27.8000n 0 37.5000n 0 37.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
-VRA3 RA3 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
-VRA4 RA4 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
-VRA5 RA5 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
-VWA0 WA0 0 PWL(0.0000n 0)
-VWA1 WA1 0 PWL(0.0000n 0)
-VWA2 WA2 0 PWL(0.0000n 0)
-VWA3 WA3 0 PWL(0.0000n 0)
-VWA4 WA4 0 PWL(0.0000n 0)
-VWA5 WA5 0 PWL(0.0000n 0)
-VDIN0 DIN0 0 PWL(0.0000n 0)
-VDIN1 DIN1 0 PWL(0.0000n 0)
-VDIN2 DIN2 0 PWL(0.0000n 0)
-VDIN3 DIN3 0 PWL(0.0000n 0)
-VTRIM0 TRIM0 0 PWL(0.0000n {vdd})
-VTRIM1 TRIM1 0 PWL(0.0000n {vdd})
-VTRIM2 TRIM2 0 PWL(0.0000n {vdd})
+* inputs, each through a buffer's output resistance, with the pin's wire
+VCLK CLK_S 0 PWL(0.0000n 0 10.0000n 0 10.3000n {vdd} 14.0000n {vdd} 14.3000n 0 20.0000n 0 20.3000n {vdd} 24.0000n {vdd} 24.3000n 0 30.0000n 0 30.3000n {vdd} 34.0000n {vdd} 34.3000n 0 40.0000n 0 40.3000n {vdd} 44.0000n {vdd} 44.3000n 0 50.0000n 0 50.3000n {vdd} 54.0000n {vdd} 54.3000n 0)
+RCLK CLK_S CLK 2000
+VRE RE_S 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+RRE RE_S RE 2000
+CWRE RE 0 10f
+VWE WE_S 0 PWL(0.0000n 0)
+RWE WE_S WE 2000
+CWWE WE 0 10f
+VRA0 RA0_S 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+RRA0 RA0_S RA0 2000
+CWRA0 RA0 0 10f
+VRA1 RA1_S 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+RRA1 RA1_S RA1 2000
+CWRA1 RA1 0 10f
+VRA2 RA2_S 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 27.5000n {vdd} 27.8000n 0 37.5000n 0 37.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+RRA2 RA2_S RA2 2000
+CWRA2 RA2 0 10f
+VRA3 RA3_S 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+RRA3 RA3_S RA3 2000
+CWRA3 RA3 0 10f
+VRA4 RA4_S 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+RRA4 RA4_S RA4 2000
+CWRA4 RA4 0 10f
+VRA5 RA5_S 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+RRA5 RA5_S RA5 2000
+CWRA5 RA5 0 10f
+VWA0 WA0_S 0 PWL(0.0000n 0)
+RWA0 WA0_S WA0 2000
+CWWA0 WA0 0 10f
+VWA1 WA1_S 0 PWL(0.0000n 0)
+RWA1 WA1_S WA1 2000
+CWWA1 WA1 0 10f
+VWA2 WA2_S 0 PWL(0.0000n 0)
+RWA2 WA2_S WA2 2000
+CWWA2 WA2 0 10f
+VWA3 WA3_S 0 PWL(0.0000n 0)
+RWA3 WA3_S WA3 2000
+CWWA3 WA3 0 10f
+VWA4 WA4_S 0 PWL(0.0000n 0)
+RWA4 WA4_S WA4 2000
+CWWA4 WA4 0 10f
+VWA5 WA5_S 0 PWL(0.0000n 0)
+RWA5 WA5_S WA5 2000
+CWWA5 WA5 0 10f
+VDIN0 DIN0_S 0 PWL(0.0000n 0)
+RDIN0 DIN0_S DIN0 2000
+CWDIN0 DIN0 0 10f
+VDIN1 DIN1_S 0 PWL(0.0000n 0)
+RDIN1 DIN1_S DIN1 2000
+CWDIN1 DIN1 0 10f
+VDIN2 DIN2_S 0 PWL(0.0000n 0)
+RDIN2 DIN2_S DIN2 2000
+CWDIN2 DIN2 0 10f
+VDIN3 DIN3_S 0 PWL(0.0000n 0)
+RDIN3 DIN3_S DIN3 2000
+CWDIN3 DIN3 0 10f
+VTRIM0 TRIM0_S 0 PWL(0.0000n {vdd})
+RTRIM0 TRIM0_S TRIM0 2000
+CWTRIM0 TRIM0 0 10f
+VTRIM1 TRIM1_S 0 PWL(0.0000n {vdd})
+RTRIM1 TRIM1_S TRIM1 2000
+CWTRIM1 TRIM1 0 10f
+VTRIM2 TRIM2_S 0 PWL(0.0000n {vdd})
+RTRIM2 TRIM2_S TRIM2 2000
+CWTRIM2 TRIM2 0 10f
 
 * device under test
 XDUT CLK RE WE RA0 RA1 RA2 RA3 RA4 RA5

@@ -1,3 +1,4 @@
+import importlib.util
 import re
 from pathlib import Path
 
@@ -119,3 +120,10 @@ def test_checkerboard_alternates_in_both_directions():
 @pytest.mark.parametrize("name, write", [("droop", decks.droop_deck), ("leakage", decks.leakage_deck)])
 def test_committed_decks_are_the_generated_ones(name, write):
     assert (ROOT / "benches" / f"{name}.sp").read_text() == write()
+
+
+def test_committed_readphase_deck_is_the_generated_one():
+    spec = importlib.util.spec_from_file_location("readphase", ROOT / "benches/readphase.py")
+    writer = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(writer)
+    assert (ROOT / "benches/readphase.sp").read_text() == writer.deck()
