@@ -4,7 +4,7 @@ CPU cost and CI length
 Every figure below is CPU time of ngspice's analyses (or, for a trim, of its whole libngspice session), taken from the logs of the run named, on the machine that runs CI: 8 cores (AMD EPYC), one thread an ngspice run.
 Unless a row says otherwise, each run was made with seven to ten runs side by side on those 8 cores, so no factor for contention is added.
 The macro has 3,776 sg13_lv devices and the slice 1,346; column 15 of both is the drawn column's extraction.
-Every slice and macro run uses Gear at reltol 1e-3 with KLU, a time step and tmax of a fortieth of the period but at most 0.4 ns, and since the kit buffers left the testbench, ideal 0.3 ns input edges.
+Every slice and macro run uses Gear at reltol 1e-3 with KLU and a time step and tmax of a fortieth of the period but at most 0.25 ns; the inputs have 0.3 ns edges, from sources straight on the pins in the runs before commit 688e2dc and through 2 kOhm with 10 fF of pin wire since (doc/failures/input_drive.rst).
 
 This machine's `make smoke` (tt, 1.2 V, 100 MHz, macro, ten cycles, alone) costs 22.1 s of CPU a cycle (102 time points a cycle), measured in the session that made this table; an older table is scaled by the ratio of this figure to the smoke recorded with it.
 
@@ -115,7 +115,7 @@ Every run read all seven words right, and itl4 never binds (equal iteration coun
 The storage-node wire is both the cheapest setting that holds the cell and a truer schematic, so it was kept with tmax at a fortieth of the period (doc/failures/pattern_fs.rst).
 Earlier screens on the first 24 cycles of the tt part 2 deck, against reltol 1e-4: reltol 2e-3 saved 12% of the iterations but moved the strobe 3.8% (fails R2's check); 3e-3 saved 16% with the strobe 1.8% and the energy 0.65% off, but reltol stays at 1e-3, where R2's whole-pattern check was made; Gear of first order (maxord 1) cost 2.9 times as much.
 Changing the inputs a quarter period before the edge cost 18,154 Newton iterations on those 24 cycles, against 18,952 with the inputs a quarter period after the edge (doc/failures/input_timing.rst).
-Since then the 25 MHz runs cap tmax at 0.4 ns (doc/failures/slow_clock_steps.rst), which cost nothing measurable on the trims.
+Since then every step is capped at 0.25 ns, also at 25 MHz (doc/failures/slow_clock_steps.rst).
 
 
 CI of this landing

@@ -27,5 +27,5 @@ Fix
 
 Each input pin is now driven through 2 kOhm, the output resistance of the kit's sg13g2_buf_2 (its typical Liberty adds 1.40 ns a pF, ln 2 times 2 kOhm), and carries 10 fF of pin wire; the clock pin's wire was already in spice/read_periphery.spice (topsram8/stimulus.py, DRIVE_OHM and PIN_WIRE_FF).
 
-With it, the sf part 1 deck ran through 170 ns (development run build/dev/sfstopB, 1,579 time points), and the ff part 2 deck ran to 175 ns with the row 9 cells of columns 3, 7 and 15 holding their 0 (build/dev/ffp2R, 1,840 time points against 1,824).
+With it, the sf part 1 deck ran through 170 ns (development run build/dev/sfstopB, 1,579 time points), the ff part 2 deck ran to 175 ns with the row 9 cells of columns 3, 7 and 15 holding their 0 (build/dev/ffp2R, 1,840 time points against 1,824), and the ff part 1 deck ran through 665 ns, past its stop, with its first 56 reads right (build/dev/ffp1R, 1,669 s of CPU).
 A charge tolerance of 1e-16 C in place of ngspice's 1e-14, so that step control would watch the cells' 1 fC storage charges, was started on the same ff deck (build/dev/ffp2Q) and stopped after 12 CPU minutes without reaching 175 ns, twice the time of the runs above, so it was not pursued.
