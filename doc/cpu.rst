@@ -62,10 +62,14 @@ Measured runs
      - 192 to 235 s
      - 10
      - make trim-check
-   * - pattern, tt, 1.2 V, 100 MHz, one part (trim and 113 macro cycles)
-     - 2,615 and 2,652 s (the trim 101 and 111 s)
-     - 8 to 9
-     - make pattern (doc/pattern.rst)
+   * - pattern, one part at 100 MHz, each corner (trim and 113 macro cycles)
+     - 2,384 to 3,038 s, mean 2,702 s over the nine parts that ran through (the trim 109 to 140 s)
+     - 8 to 10
+     - the runs of commit 688e2dc in doc/pattern.rst
+   * - pattern, one part at ss, 1.0 V, 25 MHz
+     - 3,834 s (the trim 117 s)
+     - 8 to 10
+     - the same runs
    * - drawn column (signoff/column.toml): DRC, LVS, extraction, rbl row and the layout fault
      - 24 s
      - 1
@@ -184,13 +188,16 @@ That is 164 x 1.2 / 8, about 25 minutes, plus about three minutes for the Python
 The first CI of commit d69c5ce took 22.8 minutes and failed: the droop and leakage decks included the drawn column's extraction from build/extracted/, which CI does not make, so neither deck ran and the droop fault could catch nothing; the decks now include spice/column.spice, which sign-off replaces by the extraction.
 The CI of commit aa320b8 on a fresh clone with an empty HOME took 24.0 minutes (176 CPU minutes of user time), against the 28 predicted, and ended in SIGNOFF OPEN with no deck stopped.
 
-The pattern bench would add twelve runs; at the tt part's 2,652 s (the parts at the other corners and at 25 MHz were not measured on this design) that is 530 CPU minutes, and the landing would come to about 107 minutes of CI with the three minutes of set-up, over 100.
+Today's `make smoke` (commit c446674, with four to six other runs side by side) cost 21.0 s of CPU a cycle against the 22.1 s recorded with this table, so the table is scaled by 0.95: 164 CPU minutes become 156, 156 x 1.2 / 8 is 23.4 minutes, and with the three minutes of set-up CI is predicted at 27 minutes for commit c446674 and the documents that follow it.
+The input pins' 2 kOhm resistors and 10 fF wires add two linear elements a pin to decks of 1,346 and 3,776 devices, and the smoke's time points a cycle went from 102 to 101.
+
+The pattern bench would add twelve runs: ten parts at 100 MHz at the mean of 2,702 s and two at 25 MHz at 3,834 s, 578 CPU minutes, which with the rest comes to (156 + 578) x 1.2 / 8 + 3, about 113 minutes of CI, over 100.
 So the pattern bench stays out of CI for this landing, in benches/outside_ci.toml, and its rows stand in signoff/pending (doc/failures/pattern_ci_length.rst).
 
-Each bench's ``minutes`` is its slowest run above times 1.5, rounded up: droop 5, hold 3, write 5, leakage 4, pulses 1 and column 7 (its slowest run 271 s, at 0.9 V), and readphase 2, since its run took 39 s from start to end and 1.5 times that is within a second of one minute; the pattern bench carries 67 from the tt part.
+Each bench's ``minutes`` is its slowest run above times 1.5, rounded up: droop 5, hold 3, write 5, leakage 4, pulses 1 and column 7 (its slowest run 271 s, at 0.9 V), and readphase 2, since its run took 39 s from start to end and 1.5 times that is within a second of one minute; the pattern bench carries 96 from its slowest part, 3,834 s at 25 MHz (it carried 67 from the tt part, and sign-off ended the second 25 MHz part at that limit).
 
 The whole specification
 -----------------------
 
-With the model bench (10 runs at the plan's 2.5 CPU minutes, and as many again for its planted fault), the controller's bench and its stock-flow run (about 10 CPU minutes together) and the pattern at the tt part's cost, the whole specification comes to about 756 CPU minutes, 116 minutes of CI with the set-up on this machine, against the plan's 90.
-The pattern is 530 of those minutes: its cycle costs what `make smoke` costs (22.5 s against 22.1 s), and 113 cycles are what the sequence needs.
+With the model bench (10 runs at the plan's 2.5 CPU minutes, and as many again for its planted fault), the controller's bench and its stock-flow run (about 10 CPU minutes together) and the pattern at the cost measured above, the whole specification comes to about 794 CPU minutes, (156 + 578 + 60) x 1.2 / 8 + 3, about 122 minutes of CI on this machine, against the plan's 90.
+The pattern is 578 of those minutes: its cycle costs what `make smoke` costs, and 113 cycles are what the sequence needs.

@@ -1,0 +1,42 @@
+Pattern errors at ff and a stop at sf
+=====================================
+
+The function row asks for 0 bits wrong in both parts at every corner.
+This note keeps its attempts; each names the commit, the change and the figure before and after.
+
+Attempt 1: pins driven through a buffer's resistance (commit 688e2dc)
+----------------------------------------------------------------------
+
+Before (commit 2bdb0df, pins straight from their sources): ff part 2 misread 89 of 416 bits after held cells flipped in the steps across the input edges; ff part 1 stopped at 657.675 ns and sf part 1 at 167.627 ns, both inside an input edge (input_drive.rst).
+
+Change: each input pin is driven through 2 kOhm with 10 fF of wire.
+
+After (doc/pattern.rst, commit 688e2dc): no run stopped or flipped a cell at an input edge any more, and nine of the twelve runs read every word right, but ff part 1 misread 1 bit, ff part 2 misread 2 bits, and sf part 1 stopped at 1,022.6 ns.
+
+What failed at ff
+-----------------
+
+Part 1 misread bit 0 of word 28 (row 7, column address 0, column 0) in cycle 69, 1 for 0.
+The same deck, run again to 706 ns with that cell, its bitlines, wordlines, sense output and the control signals saved (development run build/dev/ff1err, commit 688e2dc netlists, 1,680 s of CPU), shows:
+
+- the cell was written 0 in cycle 62 and held 0 through cycle 69;
+- in cycle 69 RWL7 rose at 701.3 ns, RBL0 fell to 0 V by 701.9 ns and the sense output SO0 fell to 0, as it should;
+- STROBE rose at 702.0 ns, SSL fell by 702.4 ns, so the sense latch closed on the right value, and SLAT opened the output latch;
+- in the one step from 703.467 to 703.600 ns (133 ps) SO0 went from 0.000 to 1.047 V with SSL at 0 V and RBL0 at 0 V, while nothing drove the closed latch; the step fell where the read clock's reset began (RCK fell from 703.6 ns);
+- the output latch was still open, so DOUT0 followed to 1.32 V, and SLAT closed on it at 703.9 ns.
+
+A closed latch whose input and clocks stand still cannot change, so this is a numerical flip of the sense latch, the kind the cells showed in pattern_fs.rst and input_drive.rst: the latch's nodes hold a few fC, and ngspice's step control allows each capacitor an error of at least its charge tolerance, 10 fC, more than their whole charge, so it does not watch them, and the Newton steps of a busy step settled the latch on its other root.
+Part 2 misread bits 1 and 2 of word 27 (row 6, column address 3, columns 7 and 11) in its read-back of the other half, which was not saved.
+
+What failed at sf
+-----------------
+
+Part 1 stopped at 1,022.6 ns with 'timestep too small', trouble with node clk, 2.3 ns after CLK rose, in cycle 102.
+The same deck run again to 1,023 ns with every node saved (build/dev/sf1stop, 2,309 s) stopped at the same time.
+In its last eight steps (1,022.03 to 1,022.60 ns) the nodes that moved most were those of a normal read: RBL3 and RBL7 falling from 1.08 to 0.21 V, the sense nodes SN and LN of columns 3 and 7 rising with them, the delay line's fourth stage and the write wordline WWL4_0 rising; the clock pin itself stood at 1.08 V.
+No node had left its rails or its expected course, so the stop is not a visible circuit fault; where ngspice's Newton lost its way is not yet known.
+
+Next attempts
+-------------
+
+Two development runs with the same netlists test the step control: the ff part 1 deck to 706 ns and the sf part 1 deck to 1,023 ns with tmax 0.1 ns in place of 0.25 ns, and the ff deck with the Sparse solver in place of KLU.

@@ -36,13 +36,14 @@ In standby every SL is grounded.
 Each figure names the run that made it and says whether it comes from the schematic or the drawn column's extraction.
 In every run of signoff/topsram8.toml column 15 is the drawn column's extraction (`signoff extract`), with its neighbours' tracks tied to column 14 and VSS in the macro and to a neighbouring write driver in the slice; the other fifteen columns are schematic with estimated wire loads.
 The hold and write margins are taken on the schematic bit cell.
-The pattern bench runs outside CI for its CPU cost (doc/cpu.rst), so its rows stand in signoff/pending with the figures of doc/pattern.rst.
+The pattern bench runs outside CI for its CPU cost (doc/cpu.rst), so its rows stand in signoff/pending with the figures of doc/pattern.rst; the access, droop, farthest-cell, read-phase, pulse, margin and leakage figures below are from the CI of commit aa320b8, before the input pins were driven through 2 kOhm (doc/failures/input_drive.rst), and the CI of this landing prints them again.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Pattern errors, tt, 1.2 V, 100 MHz, both parts (104 reads each), extracted column | 0 of 416 bits in each part | 0 | `make pattern` before the control block's 1 fF delay-node wires (doc/pattern.rst) |
-| Pattern errors at the other corners and at 1.0 V, 25 MHz | not run on this design; the record of commit bf6e971 is in doc/pattern.rst | 0 | `make pattern-all` |
-| Energy of one read and one write (line A read while line B is written), tt, 1.2 V, extracted column | 1.146 pJ (part 1), 1.099 pJ (part 2) | 3 pJ | `make pattern`, as above |
+| Pattern errors, tt, 1.2 V, 100 MHz, both parts (104 reads each), extracted column | 0 of 416 bits in each part | 0 | pattern runs of commit 688e2dc (doc/pattern.rst) |
+| Pattern errors, ss, ff, sf and fs, 100 MHz, extracted column | 0 at ss and fs; ff 1 and 2 bits after numerical flips of a closed sense latch; sf part 1 stopped, part 2 0 (doc/failures/pattern_function.rst) | 0 | as above |
+| Pattern errors, ss, 1.0 V, 25 MHz, extracted column | 0 of 416 in part 1; part 2 see doc/pattern.rst | 0 | as above |
+| Energy of one read and one write (line A read while line B is written), tt, 1.2 V, extracted column | 1.166 pJ (part 1), 1.120 pJ (part 2) | 3 pJ | as above |
 | Trimmed code (first passing code + 1) at 1.0 V, 25 MHz, 25 C, extracted column | 4 at tt, ff and fs, 5 at ss and sf (read path and slice agree) | 1 to 7 | `make trim-check` (doc/trim_check.rst) |
 | Read access, ss, 1.08 V, 0 C and 85 C, extracted column | 4.55 and 4.97 ns at the trimmed code 5 | 6 ns | CI of commit aa320b8 |
 | Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples, extracted column | 0 errors in all 16 samples (codes 6 and 7) | 0 | CI of commit aa320b8 |
@@ -60,7 +61,7 @@ The pattern bench runs outside CI for its CPU cost (doc/cpu.rst), so its rows st
 | Bit cell, drawn | 12.0 um2 (4.0 x 3.0 um) | 12 um2 (plan) | `make layout` |
 | Critical column, drawn, its own area | 278.6 um2 (4.0 x 69.66 um) | 300 um2 (plan) | `make layout` |
 
-doc/strobe.rst comes from `make strobe` on the delay line of this design, before the output latch window's longer inverters, the testbench without kit buffers, the 0.25 ns step and the control block's delay-node wires; none of these lies on the path from RCK to STROBE or on the RBL's discharge that the table measures, and the trims of this design find first passing codes of 3 and 4 (doc/trim_check.rst) against 3 to 5 in that table.
+doc/strobe.rst comes from `make strobe` on the delay line of this design, before the output latch window's longer inverters, the testbench without kit buffers, the 0.25 ns step, the control block's delay-node wires and the driven input pins; none of these lies on the path from RCK to STROBE or on the RBL's discharge that the table measures, and the trims of this design find first passing codes of 3 and 4 (doc/trim_check.rst) against 3 to 5 in that table.
 
 The column has two areas.
 Its own area, pitch times height, is 278.6 um2 (4.0 um by 69.66 um: 16 cells of 12.0 um2 and 86.6 um2 of periphery), the figure that the array's 16 columns add up.
@@ -142,6 +143,6 @@ make setup test      # the tests
 ```
 
 `.ci/run` builds the netlists from the schematics, runs the tests, draws the critical column, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
-The pattern bench is not in signoff/topsram8.toml: a part costs about 44 CPU minutes with its trim, and its twelve runs would take CI past 100 minutes (doc/cpu.rst), so it runs from benches/outside_ci.toml by `make pattern` (tt) and `make pattern-all` (all twelve), and its rows stand in signoff/pending.
-CI was predicted at 28 minutes from the CPU table in doc/cpu.rst (164 CPU minutes of benches, this machine's `make smoke` at 22.1 s a cycle), and the CI of commit aa320b8 on a fresh clone with an empty HOME took 24.0 minutes (176 CPU minutes) and ended in SIGNOFF OPEN for topsram8 and SIGNOFF PASS for the drawn column.
-The whole specification, with the pattern at its measured cost and the model and controller at the plan's budgets, comes to about 116 minutes on this machine (doc/cpu.rst), so the pattern's cost per cycle is what stands between it and the plan's 90.
+The pattern bench is not in signoff/topsram8.toml: a part costs 40 to 51 CPU minutes at 100 MHz and 64 at 25 MHz with its trim, and its twelve runs would take CI to about 113 minutes (doc/cpu.rst), so it runs from benches/outside_ci.toml by `make pattern` (tt) and `make pattern-all` (all twelve), and its rows stand in signoff/pending.
+CI was predicted at 27 minutes from the CPU table in doc/cpu.rst (164 CPU minutes of benches, scaled by today's `make smoke` at 21.0 s a cycle against the 22.1 s recorded with the table).
+The whole specification, with the pattern at its measured cost and the model and controller at the plan's budgets, comes to about 122 minutes on this machine (doc/cpu.rst), so the pattern's cost per cycle is what stands between it and the plan's 90.
