@@ -187,6 +187,7 @@ The droop row's planted fault runs the droop deck again at its five corners; the
 That is 164 x 1.2 / 8, about 25 minutes, plus about three minutes for the Python packages, the netlists, the tests and the layout: 28 minutes predicted.
 The first CI of commit d69c5ce took 22.8 minutes and failed: the droop and leakage decks included the drawn column's extraction from build/extracted/, which CI does not make, so neither deck ran and the droop fault could catch nothing; the decks now include spice/column.spice, which sign-off replaces by the extraction.
 The CI of commit aa320b8 on a fresh clone with an empty HOME took 24.0 minutes (176 CPU minutes of user time), against the 28 predicted, and ended in SIGNOFF OPEN with no deck stopped.
+The first CI of commit 5961e22 ran with four development runs of the pattern beside it, twelve processes on 8 cores, and took 36.1 minutes: sign-off ended all 16 farthest-cell runs at their 7 minutes (one die's trim alone took 375 s from start to end) and two hold runs at their 3, so it ended in SIGNOFF FAIL. A bench's minutes hold for runs side by side on 8 cores and no more, so CI was run again with only one pattern run beside it: on a fresh clone with an empty HOME it took 26.4 minutes against the 27 predicted, ended in SIGNOFF OPEN for topsram8 and SIGNOFF PASS for the drawn column, and no deck stopped.
 
 Today's `make smoke` (commit c446674, with four to six other runs side by side) cost 21.0 s of CPU a cycle against the 22.1 s recorded with this table, so the table is scaled by 0.95: 164 CPU minutes become 156, 156 x 1.2 / 8 is 23.4 minutes, and with the three minutes of set-up CI is predicted at 27 minutes for commit c446674 and the documents that follow it.
 The input pins' 2 kOhm resistors and 10 fF wires add two linear elements a pin to decks of 1,346 and 3,776 devices, and the smoke's time points a cycle went from 102 to 101.

@@ -36,7 +36,12 @@ The same deck run again to 1,023 ns with every node saved (build/dev/sf1stop, 2,
 In its last eight steps (1,022.03 to 1,022.60 ns) the nodes that moved most were those of a normal read: RBL3 and RBL7 falling from 1.08 to 0.21 V, the sense nodes SN and LN of columns 3 and 7 rising with them, the delay line's fourth stage and the write wordline WWL4_0 rising; the clock pin itself stood at 1.08 V.
 No node had left its rails or its expected course, so the stop is not a visible circuit fault; where ngspice's Newton lost its way is not yet known.
 
-Next attempts
--------------
+Probes for the next attempt
+---------------------------
 
-Two development runs with the same netlists test the step control: the ff part 1 deck to 706 ns and the sf part 1 deck to 1,023 ns with tmax 0.1 ns in place of 0.25 ns, and the ff deck with the Sparse solver in place of KLU.
+Three development runs with the same netlists tested the step control (commit 688e2dc netlists):
+
+- the ff part 1 deck to 706 ns with tmax 0.1 ns, a hundredth of the period, in place of 0.25 ns (build/dev/ff1err_t100): the sense latch of column 0 held its 0 through the read clock's reset and DOUT0 read 0 in cycle 69, with 13,043 time points and 61,412 Newton iterations against 10,741 and 56,625 at 0.25 ns (+21% and +8.5%; its CPU time is not compared, since a CI ran beside it);
+- the sf part 1 deck to 1,023 ns with tmax 0.1 ns (build/dev/sf1stop_t100) and the ff deck with the Sparse solver in place of KLU (build/dev/ff1err_sparse) were stopped unfinished, to leave the machine to CI.
+
+So the next attempt is a tmax of a hundredth of the period on the pattern bench, over all twelve parts, with the sf part 1 stop checked on it first.

@@ -36,7 +36,7 @@ In standby every SL is grounded.
 Each figure names the run that made it and says whether it comes from the schematic or the drawn column's extraction.
 In every run of signoff/topsram8.toml column 15 is the drawn column's extraction (`signoff extract`), with its neighbours' tracks tied to column 14 and VSS in the macro and to a neighbouring write driver in the slice; the other fifteen columns are schematic with estimated wire loads.
 The hold and write margins are taken on the schematic bit cell.
-The pattern bench runs outside CI for its CPU cost (doc/cpu.rst), so its rows stand in signoff/pending with the figures of doc/pattern.rst; the access, droop, farthest-cell, read-phase, pulse, margin and leakage figures below are from the CI of commit aa320b8, before the input pins were driven through 2 kOhm (doc/failures/input_drive.rst), and the CI of this landing prints them again.
+The pattern bench runs outside CI for its CPU cost (doc/cpu.rst), so its rows stand in signoff/pending with the figures of doc/pattern.rst; the access, droop, farthest-cell, read-phase, pulse, margin and leakage figures below are from the CI of commit 5961e22, with the input pins driven through 2 kOhm (doc/failures/input_drive.rst).
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -45,15 +45,15 @@ The pattern bench runs outside CI for its CPU cost (doc/cpu.rst), so its rows st
 | Pattern errors, ss, 1.0 V, 25 MHz, extracted column | 0 of 416 in part 1; part 2 see doc/pattern.rst | 0 | as above |
 | Energy of one read and one write (line A read while line B is written), tt, 1.2 V, extracted column | 1.166 pJ (part 1), 1.120 pJ (part 2) | 3 pJ | as above |
 | Trimmed code (first passing code + 1) at 1.0 V, 25 MHz, 25 C, extracted column | 4 at tt, ff and fs, 5 at ss and sf (read path and slice agree) | 1 to 7 | `make trim-check` (doc/trim_check.rst) |
-| Read access, ss, 1.08 V, 0 C and 85 C, extracted column | 4.55 and 4.97 ns at the trimmed code 5 | 6 ns | CI of commit aa320b8 |
-| Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples, extracted column | 0 errors in all 16 samples (codes 6 and 7) | 0 | CI of commit aa320b8 |
-| Farthest cell at 0.9 V, 10 MHz, ss, 8 samples (stretch), extracted column | 1 bit wrong in 6 of 8 samples (doc/failures/column_0v9.rst) | 0 | CI of commit aa320b8 |
-| Unselected RBL droop, worst case, every corner, extracted column | 4.6 to 6.8 mV | 150 mV | CI of commit aa320b8 |
-| Hold noise margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | 323 mV at worst (ff) | 100 mV | CI of commit aa320b8 |
-| Write margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | 132 mV at worst (sf) | 100 mV | CI of commit aa320b8 |
-| Read with 40% clock high, ss, 1.08 V, code 7, extracted column | 0 errors | 0 | CI of commit aa320b8 |
-| Narrowest latch-setting pulse, ff, 1.32 V, 0 and 85 C (schematic periphery) | 8.3 FO4 at worst (RCK set pulse, 0 C) | 3 FO4 | CI of commit aa320b8 |
-| Standby leakage, ff, 1.32 V, 85 C (stretch) | 5.20 nA a bit (doc/failures/standby_leakage.rst) | 1 nA | CI of commit aa320b8 |
+| Read access, ss, 1.08 V, 0 C and 85 C, extracted column | 4.56 and 4.98 ns at the trimmed code 5 | 6 ns | CI of commit 5961e22 |
+| Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples, extracted column | 0 errors in all 16 samples (codes 6 and 7) | 0 | CI of commit 5961e22 |
+| Farthest cell at 0.9 V, 10 MHz, ss, 8 samples (stretch), extracted column | 1 bit wrong in 6 of 8 samples (doc/failures/column_0v9.rst) | 0 | CI of commit 5961e22 |
+| Unselected RBL droop, worst case, every corner, extracted column | 4.6 to 6.8 mV | 150 mV | CI of commit 5961e22 |
+| Hold noise margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | 323 mV at worst (ff) | 100 mV | CI of commit 5961e22 |
+| Write margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | 132 mV at worst (sf) | 100 mV | CI of commit 5961e22 |
+| Read with 40% clock high, ss, 1.08 V, code 7, extracted column | 0 errors | 0 | CI of commit 5961e22 |
+| Narrowest latch-setting pulse, ff, 1.32 V, 0 and 85 C (schematic periphery) | 8.3 FO4 at worst (RCK set pulse, 0 C) | 3 FO4 | CI of commit 5961e22 |
+| Standby leakage, ff, 1.32 V, 85 C (stretch) | 5.20 nA a bit (doc/failures/standby_leakage.rst) | 1 nA | CI of commit 5961e22 |
 | Strobe delay, codes 0 to 7, 20 conditions, extracted column | steps 11.3 to 14.2% | 10 to 15% a step | `make strobe` (doc/strobe.rst) |
 | Lowest passing code at 1.0 V, 25 MHz, 25 C, extracted column | 3 (tt, ff, fs), 4 (sf), 5 (ss); 6 for the 3-sigma slowest cell at ss, 5 at sf; the code plus its guard passes at 0 and 85 C | 1 to 6 | `make strobe` (doc/strobe.rst) |
 | Farthest cell's RBL discharge to the sense trip, ss, 1.08 V, extracted column | 0.88 ns | 1.5 ns (plan) | `signoff run signoff/column.toml` |
@@ -144,5 +144,5 @@ make setup test      # the tests
 
 `.ci/run` builds the netlists from the schematics, runs the tests, draws the critical column, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
 The pattern bench is not in signoff/topsram8.toml: a part costs 40 to 51 CPU minutes at 100 MHz and 64 at 25 MHz with its trim, and its twelve runs would take CI to about 113 minutes (doc/cpu.rst), so it runs from benches/outside_ci.toml by `make pattern` (tt) and `make pattern-all` (all twelve), and its rows stand in signoff/pending.
-CI was predicted at 27 minutes from the CPU table in doc/cpu.rst (164 CPU minutes of benches, scaled by today's `make smoke` at 21.0 s a cycle against the 22.1 s recorded with the table).
+CI was predicted at 27 minutes from the CPU table in doc/cpu.rst (164 CPU minutes of benches, scaled by today's `make smoke` at 21.0 s a cycle against the 22.1 s recorded with the table). The CI of commit 5961e22 on a fresh clone with an empty HOME took 26.4 minutes, with one pattern run beside it, and ended in SIGNOFF OPEN for topsram8 and SIGNOFF PASS for the drawn column (doc/cpu.rst also records the first CI of that commit, which development runs beside it pushed past the benches' time limits).
 The whole specification, with the pattern at its measured cost and the model and controller at the plan's budgets, comes to about 122 minutes on this machine (doc/cpu.rst), so the pattern's cost per cycle is what stands between it and the plan's 90.
