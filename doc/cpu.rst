@@ -67,7 +67,7 @@ Measured runs
      - 8 to 10
      - the runs of commit 688e2dc in doc/pattern.rst
    * - pattern, one part at ss, 1.0 V, 25 MHz
-     - 3,834 s (the trim 117 s)
+     - 3,834 and 3,661 s (the trim 117 and 124 s)
      - 8 to 10
      - the same runs
    * - drawn column (signoff/column.toml): DRC, LVS, extraction, rbl row and the layout fault

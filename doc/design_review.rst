@@ -133,7 +133,7 @@ Findings whose test comes with a later part say so.
      - serious
      - A cell with its wordline at 0 V flipped in one 214 ps step at fs; itl4 was 30.
      - itl4 back to its default (it never binds); each schematic cell's Q and QB carry 0.6 and 0.75 fF of wire, which held the cell at +1.8% iterations, cheaper than a tmax of a sixtieth (+5.0%) or a hundredth (+13.3%) of the period; no retry ladder, a stop is a failure.
-     - The comparison on the fs part 1 deck in doc/cpu.rst and doc/failures/pattern_fs.rst. The stops found on the way were cured in the bench and the circuit: the pins are driven from their sources without kit buffers (doc/failures/testbench_buffers.rst), every step is at most 0.25 ns, and the control block's long-channel delay nodes carry their 1 fF of wire (doc/failures/slow_clock_steps.rst); the 16 farthest-cell samples, the trim check at every corner and the tt pattern ran through with no stop. The twelve pattern runs of commit 2bdb0df stopped twice and flipped held cells inside input edges, cured by driving each pin through 2 kOhm with its wire (doc/failures/input_drive.rst); those of commit 688e2dc read every word right in nine parts, but a closed sense latch flipped numerically at ff and sf part 1 stopped 2.3 ns after a clock edge, which stand open with their attempts (doc/failures/pattern_function.rst).
+     - The comparison on the fs part 1 deck in doc/cpu.rst and doc/failures/pattern_fs.rst. The stops found on the way were cured in the bench and the circuit: the pins are driven from their sources without kit buffers (doc/failures/testbench_buffers.rst), every step is at most 0.25 ns, and the control block's long-channel delay nodes carry their 1 fF of wire (doc/failures/slow_clock_steps.rst); the 16 farthest-cell samples, the trim check at every corner and the tt pattern ran through with no stop. The twelve pattern runs of commit 2bdb0df stopped twice and flipped held cells inside input edges, cured by driving each pin through 2 kOhm with its wire (doc/failures/input_drive.rst); those of commit 688e2dc read every word right in ten parts, but a closed sense latch flipped numerically at ff and sf part 1 stopped 2.3 ns after a clock edge, which stand open with their attempts (doc/failures/pattern_function.rst).
    * - R15
      - serious
      - The trim codes, access, strobe range and droop were sized on a bitline two and a half times too light.

@@ -104,16 +104,16 @@ The time points are the transient's, rejected ones included; CPU is the whole co
    * - ss, 1.0 V, 0 C, 25 MHz
      - 2
      - 5
-     - no figure: sign-off ended the run at the bench's 67 minutes, with the transient at 25,172 time points (part 1 needed 29,060 in all); the bench's minutes are now 96, and the run was started again (below)
-     - -
-     - -
-     - -
+     - 0 of 416 (run again on commit c446674, which changed only the bench's minutes, after sign-off ended the first run at the old 67 minutes)
+     - 0.728 pJ
+     - 3,661 s, of which the trim 124 s
+     - 29,072
 
-Nine of the twelve runs read every word right.
-tt, ss and fs read all 832 bits of both parts right, and so did sf part 2 and the 25 MHz part 1; the energy at tt is 1.166 and 1.120 pJ against the 3 pJ limit.
+Ten of the twelve runs read every word right.
+tt, ss and fs read all 832 bits of both parts right, and so did sf part 2 and both 25 MHz parts; the energy at tt is 1.166 and 1.120 pJ against the 3 pJ limit.
 ff misread 1 bit (part 1, cycle 69) and 2 bits (part 2, cycle 111), and sf part 1 stopped at 1,022.6 ns.
 Both are found in doc/failures/pattern_function.rst: at ff a closed sense latch flipped in one 133 ps step with no input, a numerical flip; the sf stop fell in the sense evaluation of columns 3 and 7, 2.3 ns after the clock's rising edge.
-So the function row stands open at ff and sf, and the lowv_function row waits for its part 2.
+So the function row stands open at ff and sf; the lowv_function row is met outside CI.
 
 Runs of commit 2bdb0df
 ----------------------

@@ -11,7 +11,7 @@ Before (commit 2bdb0df, pins straight from their sources): ff part 2 misread 89 
 
 Change: each input pin is driven through 2 kOhm with 10 fF of wire.
 
-After (doc/pattern.rst, commit 688e2dc): no run stopped or flipped a cell at an input edge any more, and nine of the twelve runs read every word right, but ff part 1 misread 1 bit, ff part 2 misread 2 bits, and sf part 1 stopped at 1,022.6 ns.
+After (doc/pattern.rst, commit 688e2dc): no run stopped or flipped a cell at an input edge any more, and ten of the twelve runs read every word right, but ff part 1 misread 1 bit, ff part 2 misread 2 bits, and sf part 1 stopped at 1,022.6 ns.
 
 What failed at ff
 -----------------

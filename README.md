@@ -42,7 +42,7 @@ The pattern bench runs outside CI for its CPU cost (doc/cpu.rst), so its rows st
 |---|---|---|---|
 | Pattern errors, tt, 1.2 V, 100 MHz, both parts (104 reads each), extracted column | 0 of 416 bits in each part | 0 | pattern runs of commit 688e2dc (doc/pattern.rst) |
 | Pattern errors, ss, ff, sf and fs, 100 MHz, extracted column | 0 at ss and fs; ff 1 and 2 bits after numerical flips of a closed sense latch; sf part 1 stopped, part 2 0 (doc/failures/pattern_function.rst) | 0 | as above |
-| Pattern errors, ss, 1.0 V, 25 MHz, extracted column | 0 of 416 in part 1; part 2 see doc/pattern.rst | 0 | as above |
+| Pattern errors, ss, 1.0 V, 25 MHz, extracted column | 0 of 416 bits in each part | 0 | as above |
 | Energy of one read and one write (line A read while line B is written), tt, 1.2 V, extracted column | 1.166 pJ (part 1), 1.120 pJ (part 2) | 3 pJ | as above |
 | Trimmed code (first passing code + 1) at 1.0 V, 25 MHz, 25 C, extracted column | 4 at tt, ff and fs, 5 at ss and sf (read path and slice agree) | 1 to 7 | `make trim-check` (doc/trim_check.rst) |
 | Read access, ss, 1.08 V, 0 C and 85 C, extracted column | 4.56 and 4.98 ns at the trimmed code 5 | 6 ns | CI of commit 5961e22 |
