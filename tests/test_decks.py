@@ -117,13 +117,15 @@ def test_checkerboard_alternates_in_both_directions():
     assert all(initial[name] + initial[name.replace(".q", ".qb")] == 1 for name in stored)
 
 
-@pytest.mark.parametrize("name, write", [("droop", decks.droop_deck), ("leakage", decks.leakage_deck)])
-def test_committed_decks_are_the_generated_ones(name, write):
-    assert (ROOT / "benches" / f"{name}.sp").read_text() == write()
-
-
-def test_committed_readphase_deck_is_the_generated_one():
+def readphase_deck():
+    """The deck that benches/readphase.py writes."""
     spec = importlib.util.spec_from_file_location("readphase", ROOT / "benches/readphase.py")
     writer = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(writer)
-    assert (ROOT / "benches/readphase.sp").read_text() == writer.deck()
+    return writer.deck()
+
+
+@pytest.mark.parametrize("name, write", [("droop", decks.droop_deck), ("leakage", decks.leakage_deck),
+                                         ("readphase", readphase_deck)])
+def test_committed_decks_are_the_generated_ones(name, write):
+    assert (ROOT / "benches" / f"{name}.sp").read_text() == write()
