@@ -1,12 +1,12 @@
 """Writes benches/readphase.sp from the project's testbench writer."""
 
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from topsram8.bench import cell_nodes  # noqa: E402
+from topsram8.decks import follow_supply  # noqa: E402
 from topsram8.stimulus import Cycle, edge_ns, sample_ns, testbench  # noqa: E402
 
 PERIOD_NS = 10
@@ -28,10 +28,7 @@ def deck():
         initial |= cell_nodes(15, row, stored(row), 1)
     body = testbench(CYCLES, PERIOD_NS, TRIM, 1, "slice", ["v(dout3)"], initial, high=HIGH)
 
-    # levels of one volt become the corner's supply
-    body = re.sub(r"(?m)^(VDD|VDRV) (\S+) 0 1$", r"\1 \2 0 {vdd}", body)
-    body = re.sub(r"(\d\S*n) 1(?=[ )])", r"\1 {vdd}", body)
-    body = re.sub(r"(?m)^(\.ic v\(\S+\))=1$", r"\1={vdd}", body)
+    body = follow_supply(body)
 
     checks, terms = [], []
     for index, cycle in enumerate(CYCLES):

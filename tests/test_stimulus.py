@@ -106,3 +106,11 @@ def test_every_latch_of_each_top_starts_set():
     path = latch_states("readpath", 1.0)
     assert "xdut.xfra5.s" in path and "xdut.xcore.xwn14.x" in path and "xdut.xcore.xcol3.xs.ln" not in path
     assert "xdut.xreg.xfwe.s" in latch_states("slice", 1.0)
+
+
+@pytest.mark.parametrize("period_ns, step", [(10, "0.1n"), (40, "0.25n")])
+def test_pattern_steps_a_hundredth_of_the_period_up_to_the_cap(period_ns, step):
+    from topsram8.pattern import STEP_SHARE
+    from topsram8.stimulus import control
+    assert f"tran {step} " in control(1000, period_ns, "", "out.txt", share=STEP_SHARE)
+    assert control(1000, period_ns, "", "out.txt", share=STEP_SHARE).count(step) == 2

@@ -34,6 +34,9 @@ def pixel_lines(path=PIXELS):
 
 
 LAG = 8
+# tmax a hundredth of the period (0.1 ns at 100 MHz; 25 MHz keeps the 0.25 ns cap): at a fortieth,
+# a closed sense latch of a few fC flipped in one 133 ps step at ff (doc/failures/pattern_function.rst)
+STEP_SHARE = 100
 LINE_B_WORDS = 16
 
 
@@ -132,7 +135,7 @@ def main():
     cycles, energy_cycles = sequence(run.part, pixel_lines())
     saves = [f"v({name})" for name in OUTPUTS] + ["i(vdd)"]
     waves, log = bench.simulate(run, "topsram8", cycles, found.code, saves, "pattern",
-                                initial=initial_state(run.vdd))
+                                initial=initial_state(run.vdd), share=STEP_SHARE)
     errors, reads = errors_and_reads(waves, cycles, run.period_ns, run.vdd)
     print(f"errors = {errors}")
     print(f"reads = {reads}")
