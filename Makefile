@@ -29,11 +29,11 @@ smoke: netlists extracted
 	python3 -m topsram8.smoke
 
 pattern: netlists
-	signoff sim benches/outside_ci.toml pattern --corner tt --at vdd=1.2 --at period_ns=10 --at part=1,2
+	signoff sim signoff/topsram8.toml pattern --corner tt --at vdd=1.2 --at period_ns=10 --at part=1,2
 
 # all twelve runs of the pattern rows, six side by side
 pattern-all: netlists
-	signoff sim benches/outside_ci.toml pattern -j 6
+	signoff sim signoff/topsram8.toml pattern -j 6
 
 column: netlists
 	signoff sim signoff/topsram8.toml column --corner ss --at temp=0,85 --samples 0
