@@ -4,9 +4,9 @@ CPU cost and CI length
 Every figure below is CPU time of ngspice's analyses (or, for a trim, of its whole libngspice session), taken from the logs of the run named, on the machine that runs CI: 8 cores (AMD EPYC), one thread an ngspice run.
 Unless a row says otherwise, each run was made with seven to ten runs side by side on those 8 cores, so no factor for contention is added.
 The macro has 3,776 sg13_lv devices and the slice 1,346; column 15 of both is the drawn column's extraction.
-Every slice and macro run uses Gear at reltol 1e-3 with KLU and a time step and tmax of a fortieth of the period but at most 0.25 ns; the inputs have 0.3 ns edges, from sources straight on the pins in the runs before commit 688e2dc and through 2 kOhm with 10 fF of pin wire since (doc/failures/input_drive.rst).
+Every slice and macro run uses Gear at reltol 1e-3 with KLU and a time step and tmax of a fortieth of the period but at most 0.25 ns (the pattern bench a hundredth since commit 9ba5c70, doc/failures/pattern_function.rst); the inputs have 0.3 ns edges, from sources straight on the pins in the runs before commit 688e2dc and through 2 kOhm with 10 fF of pin wire since (doc/failures/input_drive.rst).
 
-This machine's `make smoke` (tt, 1.2 V, 100 MHz, macro, ten cycles, alone) costs 22.1 s of CPU a cycle (102 time points a cycle), measured in the session that made this table; an older table is scaled by the ratio of this figure to the smoke recorded with it.
+This machine's `make smoke` (tt, 1.2 V, 100 MHz, macro, ten cycles, alone) cost 22.1 s of CPU a cycle (102 time points a cycle) in the session that measured the rows other than the pattern's; an older table is scaled by the ratio of today's smoke to the smoke recorded with it. On the day of the pattern rows of commit 9ba5c70 it cost 14.7 s a cycle alone (101 time points a cycle, commit 9ba5c70).
 
 Measured runs
 -------------
@@ -62,14 +62,18 @@ Measured runs
      - 192 to 235 s
      - 10
      - make trim-check
-   * - pattern, one part at 100 MHz, each corner (trim and 113 macro cycles)
-     - 2,384 to 3,038 s, mean 2,702 s over the nine parts that ran through (the trim 109 to 140 s)
-     - 8 to 10
-     - the runs of commit 688e2dc in doc/pattern.rst
+   * - pattern, one part at 100 MHz, each corner (trim and 113 macro cycles, steps of at most 0.1 ns)
+     - tt 2,313 to 2,368 s (mean 2,335 s), ff 2,474 to 2,591 s (2,524 s), sf 2,097 to 2,155 s (2,122 s), fs 1,935 to 1,992 s (1,961 s), ss 1,901 and 1,904 s (1,903 s); the trim 87 to 109 s
+     - 8 (ss: its runs of the second batch)
+     - the runs of commit 9ba5c70 in doc/pattern.rst, with the second runs of tt, ff, sf and fs parts 1
    * - pattern, one part at ss, 1.0 V, 25 MHz
-     - 3,834 and 3,661 s (the trim 117 and 124 s)
+     - 3,136 and 3,159 s (the trim 89 and 88 s)
+     - 8
+     - the same runs (second batch)
+   * - pattern, the runs of commit 688e2dc (steps of at most 0.25 ns)
+     - 100 MHz: 2,384 to 3,038 s, mean 2,702 s over the nine parts that ran through; 25 MHz: 3,834 and 3,661 s
      - 8 to 10
-     - the same runs
+     - doc/pattern.rst
    * - drawn column (signoff/column.toml): DRC, LVS, extraction, rbl row and the layout fault
      - 24 s
      - 1
@@ -192,13 +196,60 @@ The first CI of commit 5961e22 ran with four development runs of the pattern bes
 Today's `make smoke` (commit c446674, with four to six other runs side by side) cost 21.0 s of CPU a cycle against the 22.1 s recorded with this table, so the table is scaled by 0.95: 164 CPU minutes become 156, 156 x 1.2 / 8 is 23.4 minutes, and with the three minutes of set-up CI is predicted at 27 minutes for commit c446674 and the documents that follow it.
 The input pins' 2 kOhm resistors and 10 fF wires add two linear elements a pin to decks of 1,346 and 3,776 devices, and the smoke's time points a cycle went from 102 to 101.
 
-The pattern bench would add twelve runs: ten parts at 100 MHz at the mean of 2,702 s and two at 25 MHz at 3,834 s, 578 CPU minutes, which with the rest comes to (156 + 578) x 1.2 / 8 + 3, about 113 minutes of CI, over 100.
-So the pattern bench stays out of CI for this landing, in benches/outside_ci.toml, and its rows stand in signoff/pending (doc/failures/pattern_ci_length.rst).
+The pattern bench would have added twelve runs at the cost measured then, ten parts at 100 MHz at the mean of 2,702 s and two at 25 MHz at 3,834 s, 578 CPU minutes, which with the rest came to (156 + 578) x 1.2 / 8 + 3, about 113 minutes of CI, over 100, so the pattern bench stayed out of CI for that landing (doc/failures/pattern_ci_length.rst).
 
-Each bench's ``minutes`` is its slowest run above times 1.5, rounded up: droop 5, hold 3, write 5, leakage 4, pulses 1 and column 7 (its slowest run 271 s, at 0.9 V), and readphase 2, since its run took 39 s from start to end and 1.5 times that is within a second of one minute; the pattern bench carries 96 from its slowest part, 3,834 s at 25 MHz (it carried 67 from the tt part, and sign-off ended the second 25 MHz part at that limit).
+CI with the pattern
+-------------------
+
+The pattern's twelve runs as measured in the runs of commit 9ba5c70, eight side by side (the rows above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pattern runs
+     - Runs
+     - CPU a run
+     - CPU minutes
+   * - tt, 100 MHz
+     - 2
+     - 2,335 s
+     - 77.8
+   * - ff, 100 MHz
+     - 2
+     - 2,524 s
+     - 84.1
+   * - sf, 100 MHz
+     - 2
+     - 2,122 s
+     - 70.7
+   * - fs, 100 MHz
+     - 2
+     - 1,961 s
+     - 65.4
+   * - ss, 100 MHz
+     - 2
+     - 1,903 s
+     - 63.4
+   * - ss, 1.0 V, 25 MHz
+     - 2
+     - 3,148 s
+     - 104.9
+   * - Total
+     -
+     -
+     - 466
+
+On the day those pattern runs were measured, `make smoke` alone cost 14.7 s a cycle, so the other benches, the 164 CPU minutes of the table above recorded with 22.1 s a cycle, came to 109 CPU minutes, and CI was predicted at (466 + 109) x 1.2 / 8 + 3, about 89 minutes.
+Two checks on that figure: scaled instead by the pattern's own change since commit 688e2dc (about 0.82, at tt, ff and fs), the other benches are 134 CPU minutes and CI about 93 minutes; and the two 25 MHz parts, which may start only when the first eight runs end after 32 to 43 minutes, take 53 minutes each, which ends them at about 96 minutes with the set-up, inside CI's 120.
+
+The prediction for the CI of commit 88916c4, on the day it ran: `make smoke` alone, four times in a row from the machine's start, cost 21.6, 17.9, 15.3 and 15.1 s a cycle (101 time points a cycle each); the last two agree within 2%, and 15.1 s is taken.
+The pattern is then 466 x 15.1 / 14.7 = 479 CPU minutes and the other benches 164 x 15.1 / 22.1 = 112, so CI is predicted at (479 + 112) x 1.2 / 8 + 3, about 92 minutes, under 100.
+The critical path: the first eight pattern parts end after 33 to 44 minutes, and the two 25 MHz parts, 54 minutes each, after them, about 101 minutes with the set-up, inside CI's 120.
+At the first smoke's 21.6 s a cycle the same sum would be about 129 minutes: the machine's speed on the day decides whether CI fits.
+
+Each bench's ``minutes`` is its slowest run above times 1.5, rounded up: droop 5, hold 3, write 5, leakage 4, pulses 1 and column 7 (its slowest run 271 s, at 0.9 V), and readphase 2, since its run took 39 s from start to end and 1.5 times that is within a second of one minute; the pattern bench carries 96 from its slowest part measured, 3,834 s at 25 MHz in the runs of commit 688e2dc, whose 25 MHz deck is today's (it carried 67 from the tt part, and sign-off ended the second 25 MHz part at that limit).
 
 The whole specification
 -----------------------
 
-With the model bench (10 runs at the plan's 2.5 CPU minutes, and as many again for its planted fault), the controller's bench and its stock-flow run (about 10 CPU minutes together) and the pattern at the cost measured above, the whole specification comes to about 794 CPU minutes, (156 + 578 + 60) x 1.2 / 8 + 3, about 122 minutes of CI on this machine, against the plan's 90.
-The pattern is 578 of those minutes: its cycle costs what `make smoke` costs, and 113 cycles are what the sequence needs.
+With the model bench (10 runs at the plan's 2.5 CPU minutes, and as many again for its planted fault), the controller's bench and its stock-flow run (about 10 CPU minutes together), the whole specification comes to about 651 CPU minutes at the speed of commit 88916c4's day, (479 + 112 + 60) x 1.2 / 8 + 3, about 101 minutes of CI on this machine, against the plan's 90 and CI's 100; the pattern is 479 of those minutes, so the model's and controller's benches need room made in the pattern's cycle cost.

@@ -28,7 +28,7 @@ Findings whose test comes with a later part say so.
      - serious
      - The 257-cycle pattern on the macro costs 35 to 70 minutes a run.
      - Device and time-point budgets, tmax scaled with the period, each pattern condition split in two parts.
-     - doc/cpu.rst. With KLU a part costs about 45 CPU minutes, and twelve do not fit CI (doc/failures/pattern_ci_length.rst), so the pattern bench stays out of it and its runs are recorded in doc/pattern.rst.
+     - doc/cpu.rst. With KLU and the 113-cycle sequence a part costs 32 to 53 CPU minutes eight side by side, and the twelve run in CI (doc/failures/pattern_ci_length.rst, doc/pattern.rst).
    * - DR4
      - moderate
      - Code 7 sized on the nominal cell saturates with no guard at sf.
@@ -123,7 +123,7 @@ Findings whose test comes with a later part say so.
      - serious
      - The pattern did not fit CI: a part of 138 cycles cost 45 to 90 CPU minutes with its reruns.
      - A read and a write share every cycle (113 cycles a part, reads eight cycles behind the writes); no reruns; the trim moves to the read path; every bench costed in doc/cpu.rst.
-     - tests/test_pattern.py checks the sequence; doc/cpu.rst costs it. The pattern still costs 40 to 51 CPU minutes a part at 100 MHz and 64 at 25 MHz (doc/pattern.rst), so its twelve runs stay out of CI (the prediction in doc/cpu.rst) and its rows stay in signoff/pending.
+     - tests/test_pattern.py checks the sequence; doc/cpu.rst costs it. Measured eight side by side on commit 9ba5c70, a part costs 32 to 43 CPU minutes at 100 MHz and 53 at 25 MHz (doc/pattern.rst); CI with the pattern is predicted at about 89 minutes (doc/cpu.rst), so the pattern bench is the first bench of signoff/topsram8.toml.
    * - R13
      - serious
      - With inputs a quarter period before the edge, the tt pattern misread 16 bits of part 2.
@@ -133,7 +133,7 @@ Findings whose test comes with a later part say so.
      - serious
      - A cell with its wordline at 0 V flipped in one 214 ps step at fs; itl4 was 30.
      - itl4 back to its default (it never binds); each schematic cell's Q and QB carry 0.6 and 0.75 fF of wire, which held the cell at +1.8% iterations, cheaper than a tmax of a sixtieth (+5.0%) or a hundredth (+13.3%) of the period; no retry ladder, a stop is a failure.
-     - The comparison on the fs part 1 deck in doc/cpu.rst and doc/failures/pattern_fs.rst. The stops found on the way were cured in the bench and the circuit: the pins are driven from their sources without kit buffers (doc/failures/testbench_buffers.rst), every step is at most 0.25 ns, and the control block's long-channel delay nodes carry their 1 fF of wire (doc/failures/slow_clock_steps.rst); the 16 farthest-cell samples, the trim check at every corner and the tt pattern ran through with no stop. The twelve pattern runs of commit 2bdb0df stopped twice and flipped held cells inside input edges, cured by driving each pin through 2 kOhm with its wire (doc/failures/input_drive.rst); those of commit 688e2dc read every word right in ten parts, but a closed sense latch flipped numerically at ff and sf part 1 stopped 2.3 ns after a clock edge, which stand open with their attempts (doc/failures/pattern_function.rst).
+     - The comparison on the fs part 1 deck in doc/cpu.rst and doc/failures/pattern_fs.rst. The stops found on the way were cured in the bench and the circuit: the pins are driven from their sources without kit buffers (doc/failures/testbench_buffers.rst), every step is at most 0.25 ns, and the control block's long-channel delay nodes carry their 1 fF of wire (doc/failures/slow_clock_steps.rst); the 16 farthest-cell samples, the trim check at every corner and the tt pattern ran through with no stop. The twelve pattern runs of commit 2bdb0df stopped twice and flipped held cells inside input edges, cured by driving each pin through 2 kOhm with its wire (doc/failures/input_drive.rst); those of commit 688e2dc read every word right in ten parts, but a closed sense latch flipped numerically at ff and sf part 1 stopped 2.3 ns after a clock edge; with the pattern bench's steps at most a hundredth of the period (commit 9ba5c70, +13 to 21% time points) all ten parts at 100 MHz read every word right with no stop (doc/failures/pattern_function.rst, attempt 2; doc/pattern.rst).
    * - R15
      - serious
      - The trim codes, access, strobe range and droop were sized on a bitline two and a half times too light.
@@ -153,7 +153,7 @@ Findings whose test comes with a later part say so.
      - minor
      - The strobe's top step at ff was 15.6 to 15.7%.
      - Legs refitted with the heavier stage load.
-     - doc/strobe.rst: steps of 11.3 to 14.2% at all 20 conditions.
+     - doc/strobe.rst (make strobe of commit 9ba5c70): steps of 11.2 to 14.1% at all 20 conditions, 14.1% at most at ff, 1.32 V.
    * - R19
      - serious
      - Budgets below the measured figures.

@@ -1,12 +1,119 @@
-Whole-macro pattern outside CI
-==============================
+Whole-macro pattern
+===================
 
 The pattern bench (topsram8/pattern.py) writes and reads the whole macro on transistors, with the drawn column's extraction as column 15: a production trim at 1.0 V, 25 MHz, 25 C on the read path, then, on the macro at the row's supply and temperature with that code, one part of 113 cycles over the 32 words of one half (part 1: rows 0 to 7, part 2: rows 8 to 15).
 A read and a write share every cycle, the reads eight cycles behind the writes.
 The checkerboard and its inverse are written column address first, so each word is read after its row-mates and the next row of its columns were written; pixel line A is written row address first; the first 16 words of pixel line B are written while the last reads of line A run (the energy cycles); then one word of each row of the other half is read back, which still holds its inverse checkerboard.
 Each part reads 104 words (416 bits), and the energy is the mean supply energy of the eight cycles that read line A while writing line B.
 tests/test_pattern.py checks the sequence.
-Its twelve runs do not fit CI (doc/cpu.rst), so they are made by ``make pattern`` (tt) and ``make pattern-all`` (``signoff sim benches/outside_ci.toml pattern -j 6``); the runs below were made one a folder, eight side by side, each by ``signoff sim benches/outside_ci.toml pattern --corner C --at vdd=V --at period_ns=P --at part=N -j 1 --out build/signoff/...``.
+Its twelve runs are the first bench of signoff/topsram8.toml, so CI runs them (doc/cpu.rst); `make pattern` runs the tt parts and `make pattern-all` all twelve, six side by side. The runs below were made one a folder, eight side by side, each by ``signoff sim signoff/topsram8.toml pattern --corner C --at vdd=V --at period_ns=P --at part=N -j 1 --out build/signoff/...`` (the runs of earlier commits, from benches/outside_ci.toml, which held the bench while it ran outside CI).
+
+Runs of commit 9ba5c70
+-----------------------------------
+
+The pattern bench steps at most a hundredth of the period, 0.1 ns at 100 MHz; at 25 MHz the 0.25 ns cap of every slice and macro run is the smaller, so those decks are the ones of commit 688e2dc (doc/failures/pattern_function.rst, attempt 2).
+Commit a367837 changed only benches/readphase.py, so both commits run the same pattern bench on the same netlists.
+The first batch ran the eight parts of tt, ff, sf and fs side by side, then the two ss parts four to eight side by side; a second batch of eight, for the CPU table, ran both ss and both 25 MHz parts beside second runs of other parts, which read the same bits and energy as the first.
+The time points are the transient's, rejected ones included; CPU is the whole command's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Part
+     - Code
+     - Bits wrong
+     - Energy
+     - CPU (trim and macro)
+     - Time points
+   * - tt, 1.2 V, 25 C, 100 MHz
+     - 1
+     - 4
+     - 0 of 416
+     - 1.168 pJ
+     - 2,325 s (trim 109 s); again 2,368 s
+     - 19,759
+   * - tt, 1.2 V, 25 C, 100 MHz
+     - 2
+     - 4
+     - 0 of 416
+     - 1.121 pJ
+     - 2,313 s (trim 107 s)
+     - 19,768
+   * - ss, 1.08 V, 0 C, 100 MHz
+     - 1
+     - 5
+     - 0 of 416
+     - 0.895 pJ
+     - 1,901 s (trim 88 s) in the second batch; 1,697 s in the first, four to eight side by side
+     - 15,896
+   * - ss, 1.08 V, 0 C, 100 MHz
+     - 2
+     - 5
+     - 0 of 416
+     - 0.857 pJ
+     - 1,904 s (trim 87 s); 1,705 s in the first
+     - 15,935
+   * - ff, 1.32 V, 85 C, 100 MHz
+     - 1
+     - 4
+     - 0 of 416
+     - 1.576 pJ
+     - 2,474 s (trim 93 s); again 2,591 s
+     - 21,234
+   * - ff, 1.32 V, 85 C, 100 MHz
+     - 2
+     - 4
+     - 0 of 416
+     - 1.521 pJ
+     - 2,507 s (trim 101 s)
+     - 21,376
+   * - sf, 1.08 V, 0 C, 100 MHz
+     - 1
+     - 5
+     - 0 of 416
+     - 0.921 pJ
+     - 2,113 s (trim 93 s); again 2,155 s
+     - 17,223
+   * - sf, 1.08 V, 0 C, 100 MHz
+     - 2
+     - 5
+     - 0 of 416
+     - 0.886 pJ
+     - 2,097 s (trim 90 s)
+     - 17,283
+   * - fs, 1.08 V, 85 C, 100 MHz
+     - 1
+     - 4
+     - 0 of 416
+     - 0.949 pJ
+     - 1,935 s (trim 89 s); again 1,992 s
+     - 16,874
+   * - fs, 1.08 V, 85 C, 100 MHz
+     - 2
+     - 4
+     - 0 of 416
+     - 0.912 pJ
+     - 1,957 s (trim 93 s)
+     - 16,894
+   * - ss, 1.0 V, 0 C, 25 MHz
+     - 1
+     - 5
+     - 0 of 416
+     - 0.759 pJ
+     - 3,136 s (trim 89 s)
+     - 29,060
+   * - ss, 1.0 V, 0 C, 25 MHz
+     - 2
+     - 5
+     - 0 of 416
+     - 0.728 pJ
+     - 3,159 s (trim 88 s)
+     - 29,072
+
+All twelve runs read every word right, and none stopped: the function, lowv_function and energy rows are met at every corner on these runs.
+ff, which had misread 1 and 2 bits, and sf part 1, which had stopped, ran through with steps of at most 0.1 ns; the energy at tt is 1.168 and 1.121 pJ against the 3 pJ limit.
+The smaller steps cost 13 to 21% more time points at 100 MHz, but the CPU of a part went from 2,384 to 3,038 s to 1,901 to 2,591 s: these ran eight side by side against eight to ten then, and today's `make smoke` alone costs 14.7 s a cycle against the 22.1 s recorded with the CPU table, so the machine ran faster today (doc/cpu.rst keeps both).
 
 Runs of commit 688e2dc
 ----------------------

@@ -20,3 +20,6 @@ So the pattern bench stays out of CI for this landing, and its twelve runs are m
 The sequence of the plan's revision (a read and a write in every cycle, 113 cycles a part) and the trim on the read path cut a part at tt to 2,615 and 2,652 s of CPU with its trim (`make pattern`, doc/pattern.rst), 44 CPU minutes, with no stop and no rerun.
 A macro cycle costs about 22.5 s there, against 22.1 s for `make smoke` alone on the same machine, so the cycle itself is no cheaper: 3,776 PSP devices, about 155 time points and 810 Newton iterations a cycle.
 Twelve such parts are about 530 CPU minutes, 80 minutes of CI at 8 cores and 1.2 for packing, on top of the benches already in CI, so the landing would pass 100 minutes (doc/cpu.rst), and the pattern bench stays out of CI once more.
+
+The runs of commit 9ba5c70 (doc/pattern.rst), eight side by side with steps of at most 0.1 ns at 100 MHz, cost 1,901 to 2,591 s a part at 100 MHz and 3,136 and 3,159 s at 25 MHz, 466 CPU minutes for the twelve, on a day when `make smoke` alone cost 14.7 s a cycle against the 22.1 s recorded with the CPU table.
+With the other benches scaled by that smoke, CI is predicted at about 89 minutes (doc/cpu.rst), under 100, so the pattern bench is now the first bench of signoff/topsram8.toml.

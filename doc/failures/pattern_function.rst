@@ -45,3 +45,19 @@ Three development runs with the same netlists tested the step control (commit 68
 - the sf part 1 deck to 1,023 ns with tmax 0.1 ns (build/dev/sf1stop_t100) and the ff deck with the Sparse solver in place of KLU (build/dev/ff1err_sparse) were stopped unfinished, to leave the machine to CI.
 
 So the next attempt is a tmax of a hundredth of the period on the pattern bench, over all twelve parts, with the sf part 1 stop checked on it first.
+
+Attempt 2: steps of at most a hundredth of the period (commit 9ba5c70)
+-----------------------------------------------------------------------
+
+Before (commit 688e2dc, steps of at most a fortieth of the period, 0.25 ns): ff part 1 misread 1 bit and part 2 2 bits after the closed sense latch flipped, and sf part 1 stopped at 1,022.6 ns.
+
+Change: the pattern bench alone steps at most a hundredth of the period, 0.1 ns at 100 MHz (topsram8/pattern.py, TMAX_SHARE).
+At 25 MHz a hundredth is 0.4 ns, over the 0.25 ns cap that every slice and macro run keeps, so the 25 MHz decks are the same as before.
+The other benches keep a fortieth: their decks are a few cycles long, and none has flipped or stopped at it.
+This setting passed R2's check for functional benches on the fs part 1 deck to cycle 40 (doc/cpu.rst): the same read data as reltol 1e-4, CLK to STROBE 2.3% off, the energy 0.35%.
+
+After (doc/pattern.rst, runs of commit 9ba5c70, eight side by side, the two ss parts four to eight): all ten parts at 100 MHz read all 104 words right and none stopped.
+ff read 0 of 416 bits wrong in each part (1 and 2 before), with 21,234 and 21,376 time points against 17,614 and 17,587 and 7% more Newton iterations;
+sf part 1 ran through its 113 cycles where it had stopped in cycle 102, and read every word right; its 17,223 time points and 81,981 iterations are fewer than the 147,746 iterations of the run that stopped.
+The energy moved by at most 0.1% at tt and ff (1.168 and 1.121 pJ at tt against 1.166 and 1.120).
+So the function row is met at every corner, outside CI, on the runs of this commit; the stop at sf is gone with the smaller steps, so it followed the step control and not the circuit, and its cause inside the solver is still not known.

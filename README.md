@@ -36,14 +36,14 @@ In standby every SL is grounded.
 Each figure names the run that made it and says whether it comes from the schematic or the drawn column's extraction.
 In every run of signoff/topsram8.toml column 15 is the drawn column's extraction (`signoff extract`), with its neighbours' tracks tied to column 14 and VSS in the macro and to a neighbouring write driver in the slice; the other fifteen columns are schematic with estimated wire loads.
 The hold and write margins are taken on the schematic bit cell.
-The pattern bench runs outside CI for its CPU cost (doc/cpu.rst), so its rows stand in signoff/pending with the figures of doc/pattern.rst; the access, droop, farthest-cell, read-phase, pulse, margin and leakage figures below are from the CI of commit 5961e22, with the input pins driven through 2 kOhm (doc/failures/input_drive.rst).
+The pattern figures below are from the pattern runs of commit 9ba5c70 outside CI (doc/pattern.rst), made before the pattern bench joined signoff/topsram8.toml; the access, droop, farthest-cell, read-phase, pulse, margin and leakage figures are from the CI of commit 5961e22, with the input pins driven through 2 kOhm (doc/failures/input_drive.rst).
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Pattern errors, tt, 1.2 V, 100 MHz, both parts (104 reads each), extracted column | 0 of 416 bits in each part | 0 | pattern runs of commit 688e2dc (doc/pattern.rst) |
-| Pattern errors, ss, ff, sf and fs, 100 MHz, extracted column | 0 at ss and fs; ff 1 and 2 bits after numerical flips of a closed sense latch; sf part 1 stopped, part 2 0 (doc/failures/pattern_function.rst) | 0 | as above |
+| Pattern errors, tt, 1.2 V, 100 MHz, both parts (104 reads each), extracted column | 0 of 416 bits in each part | 0 | pattern runs of commit 9ba5c70 (doc/pattern.rst) |
+| Pattern errors, ss, ff, sf and fs, 100 MHz, extracted column | 0 of 416 bits in each part at every corner (steps of at most 0.1 ns; doc/failures/pattern_function.rst) | 0 | as above |
 | Pattern errors, ss, 1.0 V, 25 MHz, extracted column | 0 of 416 bits in each part | 0 | as above |
-| Energy of one read and one write (line A read while line B is written), tt, 1.2 V, extracted column | 1.166 pJ (part 1), 1.120 pJ (part 2) | 3 pJ | as above |
+| Energy of one read and one write (line A read while line B is written), tt, 1.2 V, extracted column | 1.168 pJ (part 1), 1.121 pJ (part 2) | 3 pJ | as above |
 | Trimmed code (first passing code + 1) at 1.0 V, 25 MHz, 25 C, extracted column | 4 at tt, ff and fs, 5 at ss and sf (read path and slice agree) | 1 to 7 | `make trim-check` (doc/trim_check.rst) |
 | Read access, ss, 1.08 V, 0 C and 85 C, extracted column | 4.56 and 4.98 ns at the trimmed code 5 | 6 ns | CI of commit 5961e22 |
 | Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples, extracted column | 0 errors in all 16 samples (codes 6 and 7) | 0 | CI of commit 5961e22 |
@@ -54,14 +54,14 @@ The pattern bench runs outside CI for its CPU cost (doc/cpu.rst), so its rows st
 | Read with 40% clock high, ss, 1.08 V, code 7, extracted column | 0 errors | 0 | CI of commit 5961e22 |
 | Narrowest latch-setting pulse, ff, 1.32 V, 0 and 85 C (schematic periphery) | 8.3 FO4 at worst (RCK set pulse, 0 C) | 3 FO4 | CI of commit 5961e22 |
 | Standby leakage, ff, 1.32 V, 85 C (stretch) | 5.20 nA a bit (doc/failures/standby_leakage.rst) | 1 nA | CI of commit 5961e22 |
-| Strobe delay, codes 0 to 7, 20 conditions, extracted column | steps 11.3 to 14.2% | 10 to 15% a step | `make strobe` (doc/strobe.rst) |
-| Lowest passing code at 1.0 V, 25 MHz, 25 C, extracted column | 3 (tt, ff, fs), 4 (sf), 5 (ss); 6 for the 3-sigma slowest cell at ss, 5 at sf; the code plus its guard passes at 0 and 85 C | 1 to 6 | `make strobe` (doc/strobe.rst) |
+| Strobe delay, codes 0 to 7, 20 conditions, extracted column | steps 11.2 to 14.1% | 10 to 15% a step | `make strobe` of commit 9ba5c70 (doc/strobe.rst) |
+| Lowest passing code at 1.0 V, 25 MHz, 25 C, extracted column | 3 (tt, ff, fs), 4 (ss, sf); 5 for the 3-sigma slowest cell at ss and sf; the code plus its guard passes at 0 and 85 C, also for the slowest cell | 1 to 6 | `make strobe` of commit 9ba5c70 (doc/strobe.rst) |
 | Farthest cell's RBL discharge to the sense trip, ss, 1.08 V, extracted column | 0.88 ns | 1.5 ns (plan) | `signoff run signoff/column.toml` |
 | Extracted loads of the drawn column (estimates of the schematic columns) | RBL 19.7 fF (9), SL 24.1 fF (8), WBL 11.7 fF (9), WBLB 23.1 fF (8) | | column bench, `python3 -m topsram8.wiring` |
 | Bit cell, drawn | 12.0 um2 (4.0 x 3.0 um) | 12 um2 (plan) | `make layout` |
 | Critical column, drawn, its own area | 278.6 um2 (4.0 x 69.66 um) | 300 um2 (plan) | `make layout` |
 
-doc/strobe.rst comes from `make strobe` on the delay line of this design, before the output latch window's longer inverters, the testbench without kit buffers, the 0.25 ns step, the control block's delay-node wires and the driven input pins; none of these lies on the path from RCK to STROBE or on the RBL's discharge that the table measures, and the trims of this design find first passing codes of 3 and 4 (doc/trim_check.rst) against 3 to 5 in that table.
+doc/strobe.rst comes from `make strobe` on this design (commit 9ba5c70, its 20 slice runs four side by side beside four pattern runs); its lowest passing codes at 1.0 V and 25 C, 3 and 4, are those that the trims of this design find (doc/trim_check.rst). The run before it, on an earlier testbench without the driven input pins, had found 5 at ss.
 
 The column has two areas.
 Its own area, pitch times height, is 278.6 um2 (4.0 um by 69.66 um: 16 cells of 12.0 um2 and 86.6 um2 of periphery), the figure that the array's 16 columns add up.
@@ -123,7 +123,7 @@ The benches hold that code at their own supply and temperature.
 | xschem/ | the 14 leaf cells, sg13_lv devices, each size with its reason |
 | spice/ | the drawn column's LVS schematic (column.spice), the other columns (schematic_column.spice), the cores of the macro, the slice and the read path, the registers, the read and write periphery, the macro, the one-column slice and the read path; the column and core files are written by spice/arrays.py |
 | topsram8/ | testbench writer, libngspice session, trim search and its check against the slice, the pattern and column benches with the extracted wiring report, the margin post script, make strobe, make smoke, and the generator of the droop and leakage decks |
-| benches/ | the plain decks (droop, leakage, hold, write, readphase, pulses, and rbl for the drawn column) and the pattern bench's configuration |
+| benches/ | the plain decks (droop, leakage, hold, write, readphase, pulses, and rbl for the drawn column) and the read-phase deck's generator |
 | layout/ | the Magic script that draws the critical column (`make layout`) and the script that draws doc/column.png and doc/column_detail.png |
 | tests/ | pytest suite; tests/cases/ holds the pixel lines of the pattern with their generator, tests/faults/ the planted faults |
 | signoff/ | the sign-off configurations (topsram8.toml for the locked rows, column.toml for the drawn column), the project's copy of the locked limits, and the open items |
@@ -143,6 +143,6 @@ make setup test      # the tests
 ```
 
 `.ci/run` builds the netlists from the schematics, runs the tests, draws the critical column, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
-The pattern bench is not in signoff/topsram8.toml: a part costs 40 to 51 CPU minutes at 100 MHz and 64 at 25 MHz with its trim, and its twelve runs would take CI to about 113 minutes (doc/cpu.rst), so it runs from benches/outside_ci.toml by `make pattern` (tt) and `make pattern-all` (all twelve), and its rows stand in signoff/pending.
-CI was predicted at 27 minutes from the CPU table in doc/cpu.rst (164 CPU minutes of benches, scaled by today's `make smoke` at 21.0 s a cycle against the 22.1 s recorded with the table). The CI of commit 5961e22 on a fresh clone with an empty HOME took 26.4 minutes, with one pattern run beside it, and ended in SIGNOFF OPEN for topsram8 and SIGNOFF PASS for the drawn column (doc/cpu.rst also records the first CI of that commit, which development runs beside it pushed past the benches' time limits).
-The whole specification, with the pattern at its measured cost and the model and controller at the plan's budgets, comes to about 122 minutes on this machine (doc/cpu.rst), so the pattern's cost per cycle is what stands between it and the plan's 90.
+The pattern bench is the first bench of signoff/topsram8.toml, so CI runs its twelve parts: a part costs 32 to 43 CPU minutes at 100 MHz and 53 at 25 MHz with its trim, eight side by side (doc/cpu.rst). `make pattern` runs the tt parts and `make pattern-all` all twelve.
+CI is predicted at about 92 minutes by DEVELOPERS.md's rule: 466 CPU minutes of pattern measured eight side by side and the other benches' 164 CPU minutes, each scaled by today's `make smoke` (15.1 s a cycle, against the 14.7 s and 22.1 s recorded with them) to 479 and 112, times 1.2 over 8 cores, with 3 minutes of set-up (doc/cpu.rst). The CI of commit 5961e22, without the pattern, took 26.4 minutes against the 27 predicted for it.
+The whole specification, with the model and controller at the plan's budgets, comes to about 101 minutes on this machine at today's speed (doc/cpu.rst), against the plan's 90.
