@@ -242,14 +242,19 @@ The pattern's twelve runs as measured in the runs of commit 9ba5c70, eight side 
 On the day those pattern runs were measured, `make smoke` alone cost 14.7 s a cycle, so the other benches, the 164 CPU minutes of the table above recorded with 22.1 s a cycle, came to 109 CPU minutes, and CI was predicted at (466 + 109) x 1.2 / 8 + 3, about 89 minutes.
 Two checks on that figure: scaled instead by the pattern's own change since commit 688e2dc (about 0.82, at tt, ff and fs), the other benches are 134 CPU minutes and CI about 93 minutes; and the two 25 MHz parts, which may start only when the first eight runs end after 32 to 43 minutes, take 53 minutes each, which ends them at about 96 minutes with the set-up, inside CI's 120.
 
-The prediction for the CI of commit 88916c4, on the day it ran: `make smoke` alone, four times in a row from the machine's start, cost 21.6, 17.9, 15.3 and 15.1 s a cycle (101 time points a cycle each); the last two agree within 2%, and 15.1 s is taken.
+The prediction for the CI of commit 0ae0798, on the day it ran: `make smoke` alone, four times in a row from the machine's start, cost 21.6, 17.9, 15.3 and 15.1 s a cycle (101 time points a cycle each); the last two agree within 2%, and 15.1 s is taken.
 The pattern is then 466 x 15.1 / 14.7 = 479 CPU minutes and the other benches 164 x 15.1 / 22.1 = 112, so CI is predicted at (479 + 112) x 1.2 / 8 + 3, about 92 minutes, under 100.
 The critical path: the first eight pattern parts end after 33 to 44 minutes, and the two 25 MHz parts, 54 minutes each, after them, about 101 minutes with the set-up, inside CI's 120.
 At the first smoke's 21.6 s a cycle the same sum would be about 129 minutes: the machine's speed on the day decides whether CI fits.
+
+The CI of commit 0ae0798 on a fresh clone with an empty HOME, alone on the machine, took 101 minutes (15:46 to 17:27) against the 92 predicted.
+Its twelve pattern parts cost 527 CPU minutes against the 479 predicted (2,136 to 2,904 s a part at 100 MHz, 3,472 s at 25 MHz), and sign-off's spec check took 5,897 s.
+The two 25 MHz parts started only when the first parts ended, about 40 minutes in, and ended last, so they set CI's length.
+It ended in SIGNOFF OPEN for topsram8, whose only failed items are the seven rows of parts not built yet, and SIGNOFF PASS for the drawn column. No deck stopped, and every pattern part read every word right.
 
 Each bench's ``minutes`` is its slowest run above times 1.5, rounded up: droop 5, hold 3, write 5, leakage 4, pulses 1 and column 7 (its slowest run 271 s, at 0.9 V), and readphase 2, since its run took 39 s from start to end and 1.5 times that is within a second of one minute; the pattern bench carries 96 from its slowest part measured, 3,834 s at 25 MHz in the runs of commit 688e2dc, whose 25 MHz deck is today's (it carried 67 from the tt part, and sign-off ended the second 25 MHz part at that limit).
 
 The whole specification
 -----------------------
 
-With the model bench (10 runs at the plan's 2.5 CPU minutes, and as many again for its planted fault), the controller's bench and its stock-flow run (about 10 CPU minutes together), the whole specification comes to about 651 CPU minutes at the speed of commit 88916c4's day, (479 + 112 + 60) x 1.2 / 8 + 3, about 101 minutes of CI on this machine, against the plan's 90 and CI's 100; the pattern is 479 of those minutes, so the model's and controller's benches need room made in the pattern's cycle cost.
+With the model bench (10 runs at the plan's 2.5 CPU minutes, and as many again for its planted fault), the controller's bench and its stock-flow run (about 10 CPU minutes together), the whole specification comes to about 651 CPU minutes at the speed of commit 0ae0798's day, (479 + 112 + 60) x 1.2 / 8 + 3, about 101 minutes of CI on this machine, against the plan's 90 and CI's 100; the pattern is 479 of those minutes, so the model's and controller's benches need room made in the pattern's cycle cost.

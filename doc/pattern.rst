@@ -115,6 +115,9 @@ All twelve runs read every word right, and none stopped: the function, lowv_func
 ff, which had misread 1 and 2 bits, and sf part 1, which had stopped, ran through with steps of at most 0.1 ns; the energy at tt is 1.168 and 1.121 pJ against the 3 pJ limit.
 The smaller steps cost 13 to 21% more time points at 100 MHz, but the CPU of a part went from 2,384 to 3,038 s to 1,901 to 2,591 s: these ran eight side by side against eight to ten then, and today's `make smoke` alone costs 14.7 s a cycle against the 22.1 s recorded with the CPU table, so the machine ran faster today (doc/cpu.rst keeps both).
 
+The CI of commit 0ae0798 (a fresh clone, alone on the machine) ran the same twelve parts in signoff/topsram8.toml and read every word right again, with the same codes and energies to the fourth digit (tt 1.168 and 1.121 pJ, ff 1.576 and 1.521, sf 0.921 and 0.886, fs 0.949 and 0.912, ss 0.895 and 0.857, ss at 25 MHz 0.759 and 0.728).
+Its parts cost 2,136 to 2,904 s at 100 MHz and 3,472 s at 25 MHz, 527 CPU minutes in all, about 10% over the runs above scaled by that day's `make smoke` (doc/cpu.rst).
+
 Runs of commit 688e2dc
 ----------------------
 

@@ -36,11 +36,11 @@ In standby every SL is grounded.
 Each figure names the run that made it and says whether it comes from the schematic or the drawn column's extraction.
 In every run of signoff/topsram8.toml column 15 is the drawn column's extraction (`signoff extract`), with its neighbours' tracks tied to column 14 and VSS in the macro and to a neighbouring write driver in the slice; the other fifteen columns are schematic with estimated wire loads.
 The hold and write margins are taken on the schematic bit cell.
-The pattern figures below are from the pattern runs of commit 9ba5c70 outside CI (doc/pattern.rst), made before the pattern bench joined signoff/topsram8.toml; the access, droop, farthest-cell, read-phase, pulse, margin and leakage figures are from the CI of commit 5961e22, with the input pins driven through 2 kOhm (doc/failures/input_drive.rst).
+The pattern figures below are from the pattern runs of commit 9ba5c70 (doc/pattern.rst), and the CI of commit 0ae0798 gave the same bits, codes and energies; the access, droop, farthest-cell, read-phase, pulse, margin and leakage figures are from the CI of commit 5961e22, with the input pins driven through 2 kOhm (doc/failures/input_drive.rst), and the CI of commit 0ae0798 gave the same.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Pattern errors, tt, 1.2 V, 100 MHz, both parts (104 reads each), extracted column | 0 of 416 bits in each part | 0 | pattern runs of commit 9ba5c70 (doc/pattern.rst) |
+| Pattern errors, tt, 1.2 V, 100 MHz, both parts (104 reads each), extracted column | 0 of 416 bits in each part | 0 | pattern runs of commit 9ba5c70 (doc/pattern.rst), CI of commit 0ae0798 |
 | Pattern errors, ss, ff, sf and fs, 100 MHz, extracted column | 0 of 416 bits in each part at every corner (steps of at most 0.1 ns; doc/failures/pattern_function.rst) | 0 | as above |
 | Pattern errors, ss, 1.0 V, 25 MHz, extracted column | 0 of 416 bits in each part | 0 | as above |
 | Energy of one read and one write (line A read while line B is written), tt, 1.2 V, extracted column | 1.168 pJ (part 1), 1.121 pJ (part 2) | 3 pJ | as above |
@@ -144,5 +144,5 @@ make setup test      # the tests
 
 `.ci/run` builds the netlists from the schematics, runs the tests, draws the critical column, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
 The pattern bench is the first bench of signoff/topsram8.toml, so CI runs its twelve parts: a part costs 32 to 43 CPU minutes at 100 MHz and 53 at 25 MHz with its trim, eight side by side (doc/cpu.rst). `make pattern` runs the tt parts and `make pattern-all` all twelve.
-CI is predicted at about 92 minutes by DEVELOPERS.md's rule: 466 CPU minutes of pattern measured eight side by side and the other benches' 164 CPU minutes, each scaled by today's `make smoke` (15.1 s a cycle, against the 14.7 s and 22.1 s recorded with them) to 479 and 112, times 1.2 over 8 cores, with 3 minutes of set-up (doc/cpu.rst). The CI of commit 5961e22, without the pattern, took 26.4 minutes against the 27 predicted for it.
+CI is predicted at about 92 minutes by DEVELOPERS.md's rule: 466 CPU minutes of pattern measured eight side by side and the other benches' 164 CPU minutes, each scaled by today's `make smoke` (15.1 s a cycle, against the 14.7 s and 22.1 s recorded with them) to 479 and 112, times 1.2 over 8 cores, with 3 minutes of set-up (doc/cpu.rst). The CI of commit 0ae0798, with the pattern, on a fresh clone with an empty HOME took 101 minutes against the 92 predicted, and ended in SIGNOFF OPEN for topsram8 (only the rows of parts not built yet open) and SIGNOFF PASS for the drawn column.
 The whole specification, with the model and controller at the plan's budgets, comes to about 101 minutes on this machine at today's speed (doc/cpu.rst), against the plan's 90.
