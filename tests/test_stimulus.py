@@ -1,7 +1,8 @@
 import pytest
 
+from topsram8.pattern import STEP_SHARE
 from topsram8.smoke import read_words
-from topsram8.stimulus import Cycle, edge_ns, pin_levels, sample_ns, waveforms
+from topsram8.stimulus import Cycle, control, edge_ns, pin_levels, sample_ns, waveforms
 
 
 def test_edges_and_sample_points():
@@ -110,7 +111,4 @@ def test_every_latch_of_each_top_starts_set():
 
 @pytest.mark.parametrize("period_ns, step", [(10, "0.1n"), (40, "0.25n")])
 def test_pattern_steps_a_hundredth_of_the_period_up_to_the_cap(period_ns, step):
-    from topsram8.pattern import STEP_SHARE
-    from topsram8.stimulus import control
-    assert f"tran {step} " in control(1000, period_ns, "", "out.txt", share=STEP_SHARE)
-    assert control(1000, period_ns, "", "out.txt", share=STEP_SHARE).count(step) == 2
+    assert f"tran {step} 1000n 0 {step}\n" in control(1000, period_ns, "", "out.txt", share=STEP_SHARE)
