@@ -23,3 +23,9 @@ Twelve such parts are about 530 CPU minutes, 80 minutes of CI at 8 cores and 1.2
 
 The runs of commit 9ba5c70 (doc/pattern.rst), eight side by side with steps of at most 0.1 ns at 100 MHz, cost 1,901 to 2,591 s a part at 100 MHz and 3,136 and 3,159 s at 25 MHz, 466 CPU minutes for the twelve, on a day when `make smoke` alone cost 14.7 s a cycle against the 22.1 s recorded with the CPU table.
 With the other benches scaled by that smoke, CI is predicted at about 89 minutes (doc/cpu.rst), under 100, so the pattern bench is now the first bench of signoff/topsram8.toml.
+
+The CI of commit 0ae0798 took 101 minutes against the 92 predicted, one minute over the 100 that a prediction may reach.
+The pattern cost 527 CPU minutes there, 10% over its scaled figure, and the prediction's factor of 1.2 for packing misses the order of the runs.
+Sign-off starts the runs in the order of the rows, so the two 25 MHz parts (58 minutes each) start only when the first eight parts end, about 40 minutes in, and they end last.
+That critical path, not the CPU sum, sets CI's length, and doc/cpu.rst's check of it had given about 101 minutes.
+The fix is not made yet. The 25 MHz parts' cost (their 0.25 ns step cap binds through the idle part of every 40 ns cycle) or the pattern's cost a cycle has to come down before the model's and controller's benches join CI.
