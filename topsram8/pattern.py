@@ -38,6 +38,7 @@ LAG = 8
 # a closed sense latch of a few fC flipped in one 133 ps step at ff (doc/failures/pattern_function.rst)
 STEP_SHARE = 100
 LINE_B_WORDS = 16
+STROBE = "v(xdut.xper.strobe)"
 
 
 def half(part):
@@ -112,6 +113,21 @@ def errors_and_reads(waves, cycles, period_ns, vdd):
     return errors, reads
 
 
+def strobe_ns(waves, cycles, period_ns, vdd):
+    """CLK rising to STROBE rising at half the supply, mean and largest over the reads."""
+    delays = []
+    for index, cycle in enumerate(cycles):
+        if cycle.expect is None:
+            continue
+        edge = edge_ns(index, period_ns) * 1e-9
+        clock = waves.crossing("v(clk)", vdd / 2, True, edge - period_ns * 0.25e-9, edge + period_ns * 0.5e-9)
+        strobe = clock and waves.crossing(STROBE, vdd / 2, True, clock, clock + period_ns * 1e-9)
+        if strobe is None:
+            raise ValueError(f"cycle {index}: no clock edge or no strobe")
+        delays.append((strobe - clock) * 1e9)
+    return sum(delays) / len(delays), max(delays)
+
+
 def energy_pj(waves, indices, period_ns, vdd):
     """Mean energy a cycle drawn from the macro's own supply over the given cycles."""
     if not indices:
@@ -133,13 +149,16 @@ def main():
     trim.report(found, run)
 
     cycles, energy_cycles = sequence(run.part, pixel_lines())
-    saves = [f"v({name})" for name in OUTPUTS] + ["i(vdd)"]
+    saves = [f"v({name})" for name in OUTPUTS] + ["v(clk)", STROBE, "i(vdd)"]
     waves, log = bench.simulate(run, "topsram8", cycles, found.code, saves, "pattern",
                                 initial=initial_state(run.vdd), share=STEP_SHARE)
     errors, reads = errors_and_reads(waves, cycles, run.period_ns, run.vdd)
     print(f"errors = {errors}")
     print(f"reads = {reads}")
     print(f"energy_pj = {energy_pj(waves, energy_cycles, run.period_ns, run.vdd):.4g}")
+    mean, slowest = strobe_ns(waves, cycles, run.period_ns, run.vdd)
+    print(f"strobe_ns = {mean:.4g}")
+    print(f"strobe_max_ns = {slowest:.4g}")
     print(f"code = {found.code}")
     print(f"trim_temp_c = {trim.TRIM_TEMP}")
     print(f"cycles: {len(cycles)} macro, {found.cycles} read path; "
