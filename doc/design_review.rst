@@ -184,3 +184,23 @@ Findings whose test comes with a later part say so.
      - One commit's CI took 31 minutes on one machine and 63 on another.
      - CI predicted on the machine that runs it from CPU measured there side by side, or the table scaled by today's make smoke.
      - doc/cpu.rst with this machine's make smoke.
+   * - R26
+     - serious
+     - The model's runs would cost two to three times their budget: every run of its rows is a mismatch die, which trims on the full slice (190 to 235 CPU s), then reads the slice's access at reltol 1e-4, then runs block decks at two conditions.
+     - One model run is timed with eight side by side before the rest; the slice is loaded once for the trim and the access; each condition's block instances share one deck; the datasheet's sweeps run outside CI; mismatch dies trim on the read path once it draws the slice's die.
+     - Not yet: the model is not built (error_model in signoff/pending), and the read path still draws its own die, so mismatch dies trim on the slice.
+   * - R28
+     - serious
+     - The model's access leaves out the periphery (about 2.7 ns of the 4.56 ns at ss, 1.08 V), and the planted fault of the plan sits in a block the model must measure, so it could not fail its row.
+     - Block decks for CLK to RCK, STROBE to SSLB, RCK to RWL at 90%, the sense latch's setup and SLAT to DOUT at both conditions; the model fault goes where no block deck looks (TRIM0 and TRIM2 swapped on the delay line's instance).
+     - Not yet: the model and its fault are not built (error_model, fault_circuit_model in signoff/pending).
+   * - R29
+     - serious
+     - The boundary between the trim controller and the macro is timed nowhere, and one output delay for setup and hold lets flow_hold pass whatever the macro needs.
+     - The slice's setup and hold at ss and ff go into the flow's constraints (output delay maximum the setup, minimum minus the hold), with one slice run whose inputs change a fast flip-flop's clock-to-output delay after CLK.
+     - Not yet: the controller and its flow are not built (trim_controller in signoff/pending).
+   * - R30
+     - serious
+     - A die that fails at every code returns 7 from the transistors' trim and 7 with FAIL from the controller, so a signed or clipped trim_error_steps can pass it.
+     - trim_error_steps is a magnitude, and a FAIL on one side only counts as 8 steps, with unit tests for either order and a missing input.
+     - Not yet: the model is not built (trim_code in signoff/pending).
