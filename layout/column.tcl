@@ -10,6 +10,10 @@ file delete {*}[glob -nocomplain *.mag]
 set dx 0.0
 set dy 0.0
 
+# Column pitch. The 0.4 um beyond the cell's devices hold the VSS track that shields the RBL
+# riser from the next column's WBL (R33).
+set pitch 4.4
+
 proc rect {layer x1 y1 x2 y2} {
     global dx dy
     box [expr {$x1 + $dx}]um [expr {$y1 + $dy}]um [expr {$x2 + $dx}]um [expr {$y2 + $dy}]um
@@ -61,7 +65,7 @@ proc pin {name layer x1 y1 x2 y2 index} {
 }
 
 # ---------------------------------------------------------------------------
-# bit cell, 4.0 x 3.0 um
+# bit cell, 4.4 x 3.0 um
 # The cross-coupled pair is point-symmetric about (1.4, 1.5), so Q and QB see the
 # same devices and wires. The read stack sits right of the QB half. Coordinates
 # below are taken from the pair's centre, x = 1.4 in the cell.
@@ -181,9 +185,12 @@ foreach {x y} {-0.715 1.85 0.715 1.85 2.405 1.15 2.405 2.4} {
 rect metal3 2.24 2.2 2.57 2.65
 cut via3 2.405 2.4 0.1
 
+# VSS shield between the RBL riser and the next column's WBL
+vtrack metal2 2.815 0 3.0
+
 # word lines across the cell
-htrack metal3 1.15 -1.4 2.6
-htrack metal3 1.85 -1.4 2.6
+htrack metal3 1.15 -1.4 [expr {$pitch - 1.4}]
+htrack metal3 1.85 -1.4 [expr {$pitch - 1.4}]
 
 save bitcell
 
@@ -477,11 +484,22 @@ lassign [dict get $ends(footer) SL] x y1 y2
 vtrack metal4 3.395 [expr {$y2 - 0.145}] -0.3
 via23 3.395 [expr {$y2 - 0.145}]
 
-# the neighbours' bit lines at the column pitch
+# the neighbours' bit lines at the column pitch, and the left neighbour's shield beside WBL
 foreach {layer x} {metal2 0.225 metal2 2.575 metal4 3.805} {
-    vtrack $layer [expr {$x - 4.0}] $bottom $top
-    vtrack $layer [expr {$x + 4.0}] $bottom $top
+    vtrack $layer [expr {$x - $pitch}] $bottom $top
+    vtrack $layer [expr {$x + $pitch}] $bottom $top
 }
+set shield 4.215
+vtrack metal2 $shield $bottom 0
+vtrack metal2 [expr {$shield - $pitch}] $bottom $top
+
+# both shields join VSS on a Metal1 strap above row 15
+set strap [expr {$top + 0.45}]
+foreach x [list [expr {$shield - $pitch}] 2.985 $shield] {
+    vtrack metal2 $x $top [expr {$strap + 0.25}]
+    via1 $x $strap
+}
+htrack metal1 $strap [expr {$shield - $pitch - 0.145}] [expr {$shield + 0.145}]
 
 # ports, in the order of the schematic
 set index 1
@@ -505,7 +523,7 @@ pin VDD metal2 1.3 46.0 1.5 46.4 $index
 incr index
 pin VSS metal2 2.885 46.0 3.085 46.4 $index
 incr index
-foreach side {L R} offset {-4.0 4.0} {
+foreach side {L R} offset [list -$pitch $pitch] {
     foreach {name layer x} {WBL metal2 0.225 WBLB metal2 2.575 RBL metal4 3.805} {
         set x [expr {$x + $offset}]
         pin ${name}_$side $layer [expr {$x - 0.1}] 46.0 [expr {$x + 0.1}] 46.4 $index
