@@ -13,6 +13,14 @@ COLUMN_PORTS = (["WBL", "WBLB", "RBL", "CS", "SDE", "PCB", "SSL", "SSLB", "D", "
                 + [f"RWL{r}" for r in range(ROWS)] + [f"WWL{r}" for r in range(ROWS)] + ["VDD", "VSS"])
 NEIGHBOUR_PORTS = ["WBL_L", "WBLB_L", "RBL_L", "WBL_R", "WBLB_R", "RBL_R"]
 
+# Wire loads in fF from the drawn column's extraction (capacitance only, tt, 4.4 um pitch with the
+# RBL riser shielded). Couplings between nets that move are kept, and the rest of each net's load,
+# word lines and supplies included, goes to VSS.
+WIRES = {("RBL", "VSS"): 12.9, ("RBL", "SL"): 5.35, ("RBL", "WBLB"): 0.37, ("RBL", "WBL"): 0.04,
+         ("SL", "VSS"): 18.7, ("WBL", "VSS"): 18.9, ("WBLB", "VSS"): 20.8, ("WBL", "WBLB"): 1.92}
+# across a column edge: RBL to the next column's RBL and to its WBL, past the VSS shield
+EDGE = {"RBL": 0.59, "WBL": 0.19}
+
 
 def wrap(words, width=8):
     return ["+ " + " ".join(words[i:i + width]) for i in range(0, len(words), width)]
@@ -29,13 +37,9 @@ def column_netlist(name, drawn):
     lines += ["", "* column periphery", "XF SL CS SDE VDD VSS footer", "XP RBL PCB VDD precharge",
               "XS RBL SSL SSLB SO VDD VSS sense", "XW D EN WBL WBLB VDD VSS wdriver"]
     if not drawn:
-        lines += ["", "* wires, 48 um: 16 rows at 3 um pitch",
-                  "* RBL on Metal2, VSS shield at 0.21 um on one side, 0.15 fF/um", "CRBL RBL VSS 7f",
-                  "* SL on Metal1 between the cell's VSS and read stack, 0.17 fF/um", "CSL SL VSS 8f",
-                  "* WBL and WBLB on Metal2 at 0.21 um from the cell's rails, 0.17 fF/um",
-                  "CWBL WBL VSS 8f", "CWBLB WBLB VSS 8f",
-                  "* RBL to its own WBL past the shield, 0.63 um apart, 0.02 fF/um", "CRW RBL WBL 1f",
-                  "* storage nodes, as extracted in the drawn cell: 0.6 fF on Q and 0.75 fF on QB"]
+        lines += ["", "* wires, as extracted from the drawn column"]
+        lines += [f"C{first}_{second} {first} {second} {value:g}f" for (first, second), value in WIRES.items()]
+        lines += ["* storage nodes, as extracted in the drawn cell: 0.6 fF on Q and 0.75 fF on QB"]
         for r in range(ROWS):
             lines += [f"CQ{r} Q{r} VSS 0.6f", f"CQB{r} QB{r} VSS 0.75f"]
     return "\n".join(lines + [".ends"]) + "\n"
@@ -71,14 +75,21 @@ def row_drivers(write):
     return lines
 
 
+def driven(other, live):
+    """Whether a neighbour's write bit lines come from a write driver of their own: a column
+    left out of a slice, and in a slice the right-hand one too, which stands in for an inner
+    column's neighbour past the array's edge."""
+    return other not in live and (0 <= other < COLUMNS or len(live) < COLUMNS)
+
+
 def neighbours(k, live, write):
-    """Nets on the drawn column's neighbour tracks: the columns beside it in the core, a write
-    driver of the neighbouring group in the slice, VSS at the array's edge."""
+    """Nets on the drawn column's neighbour tracks: the columns beside it in the core, write
+    drivers of the neighbouring groups in the slice, VSS at the macro's edge."""
     nets = []
-    for side, other in (("L", k - 1), ("R", k + 1)):
+    for other in (k - 1, k + 1):
         if other in live:
             nets += [f"WBL{other}", f"WBLB{other}", f"RBL{other}"]
-        elif 0 <= other < COLUMNS:
+        elif driven(other, live):
             nets += [f"WBL{other}", f"WBLB{other}", "VDD"]
         else:
             nets += ["VSS", "VSS", "VSS"]
@@ -102,13 +113,16 @@ def neighbour_drivers(live, write):
     neighbour tracks see their writes; without writes their outputs hold."""
     lines = []
     for other in (CRITICAL - 1, CRITICAL + 1):
-        if other in live or not 0 <= other < COLUMNS:
+        if not driven(other, live):
             continue
-        data, enable = (f"DQ{other // GROUPS}", f"WCS{other % GROUPS}") if write else ("VSS", "VSS")
-        lines += [f"XWN{other} {data} {enable} WBL{other} WBLB{other} VDD VSS wdriver",
-                  f"CWBL{other} WBL{other} VSS 8f", f"CWBLB{other} WBLB{other} VSS 8f"]
+        bit = other // GROUPS if other < COLUMNS else CRITICAL // GROUPS
+        data, enable = (f"DQ{bit}", f"WCS{other % GROUPS}") if write else ("VSS", "VSS")
+        lines += [f"XWN{other} {data} {enable} WBL{other} WBLB{other} VDD VSS wdriver"]
+        lines += [f"C{first}_{second}{other} {first}{other} {second}{other if second != 'VSS' else ''} {value:g}f"
+                  for (first, second), value in WIRES.items() if first.startswith("WBL")]
     if lines:
-        lines.insert(0, "* write bit lines beside the critical column, 48 um at 0.17 fF/um")
+        lines.insert(0, "* write bit lines beside the critical column, with the drawn column's wire loads;")
+        lines.insert(1, f"* column {CRITICAL + 1} is group {(CRITICAL + 1) % GROUPS} on bit {CRITICAL // GROUPS}'s data")
     return lines
 
 
@@ -149,13 +163,18 @@ def core(name, live, write=True):
     lines += [""] + row_drivers(write) + ["", "* columns"]
     for k in live:
         lines += column(k, live, write)
-    lines += ["", "* RBL to the neighbour's WBLB across the column edge, 48 um at 0.63 um, 0.02 fF/um",
-              "* (the drawn column's extraction holds its own)"]
-    for k in live:
-        if k == CRITICAL:
+    edge_lines = []
+    for left in range(-1, COLUMNS):
+        right = left + 1
+        if CRITICAL in (left, right) or not (left in live or right in live):
             continue
-        neighbour = k - 1
-        lines.append(f"CX{k} RBL{k} {f'WBLB{neighbour}' if neighbour in live else 'VSS'} 1f")
+        for net, value in EDGE.items():
+            victim = f"RBL{left}" if left in live else "VSS"
+            aggressor = f"{net}{right}" if right in live else "VSS"
+            edge_lines.append(f"CE{left + 1}_{net} {victim} {aggressor} {value:g}f")
+    if edge_lines:
+        lines += ["", "* across each column edge, as extracted: RBL to the next column's RBL and WBL",
+                  "* (the drawn column's extraction holds those of its own edges)"] + edge_lines
     driven = neighbour_drivers(live, write)
     if driven:
         lines += [""] + driven

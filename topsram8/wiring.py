@@ -8,9 +8,12 @@ from pathlib import Path
 from .ngspice import EXTRACTED
 
 NETS = ["RBL", "SL", "WBL", "WBLB"]
-# the schematic column's loads, with the core's RBL coupling to the left neighbour's WBLB
-ESTIMATES = {"RBL": {"VSS": 7.0, "WBL": 1.0, "WBLB_L": 1.0}, "SL": {"VSS": 8.0},
-             "WBL": {"VSS": 8.0, "RBL": 1.0}, "WBLB": {"VSS": 8.0}}
+# the schematic columns' loads in spice/arrays.py, with the couplings across their edges
+ESTIMATES = {"RBL": {"VSS": 12.9, "SL": 5.35, "WBLB": 0.37, "WBL": 0.04, "RBL_L": 0.59, "RBL_R": 0.59,
+                     "WBL_R": 0.19},
+             "SL": {"VSS": 18.7, "RBL": 5.35},
+             "WBL": {"VSS": 18.9, "WBLB": 1.92, "RBL": 0.04, "RBL_L": 0.19},
+             "WBLB": {"VSS": 20.8, "WBL": 1.92, "RBL": 0.37}}
 PREFIXES = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}
 
 
@@ -62,9 +65,9 @@ def report(netlist):
         total, parts = net_table(pairs, net)
         estimate = ESTIMATES[net]
         figures[f"{net.lower()}_ff"] = total
-        lines.append(f"wiring: {net} {total:.1f} fF extracted, {sum(estimate.values()):.0f} fF estimated")
+        lines.append(f"wiring: {net} {total:.1f} fF extracted, {sum(estimate.values()):.1f} fF in a schematic column")
         for other, value in parts:
-            lines.append(f"wiring:   to {other} {value:.2f} fF (estimate {estimate.get(other, 0):g} fF)")
+            lines.append(f"wiring:   to {other} {value:.2f} fF (schematic {estimate.get(other, 0):g} fF)")
     return lines, figures
 
 
