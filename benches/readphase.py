@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from topsram8.bench import cell_nodes  # noqa: E402
+from topsram8.bench import cell_nodes, right_driver  # noqa: E402
 from topsram8.decks import follow_supply  # noqa: E402
 from topsram8.stimulus import Cycle, edge_ns, sample_ns, testbench  # noqa: E402
 
@@ -23,7 +23,7 @@ def stored(row):
 
 
 def deck():
-    initial = {}
+    initial = right_driver(1)
     for row in range(16):
         initial |= cell_nodes(15, row, stored(row), 1)
     body = testbench(CYCLES, PERIOD_NS, TRIM, 1, "slice", ["v(dout3)"], initial, high=HIGH)

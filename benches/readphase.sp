@@ -131,6 +131,8 @@ CDOUT3 DOUT3 0 20f
 .ic v(xdut.xcore.xd3.lb)={vdd}
 
 * stored data at the start
+.ic v(xdut.xcore.xwn16.ln)=0
+.ic v(xdut.xcore.xwn16.x)={vdd}
 .ic v(xdut.xcore.xcol15.q0)={vdd}
 .ic v(xdut.xcore.xcol15.qb0)=0
 .ic v(xdut.xcore.xcol15.q1)={vdd}

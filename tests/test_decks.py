@@ -27,25 +27,35 @@ def droop_figures(tmp_path, depths):
     deck = "* droop measure on a known bitline\n"
     deck += "VS vdd 0 1.2\n"
     deck += f"VB src 0 PWL({dips(depths)})\nRB src rbl 1\nCB rbl 0 1f\n"
-    deck += decks.droop_control(decks.DROOP_CASES, "vdd", "rbl", 100)
+    deck += decks.droop_control(decks.DROOP_CASES, "vdd", "rbl", 130)
     return printed(run(deck, tmp_path, "droop"))
 
 
 def test_droop_known_dips_per_case(tmp_path):
-    # dips at 25 ns (standby), 45 ns (steady), 65 ns (column 15 selected), 75 ns (column), 95 ns (write)
-    figures = droop_figures(tmp_path, {20: 0.010, 40: 0.020, 60: 0.500, 70: 0.040, 90: 0.080})
+    # dips at 25 ns (standby), 45 ns (steady), 65 ns (column 15 selected), 75 ns (column), 95 ns (write),
+    # 105 ns (neighbour), 115 ns (between cases) and 125 ns (stay_high)
+    figures = droop_figures(tmp_path, {20: 0.010, 40: 0.020, 60: 0.500, 70: 0.040, 90: 0.080, 100: 0.030,
+                                       110: 0.400, 120: 0.060})
     assert figures["droop_standby_mv"] == pytest.approx(10, rel=0.02)
     assert figures["droop_steady_mv"] == pytest.approx(20, rel=0.02)
     assert figures["droop_column_mv"] == pytest.approx(40, rel=0.02)
     assert figures["droop_write_mv"] == pytest.approx(80, rel=0.02)
+    assert figures["droop_neighbour_mv"] == pytest.approx(30, rel=0.02)
+    assert figures["droop_stay_high_mv"] == pytest.approx(60, rel=0.02)
     assert figures["droop_mv"] == pytest.approx(80, rel=0.02)
 
 
 def test_droop_worst_in_the_other_order(tmp_path):
-    figures = droop_figures(tmp_path, {20: 0.090, 40: 0.030, 70: 0.020, 90: 0.010})
+    figures = droop_figures(tmp_path, {20: 0.090, 40: 0.030, 70: 0.020, 90: 0.010, 100: 0.050, 120: 0.070})
     assert figures["droop_standby_mv"] == pytest.approx(90, rel=0.02)
     assert figures["droop_write_mv"] == pytest.approx(10, rel=0.02)
     assert figures["droop_mv"] == pytest.approx(90, rel=0.02)
+
+
+def test_droop_worst_in_a_neighbour_case(tmp_path):
+    figures = droop_figures(tmp_path, {20: 0.010, 40: 0.010, 70: 0.010, 90: 0.010, 100: 0.020, 120: 0.120})
+    assert figures["droop_neighbour_mv"] == pytest.approx(20, rel=0.02)
+    assert figures["droop_mv"] == pytest.approx(120, rel=0.02)
 
 
 def test_droop_measure_fails_on_a_missing_node(tmp_path):
@@ -75,17 +85,28 @@ def changed(index, cycle):
     return cycles
 
 
+def cases(**moved):
+    return decks.DROOP_CASES | moved
+
+
 @pytest.mark.parametrize("cycles, cases", [
-    (decks.DROOP_CYCLES, {"steady": (2, 3, 4), "standby": (1,), "column": (6,)}),
-    (decks.DROOP_CYCLES, {"steady": (2, 4), "standby": (1,), "column": (6,), "write": (8,)}),
-    (decks.DROOP_CYCLES, {"steady": (2, 3, 4), "standby": (1,), "column": (5,), "write": (8,)}),
-    (decks.DROOP_CYCLES, {"steady": (2, 3, 4), "standby": (1,), "column": (6,), "write": (9,)}),
+    (decks.DROOP_CYCLES, {name: cycles for name, cycles in decks.DROOP_CASES.items() if name != "write"}),
+    (decks.DROOP_CYCLES, cases(steady=(2, 4))),
+    (decks.DROOP_CYCLES, cases(column=(5,))),
+    (decks.DROOP_CYCLES, cases(write=(9,))),
+    (decks.DROOP_CYCLES, cases(neighbour=(10,))),
+    (decks.DROOP_CYCLES, cases(neighbour=(8,))),
+    (decks.DROOP_CYCLES, cases(stay_high=(9,))),
+    (decks.DROOP_CYCLES, cases(stay_high=(5,))),
     (changed(0, Cycle(read=20)), decks.DROOP_CASES),
-    (changed(5, Cycle(read=20)), decks.DROOP_CASES),
+    (changed(5, Cycle(read=20, write=(36, 0xF))), decks.DROOP_CASES),
     (changed(3, Cycle(read=21)), decks.DROOP_CASES),
     (changed(7, Cycle(read=20, write=(39, 0x0))), decks.DROOP_CASES),
     (changed(8, Cycle(read=20, write=(39, 0xF))), decks.DROOP_CASES),
     (changed(8, Cycle(read=20, write=(23, 0x0))), decks.DROOP_CASES),
+    (changed(10, Cycle(read=20, write=(36, 0x0))), decks.DROOP_CASES),
+    (changed(11, Cycle(read=23, write=(36, 0x0))), decks.DROOP_CASES),
+    (changed(4, Cycle(read=20, write=(27, 0x0))), decks.DROOP_CASES),
 ])
 def test_cases_that_miss_their_setup_fail(cycles, cases):
     with pytest.raises(ValueError):

@@ -55,6 +55,12 @@ def retarget(header, vdd, temp, period_ns):
     return header
 
 
+def right_driver(vdd):
+    """.ic values for the latch of the slice's right-hand write driver (column 16), which the
+    operating point leaves free like the others; WBL16 starts low, as WBL14 does."""
+    return {"xdut.xcore.xwn16.ln": 0.0, "xdut.xcore.xwn16.x": vdd}
+
+
 def cell_nodes(column, row, value, vdd):
     """.ic values that store a bit in one cell of the core."""
     return {column_node(column, f"q{row}"): vdd * value,

@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from .bench import cell_nodes
+from .bench import cell_nodes, right_driver
 from .ngspice import cells
 from .stimulus import Cycle, edge_ns, testbench
 
@@ -24,6 +24,9 @@ GROUP = COLUMN % GROUPS
 BIT = COLUMN // GROUPS
 ROW = 5
 WRITE_ROW = 9
+# the one cell of column 15 that holds 1, read while the right-hand neighbour's WBL falls
+HIGH_ROW = 6
+NEIGHBOUR_GROUP = (COLUMN + 1) % GROUPS
 BITLINE = f"xdut.xcore.rbl{COLUMN}"
 STEP_NS = 0.1
 LEAKAGE_STOP_NS = 150
@@ -37,37 +40,53 @@ def word(row, group):
     return GROUPS * row + group
 
 
+# The right-hand neighbour's WBL rises in cycles 5 and 10 and falls in the two cases beside it.
 DROOP_CYCLES = [
     Cycle(),
     Cycle(read=word(ROW, 0)),
     Cycle(read=word(ROW, 0)),
     Cycle(read=word(ROW, 0)),
     Cycle(read=word(ROW, 0)),
-    Cycle(read=word(ROW, GROUP)),
+    Cycle(read=word(ROW, GROUP), write=(word(WRITE_ROW, NEIGHBOUR_GROUP), 0xF)),
     Cycle(read=word(ROW, 0)),
     Cycle(read=word(ROW, 0), write=(word(WRITE_ROW, GROUP), 0xF)),
     Cycle(read=word(ROW, 0), write=(word(WRITE_ROW, GROUP), 0x0)),
+    Cycle(read=word(ROW, 0), write=(word(WRITE_ROW, NEIGHBOUR_GROUP), 0x0)),
+    Cycle(read=word(ROW, 0), write=(word(WRITE_ROW, NEIGHBOUR_GROUP), 0xF)),
+    Cycle(read=word(HIGH_ROW, GROUP), write=(word(WRITE_ROW, NEIGHBOUR_GROUP), 0x0)),
     Cycle(),
 ]
-DROOP_CASES = {"steady": (2, 3, 4), "standby": (1,), "column": (6,), "write": (8,)}
+DROOP_CASES = {"steady": (2, 3, 4), "standby": (1,), "column": (6,), "write": (8,), "neighbour": (9,),
+               "stay_high": (11,)}
 
 
 def selects_column(cycle):
     return cycle.read is not None and cycle.read % GROUPS == GROUP
 
 
+def falls(cycles, index, group):
+    """Whether the write of cycle `index` takes WBL of column 15's bit in `group` from 1 to 0."""
+    write = cycles[index].write
+    earlier = [cycle.write for cycle in cycles[:index] if cycle.write and cycle.write[0] % GROUPS == group]
+    return (bool(write) and write[0] % GROUPS == group and bool(earlier)
+            and bool((earlier[-1][1] >> BIT) & 1) and not (write[1] >> BIT) & 1)
+
+
 def check_cases(cycles, cases):
-    """Raises unless each case is a run of reads that leaves the column unselected, set up as its name says."""
-    if set(cases) != {"steady", "standby", "column", "write"}:
-        raise ValueError(f"cases must be steady, standby, column and write, not {sorted(cases)}")
+    """Raises unless each case is a run of reads set up as its name says: every case but stay_high
+    leaves the column unselected, and stay_high reads its one cell that holds 1."""
+    names = {"steady", "standby", "column", "write", "neighbour", "stay_high"}
+    if set(cases) != names:
+        raise ValueError(f"cases must be {', '.join(sorted(names))}, not {sorted(cases)}")
     for name, indices in cases.items():
         if not indices or list(indices) != list(range(indices[0], indices[0] + len(indices))):
             raise ValueError(f"case {name} needs consecutive cycles, not {indices}")
         if indices[0] < 1 or indices[-1] >= len(cycles):
             raise ValueError(f"case {name} lies outside the cycles or has no cycle before it")
         for index in indices:
-            if cycles[index].read is None or selects_column(cycles[index]):
-                raise ValueError(f"case {name}: cycle {index} must read with column {COLUMN} unselected")
+            if cycles[index].read is None or selects_column(cycles[index]) != (name == "stay_high"):
+                raise ValueError(f"case {name}: cycle {index} reads column {COLUMN} "
+                                 + ("unselected" if name == "stay_high" else "selected"))
 
     def before(name):
         return cycles[cases[name][0] - 1]
@@ -82,11 +101,18 @@ def check_cases(cycles, cases):
 
     index = cases["write"][0]
     write = cycles[index].write
-    earlier = [cycle.write for cycle in cycles[:index] if cycle.write and cycle.write[0] % GROUPS == GROUP]
     if not write or write[0] % GROUPS != GROUP or write[0] // GROUPS == cycles[index].read // GROUPS:
         raise ValueError(f"the write case must write group {GROUP} on a row other than the one read")
-    if not earlier or not (earlier[-1][1] >> BIT) & 1 or (write[1] >> BIT) & 1:
+    if not falls(cycles, index, GROUP):
         raise ValueError(f"the write case must take WBL{COLUMN} from 1 to 0")
+    for name in ("neighbour", "stay_high"):
+        if not all(falls(cycles, index, NEIGHBOUR_GROUP) for index in cases[name]):
+            raise ValueError(f"the {name} case must take WBL{COLUMN + 1} from 1 to 0")
+    for index in cases["stay_high"]:
+        if cycles[index].read // GROUPS != HIGH_ROW:
+            raise ValueError(f"the stay_high case must read row {HIGH_ROW}, whose cell holds 1")
+        if any(cycle.write and cycle.write[0] == word(HIGH_ROW, GROUP) for cycle in cycles[:index]):
+            raise ValueError(f"no write may change row {HIGH_ROW} of column {COLUMN} before the stay_high case")
 
 
 def follow_supply(text):
@@ -162,9 +188,9 @@ def leakage_control(source, windows, stop_ns, bits):
 
 def droop_deck():
     check_cases(DROOP_CYCLES, DROOP_CASES)
-    initial = {}
+    initial = right_driver(1)
     for row in range(ROWS):
-        initial |= cell_nodes(COLUMN, row, 0, 1)
+        initial |= cell_nodes(COLUMN, row, int(row == HIGH_ROW), 1)
     body = testbench(DROOP_CYCLES, PERIOD_NS, TRIM, 1, "slice", ["v(VDD)", f"v({BITLINE})"], initial)
     stop = edge_ns(len(DROOP_CYCLES) - 1, PERIOD_NS)
     text = header(f"Unselected read-bitline droop, slice at TRIM {TRIM}",

@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .bench import cell_nodes
+from .bench import cell_nodes, right_driver
 from .ngspice import corner_header, cpu_seconds, includes, run
 from .stimulus import Cycle, edge_ns, testbench
 
@@ -164,7 +164,7 @@ def slice_deck(process, vdd, temp, period_ns, high=0.5):
     for code in CODES:
         cycles += [Cycle(read=WORD, expect=0), Cycle()]
         codes += [code, min(code + 1, 7)]
-    initial = {}
+    initial = right_driver(vdd)
     for row in range(16):
         stored = 0 if row == 15 else 1
         initial |= cell_nodes(COLUMN, row, stored, vdd)

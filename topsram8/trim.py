@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .bench import FUNCTIONAL, Run, cell_nodes, retarget
+from .bench import FUNCTIONAL, Run, cell_nodes, retarget, right_driver
 from .ngspice import CONFIG, corner_header, includes
 from .session import Session
 from .stimulus import Cycle, edge_ns, slot_parameters, testbench, time_step
@@ -50,7 +50,7 @@ def word_value(row):
 
 
 def checkerboard(vdd):
-    initial = {}
+    initial = right_driver(vdd)
     for row in range(ROWS):
         initial |= cell_nodes(COLUMN, row, stored(row), vdd)
     return initial
