@@ -499,7 +499,7 @@ foreach x [list [expr {$shield - $pitch}] 2.985 $shield] {
     vtrack metal2 $x $top [expr {$strap + 0.25}]
     via1 $x $strap
 }
-htrack metal1 $strap [expr {$shield - $pitch - 0.145}] [expr {$shield + 0.145}]
+htrack metal1 $strap [expr {$shield - $pitch - 0.145}] $pitch
 
 # ports, in the order of the schematic
 set index 1

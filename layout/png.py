@@ -11,7 +11,7 @@ GDS = "build/layout/column.gds"
 PNG = "doc/column.png"
 DETAIL = "doc/column_detail.png"
 # rows 0 and 1 and the sense block under them, in um, with the neighbours' tracks cut off
-DETAIL_BOX = (-0.3, -8.1, 4.3, 6.1)
+DETAIL_BOX = (-0.3, -8.1, 4.7, 6.1)
 DETAIL_WIDTH = 480
 LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
