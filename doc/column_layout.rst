@@ -19,8 +19,9 @@ added as ports that touch no device.
 Bit cell
 --------
 
-The bit cell is 4.0 um wide and 3.0 um tall (12.0 um2), which is the pitch the plan assumed.
-From left to right it holds the WBL access device over the Q pull-down, the two pull-ups in an
+The bit cell is 4.4 um wide and 3.0 um tall (13.2 um2). Its devices fit in the 4.0 um that the
+plan assumed, and the last 0.4 um hold a VSS track that shields the RBL riser from the next
+column's WBL (R33). From left to right it holds the WBL access device over the Q pull-down, the two pull-ups in an
 N-well strip down the middle, the WBLB access device over the QB pull-down, and the read stack
 (M8 on RWL over M7 on QB). The cross-coupled pair is point-symmetric about its centre, so Q and
 QB see the same devices and the same wire shapes. Every cell has its own well tap and substrate
@@ -49,13 +50,17 @@ WBLB      Metal2  2.575    Metal3, jogs at y = -0.8 um to 0.730, down to the wri
 VSS       Metal2  2.985    Metal2 at 2.985, shields SL and RBL from WBLB
 SL        Metal2  3.395    rises to Metal4 at y = -0.3 um, Metal4 at 3.395 to the footer
 RBL       Metal4  3.805    drops to Metal2 at the sense stage's RBL contact row
+VSS       Metal2  4.215    shields the RBL riser and the periphery from the next WBL
 ========  ======  =======  =============================================================
 
 RWL and WWL run across every row on Metal3, 1.15 um and 1.85 um from the row's lower edge
 (mirrored in odd rows). Short Metal2 risers lift the word lines from their poly contacts to
 Metal3 (x = 0.685, 2.115 and 3.805), and the RBL riser (x = 3.805, 1.885 um to 2.605 um in
-the row) carries RBL to Metal4. The neighbours' WBL and WBLB are bare Metal2 tracks and their RBL
-a bare Metal4 track, at the same x plus or minus 4.0 um, over the full height of the column.
+the row) carries RBL to Metal4. Without the shield that riser stood 0.22 um from the right
+neighbour's WBL, which took 3.37 fF of the RBL. The neighbours' WBL and WBLB are bare Metal2 tracks
+and their RBL a bare Metal4 track, at the same x plus or minus 4.4 um, over the full height of the
+column. The left neighbour's shield (x = -0.185) is drawn too, since it sits beside our WBL. Both
+shields run down through the periphery and join VSS on a Metal1 strap 0.45 um above row 15.
 
 Periphery
 ---------
@@ -102,23 +107,23 @@ PCB, SSL, SSLB, SO         Metal2  sense block columns
 D, EN                      Metal2  write driver columns
 RWL0 to RWL15              Metal3  each row's read word line
 WWL0 to WWL15              Metal3  each row's write word line
-WBL_L, WBLB_L              Metal2  left neighbour's tracks, 4.0 um to the left
-RBL_L                      Metal4  left neighbour's track, 4.0 um to the left
-WBL_R, WBLB_R              Metal2  right neighbour's tracks, 4.0 um to the right
-RBL_R                      Metal4  right neighbour's track, 4.0 um to the right
+WBL_L, WBLB_L              Metal2  left neighbour's tracks, 4.4 um to the left
+RBL_L                      Metal4  left neighbour's track, 4.4 um to the left
+WBL_R, WBLB_R              Metal2  right neighbour's tracks, 4.4 um to the right
+RBL_R                      Metal4  right neighbour's track, 4.4 um to the right
 =========================  ======  =====================================================
 
 Sign-off
 --------
 
-``signoff run signoff/column.toml -j 2`` ends with ``SIGNOFF PASS column: 6 passed; not
-applicable: lef, rebuilt, goals``.
+``signoff run signoff/column.toml`` at commit e731d5d ends with ``SIGNOFF PASS column: 6 passed;
+not applicable: lef, rebuilt, goals``.
 
 ==========  ======  ============================================================
 check       result  note
 ==========  ======  ============================================================
 drc         pass    the kit's KLayout deck on the GDS that Magic writes
-lvs         pass    Magic extraction and netgen against spice/column.spice
+lvs         pass    Magic extraction and netgen against spice/column.spice, 162 devices and 51 ports
 pex         pass    capacitance only
 spec        pass    rbl_discharge at ss
 faults      pass    tests/faults/layout_rbl_shield.patch fails lvs
@@ -132,88 +137,100 @@ The read row is ``benches/rbl.sp``. It precharges RBL, then raises RWL15 through
 while row 15 holds a 1 on QB, with CS high so that the footer holds SL at ground. We call the
 sense stage tripped when SN, the output of its first inverter, crosses VDD/2. That includes the
 inverter's own delay, so it comes later than RBL passing the inverter's threshold. The first
-three lines are from ``signoff sim signoff/column.toml rbl --corner CORNER`` on the extracted
-layout, and the last line from the same bench with ``--schematic``. All times start at RWL15
-crossing VDD/2.
+three lines are from ``signoff sim signoff/column.toml rbl --corner tt,ff,ss -j 1`` on the
+extraction of commit e731d5d (4.4 um pitch with the shield), and the last line from the same bench
+with ``--schematic``. All times start at RWL15 crossing VDD/2.
 
 ====================  ======================  ==================  =============
 run                   rbl_discharge_ns (SN)   RBL at VDD/2 (ns)   SO falls (ns)
 ====================  ======================  ==================  =============
-ss, extracted         0.88                    0.56                1.12
-tt, extracted         0.49                    0.33                0.62
+ss, extracted         0.90                    0.57                1.13
+tt, extracted         0.50                    0.34                0.62
 ff, extracted         0.34                    0.25                0.42
 ss, schematic         0.30                    0.16                0.45
 ====================  ======================  ==================  =============
 
-The row's bar is 1.5 ns at ss, so it holds with 0.62 ns to spare.
+The row's bar is 1.5 ns at ss, so it holds with 0.60 ns to spare. The 4.0 um drawing without
+the shield gave 0.88 ns there, with an RBL 2% lighter.
 
 Extracted capacitance
 ---------------------
 
 The figures come from ``signoff extract signoff/column.toml column``, which writes
-``build/extracted/column.spice``, the netlist that the sign-off run simulates. They are from the
-extracted layout and hold wire capacitance only. Junctions stay in the device models. The
-estimates are the wire loads in ``spice/column.spice`` and ``spice/core.spice``.
+``build/extracted/column.spice``, the netlist that the sign-off runs simulate, and are summed by
+``python3 -m topsram8.wiring``. They are from the extracted layout and hold wire capacitance only.
+Junctions stay in the device models. The first column is the drawing of commit 7abee83 (4.0 um
+pitch, no shield beside the riser), the second that of commit 7d8b80d (4.4 um pitch with the
+shield). The last column gives the loads that ``spice/arrays.py`` now puts on each schematic
+column (``schematic_column.spice``) and across each column edge in ``core.spice``.
 
-==================  ===============  ==============  ==========================
-capacitance         extracted (fF)   estimate (fF)   estimate's name
-==================  ===============  ==============  ==========================
-RBL to VSS          3.74             7               CRBL
-RBL to WBL          0.04             1               CRW
-RBL to WBLB         0.37
-RBL to SL           5.35
-RBL to WBL_L        0.00
-RBL to RBL_L        0.64
-RBL to WBL_R        3.37
-RBL to RBL_R        0.65
-RBL to either WBLB  0.06             1               CX1 to CX15 in core.spice
-RBL to RWL0..15     2.94
-RBL to WWL0..15     1.53
-RBL to VDD          0.45
-RBL in total        19.70            9
-SL to VSS           12.44            8               CSL
-WBL to VSS          1.77             8               CWBL
-WBLB to VSS         13.62            8               CWBLB
-SN in total         1.15
-LN in total         1.61
-SO in total         1.21
-==================  ===============  ==============  ==========================
+===================  ==========  ==========  ================
+capacitance          4.0 um      4.4 um      schematic column
+                     (fF)        (fF)        (fF)
+===================  ==========  ==========  ================
+RBL to VSS           3.74        7.32        12.9, with the
+                                             word lines and VDD
+RBL to SL            5.35        5.35        5.35
+RBL to WBL           0.04        0.04        0.04
+RBL to WBLB          0.37        0.37        0.37
+RBL to WBL_R         3.37        0.19        0.19
+RBL to WBLB_R        0.06        0.05
+RBL to RBL_R         0.65        0.59        0.59
+RBL to RBL_L         0.64        0.58        0.59
+RBL to RWL0..15      2.94        2.98
+RBL to WWL0..15      1.52        1.58
+RBL to VDD           0.45        0.45
+RBL in total         19.70       20.06       20.0
+SL to VSS            12.44       14.28       18.7, with the
+                                             word lines
+SL to WBL_R          1.80        0.02
+SL in total          24.13       24.17       24.0
+WBL to VSS           1.77        12.69       18.9
+WBL to WBLB_L        1.46        0.02
+WBL in total         11.70       21.03       21.1
+WBLB to VSS          13.62       13.69       20.8
+WBLB in total        23.12       23.13       23.1
+SN in total          1.15        1.15
+LN in total          1.61        1.61
+SO in total          1.21        1.21
+===================  ==========  ==========  ================
 
-RBL still carries about twice its estimated load. Most of it now comes from Metal2 lines beside
-the Metal4 track and its risers: SL on the left (about 0.33 fF a row) and the right neighbour's
-WBL on the right (about 0.21 fF a row). The 0.64 fF to each neighbour's RBL is Metal4 to Metal4
-across 4 um. SL has taken RBL's old place beside the VSS shield, so its own load to VSS is now
-above the estimate. WBL and WBLB differ because WBLB runs beside the VSS shield and WBL does not.
+The shield takes the right neighbour's WBL off the RBL almost entirely (3.37 to 0.19 fF) and off
+SL as well (1.80 to 0.02 fF). That charge now goes to VSS, so the RBL is 0.36 fF heavier in all.
+The left neighbour's shield does the same for our WBL, which now carries 12.7 fF to VSS
+where it had 1.5 fF to the left neighbour's WBLB. WBL and WBLB are now loaded alike (21.0 and
+23.1 fF). The largest coupling left on the RBL is SL (about 0.33 fF a row), which the footer
+drives. The 0.6 fF to each neighbour's RBL is Metal4 to Metal4 across 4.4 um.
+
+Before this commit the schematic columns carried 7 fF from RBL to VSS, 8 fF on each of SL,
+WBL and WBLB, and 1 fF from RBL to each of its own WBL and its left neighbour's WBLB.
 
 Area
 ----
 
-Areas are from the drawn layout (``build/layout/column.gds``).
+Areas are from the drawn layout (``build/layout/column.gds``, commit 7d8b80d).
 
 =========  ===================  ==========
 item       drawn (um2)          plan (um2)
 =========  ===================  ==========
-bit cell   12.0 (4.0 x 3.0)     12
-16 rows    192.0 (4.0 x 48.0)   192
-periphery  86.6 (4.0 x 21.66)   108
-column     278.6 (4.0 x 69.66)  300
+bit cell   13.2 (4.4 x 3.0)     12
+16 rows    211.2 (4.4 x 48.0)   192
+periphery  95.3 (4.4 x 21.66)   108
+column     306.5 (4.4 x 69.66)  300
 =========  ===================  ==========
 
-The figure ``column.area_um2`` in the sign-off report (820.6 um2) is the bounding box, which
-includes the neighbours' tracks 4 um to each side.
+The shield costs 0.4 um of pitch, so the cell is 10% and the column 2% over the plan
+(doc/failures/column_shield_pitch.rst). The figure ``column.area_um2`` in the sign-off report
+(885.1 um2) is the bounding box, which includes the neighbours' tracks 4.4 um to each side.
 
 Open points
 -----------
-
-RBL and SL are heavier than their estimates. Every slice, read-path and macro run of
-signoff/topsram8.toml now takes this extraction as column 15, and the column bench prints each
-extracted load beside its estimate; the other fifteen columns keep the estimates.
 
 The neighbours' tracks are straight lines over the full height. Below the array a real
 neighbour carries WBL and WBLB on Metal3 and RBL on Metal4 and Metal2 near its right edge, so
 coupling in the periphery is only approximate.
 
-Some periphery lanes end 0.08 um from the column's left edge and 3.95 um from it on the right,
-and the RBL via stack's Metal3 landing reaches 3.995 um. Columns placed side by side without
-mirroring therefore need a little more room (or mirrored neighbours) before the array is
-assembled.
+At 4.4 um pitch the periphery's Metal1 lanes end 0.08 um from the column's left edge and 0.45 um
+from its right edge, and the shield's Metal2 ends 0.085 um from the right edge, 0.21 um from the
+next column's WBL. Columns placed side by side without mirroring should therefore fit, but no DRC
+has yet been run on two columns side by side.

@@ -34,9 +34,10 @@ In standby every SL is grounded.
 ## Results
 
 Each figure names the run that made it and says whether it comes from the schematic or the drawn column's extraction.
-In every run of signoff/topsram8.toml column 15 is the drawn column's extraction (`signoff extract`), with its neighbours' tracks tied to column 14 and VSS in the macro and to a neighbouring write driver in the slice; the other fifteen columns are schematic with estimated wire loads.
+In every run of signoff/topsram8.toml column 15 is the drawn column's extraction (`signoff extract`), with its neighbours' tracks tied to column 14 and VSS in the macro and to write drivers of the neighbouring column groups on both sides in the slice; the other fifteen columns are schematic with the drawn column's extracted wire loads (since commit 8f93fea).
 The hold and write margins are taken on the schematic bit cell.
-The pattern figures below are from the pattern runs of commit 9ba5c70 (doc/pattern.rst), and the CI of commit 0ae0798 gave the same bits, codes and energies; the access, droop, farthest-cell, read-phase, pulse, margin and leakage figures are from the CI of commit 5961e22, with the input pins driven through 2 kOhm (doc/failures/input_drive.rst), and the CI of commit 0ae0798 gave the same.
+The pattern figures below are from the pattern runs of commit 9ba5c70 (doc/pattern.rst), and the CI of commit 0ae0798 gave the same bits, codes and energies; the farthest-cell, read-phase, pulse, margin and leakage figures are from the CI of commit 5961e22, with the input pins driven through 2 kOhm (doc/failures/input_drive.rst), and the CI of commit 0ae0798 gave the same.
+Those runs predate the 4.4 um column and the extracted loads on the schematic columns (commits 7d8b80d and 8f93fea), and so do the pattern, trim and strobe figures. The access, the droop and the drawn column's own figures were run again on commit e731d5d.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -45,10 +46,10 @@ The pattern figures below are from the pattern runs of commit 9ba5c70 (doc/patte
 | Pattern errors, ss, 1.0 V, 25 MHz, extracted column | 0 of 416 bits in each part | 0 | as above |
 | Energy of one read and one write (line A read while line B is written), tt, 1.2 V, extracted column | 1.168 pJ (part 1), 1.121 pJ (part 2) | 3 pJ | as above |
 | Trimmed code (first passing code + 1) at 1.0 V, 25 MHz, 25 C, extracted column | 4 at tt, ff and fs, 5 at ss and sf (read path and slice agree) | 1 to 7 | `make trim-check` (doc/trim_check.rst) |
-| Read access, ss, 1.08 V, 0 C and 85 C, extracted column | 4.56 and 4.98 ns at the trimmed code 5 | 6 ns | CI of commit 5961e22 |
+| Read access, ss, 1.08 V, 0 C and 85 C, extracted column | 4.56 and 4.98 ns at the trimmed code 5 | 6 ns | `signoff sim signoff/topsram8.toml column --corner ss --at temp=0,85 --samples 0 -j 1`, commit e731d5d |
 | Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples, extracted column | 0 errors in all 16 samples (codes 6 and 7) | 0 | CI of commit 5961e22 |
 | Farthest cell at 0.9 V, 10 MHz, ss, 8 samples (stretch), extracted column | 1 bit wrong in 6 of 8 samples (doc/failures/column_0v9.rst) | 0 | CI of commit 5961e22 |
-| Unselected RBL droop, worst case, every corner, extracted column | 4.6 to 6.8 mV | 150 mV | CI of commit 5961e22 |
+| RBL droop, worst case, every corner, extracted column | 53.2 mV (sf) to 87.5 mV (ff), set by the dip at the column change of a stay-high read; 4.6 to 6.8 mV in the unselected cases (doc/droop.rst) | 150 mV | `signoff sim signoff/topsram8.toml droop --corner X`, one run a corner, commit e731d5d |
 | Hold noise margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | 323 mV at worst (ff) | 100 mV | CI of commit 5961e22 |
 | Write margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | 132 mV at worst (sf) | 100 mV | CI of commit 5961e22 |
 | Read with 40% clock high, ss, 1.08 V, code 7, extracted column | 0 errors | 0 | CI of commit 5961e22 |
@@ -56,16 +57,16 @@ The pattern figures below are from the pattern runs of commit 9ba5c70 (doc/patte
 | Standby leakage, ff, 1.32 V, 85 C (stretch) | 5.20 nA a bit (doc/failures/standby_leakage.rst) | 1 nA | CI of commit 5961e22 |
 | Strobe delay, codes 0 to 7, 20 conditions, extracted column | steps 11.2 to 14.1% | 10 to 15% a step | `make strobe` of commit 9ba5c70 (doc/strobe.rst) |
 | Lowest passing code at 1.0 V, 25 MHz, 25 C, extracted column | 3 (tt, ff, fs), 4 (ss, sf); 5 for the 3-sigma slowest cell at ss and sf; the code plus its guard passes at 0 and 85 C, also for the slowest cell | 1 to 6 | `make strobe` of commit 9ba5c70 (doc/strobe.rst) |
-| Farthest cell's RBL discharge to the sense trip, ss, 1.08 V, extracted column | 0.88 ns | 1.5 ns (plan) | `signoff run signoff/column.toml` |
-| Extracted loads of the drawn column (estimates of the schematic columns) | RBL 19.7 fF (9), SL 24.1 fF (8), WBL 11.7 fF (9), WBLB 23.1 fF (8) | | column bench, `python3 -m topsram8.wiring` |
-| Bit cell, drawn | 12.0 um2 (4.0 x 3.0 um) | 12 um2 (plan) | `make layout` |
-| Critical column, drawn, its own area | 278.6 um2 (4.0 x 69.66 um) | 300 um2 (plan) | `make layout` |
+| Farthest cell's RBL discharge to the sense trip, ss, 1.08 V, extracted column | 0.90 ns | 1.5 ns (plan) | `signoff run signoff/column.toml`, commit e731d5d |
+| Extracted loads of the drawn column, 4.4 um pitch with the RBL riser shielded | RBL 20.1 fF (0.19 fF of it from the right neighbour's WBL), SL 24.2 fF, WBL 21.0 fF, WBLB 23.1 fF | | `python3 -m topsram8.wiring` on the extraction of commit 7d8b80d (doc/column_layout.rst) |
+| Bit cell, drawn | 13.2 um2 (4.4 x 3.0 um) | 12 um2 (plan) | `make layout`, commit 7d8b80d (doc/failures/column_shield_pitch.rst) |
+| Critical column, drawn, its own area | 306.5 um2 (4.4 x 69.66 um) | 300 um2 (plan) | `make layout`, commit 7d8b80d |
 
-doc/strobe.rst comes from `make strobe` on this design (commit 9ba5c70, its 20 slice runs four side by side beside four pattern runs); its lowest passing codes at 1.0 V and 25 C, 3 and 4, are those that the trims of this design find (doc/trim_check.rst). The run before it, on an earlier testbench without the driven input pins, had found 5 at ss.
+doc/strobe.rst comes from `make strobe` on the 4.0 um column (commit 9ba5c70, its 20 slice runs four side by side beside four pattern runs); its lowest passing codes at 1.0 V and 25 C, 3 and 4, are those that the trims of this design find (doc/trim_check.rst). The run before it, on an earlier testbench without the driven input pins, had found 5 at ss.
 
 The column has two areas.
-Its own area, pitch times height, is 278.6 um2 (4.0 um by 69.66 um: 16 cells of 12.0 um2 and 86.6 um2 of periphery), the figure that the array's 16 columns add up.
-The sign-off report's `column.area_um2` of 820.6 um2 is the drawn cell's bounding box, which also holds the neighbours' bit-line tracks drawn 4 um to each side for the coupling (doc/column_layout.rst).
+Its own area, pitch times height, is 306.5 um2 (4.4 um by 69.66 um: 16 cells of 13.2 um2 and 95.3 um2 of periphery), the figure that the array's 16 columns add up. The 0.4 um of pitch beyond the cell's devices hold the VSS track that shields the RBL riser from the next column's WBL (R33).
+The sign-off report's `column.area_um2` of 885.1 um2 is the drawn cell's bounding box, which also holds the neighbours' bit-line tracks drawn 4.4 um to each side for the coupling (doc/column_layout.rst).
 
 | The whole column, on its side: write driver on the left, row 15 on the right | Rows 0 and 1 with the sense stage and precharge below them |
 |---|---|
