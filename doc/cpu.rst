@@ -254,6 +254,11 @@ It ended in SIGNOFF OPEN for topsram8, whose only failed items are the seven row
 
 Each bench's ``minutes`` is its slowest run above times 1.5, rounded up: droop 5, hold 3, write 5, leakage 4, pulses 1 and column 7 (its slowest run 271 s, at 0.9 V), and readphase 2, since its run took 39 s from start to end and 1.5 times that is within a second of one minute; the pattern bench carries 96 from its slowest part measured, 3,834 s at 25 MHz in the runs of commit 688e2dc, whose 25 MHz deck is today's (it carried 67 from the tt part, and sign-off ended the second 25 MHz part at that limit).
 
+The droop deck has 13 cycles since commit c2de7fb, with the neighbour and stay-high cases, where the rows above had 10.
+At commit e731d5d it cost 179 to 246 s, mean 205 s, one run a corner with six to eight other runs on the machine (doc/droop.rst), and its planted fault 191 s at tt.
+Its ten runs in CI (the row and its fault) then come to about 34 CPU minutes where the table above counts 25, which adds about 1.4 minutes to each CI prediction above.
+The droop bench's ``minutes`` follows the same rule and is 7, from the ff run's 246 s.
+
 The whole specification
 -----------------------
 

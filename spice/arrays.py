@@ -30,7 +30,7 @@ def column_netlist(name, drawn):
     """The drawn column (neighbour tracks as ports, no wires) or the schematic one with its wire loads."""
     ports = COLUMN_PORTS + (NEIGHBOUR_PORTS if drawn else [])
     title = ("* critical column as drawn: sign-off runs take its extraction, so it carries no wire loads\n"
-             if drawn else "* one column with estimated wire loads: 16 cells, SSD footer, precharge, sense, write driver\n")
+             if drawn else "* one column with the drawn column's wire loads: 16 cells, SSD footer, precharge, sense, write driver\n")
     lines = [HEADER + title + f".subckt {name} " + " ".join(ports[:11])] + wrap(ports[11:], 16)
     lines += ["", "* cells, row 0 next to the sense stage"]
     lines += [f"XC{r} WBL WBLB WWL{r} RWL{r} RBL SL Q{r} QB{r} VDD VSS bitcell" for r in range(ROWS)]
