@@ -133,3 +133,31 @@ def test_errors_count_bits_of_reads(tmp_path):
     waves = write_waves(tmp_path / "r.txt", [(0, 1.2, 0, 1.2, 0, 0), (50e-9, 1.2, 0, 1.2, 0, 0)])
     cycles = [Cycle(), Cycle(read=1, expect=0x5), Cycle(read=2, expect=0xA)]
     assert pattern.errors_and_reads(waves, cycles, 10, 1.2) == (4, 2)
+
+
+def clock_and_strobe(path, delays_ns):
+    # CLK rises 0.1 ns at each read's edge (cycles 1, 2, ...), STROBE 0.1 ns a given delay later
+    rows, period = [(0, 0, 0)], 10
+    for index, delay in enumerate(delays_ns, start=1):
+        edge = (index + 1) * period
+        rows += [(edge - 0.05, 0, 0), (edge + 0.05, 1.2, 0)]
+        if delay is not None:
+            rows += [(edge + delay - 0.05, 1.2, 0), (edge + delay + 0.05, 1.2, 1.2)]
+        rows += [(edge + 5, 0, 1.2 * (delay is not None)), (edge + 6, 0, 0)]
+    path.write_text("time clk xdut.xper.strobe\n"
+                    + "".join(f"{t * 1e-9:.6e} {c:.6e} {s:.6e}\n" for t, c, s in rows))
+    return Waves(path)
+
+
+@pytest.mark.parametrize("delays", [(1.0, 2.0), (2.0, 1.0)])
+def test_clock_to_strobe_mean_and_largest(tmp_path, delays):
+    waves = clock_and_strobe(tmp_path / "s.txt", delays)
+    cycles = [Cycle(), Cycle(read=1, expect=0x5), Cycle(read=2, expect=0xA)]
+    assert pattern.strobe_ns(waves, cycles, 10, 1.2) == pytest.approx((1.5, 2.0))
+
+
+def test_a_read_without_a_strobe_fails(tmp_path):
+    waves = clock_and_strobe(tmp_path / "s.txt", (1.0, None))
+    cycles = [Cycle(), Cycle(read=1, expect=0x5), Cycle(read=2, expect=0xA)]
+    with pytest.raises(ValueError):
+        pattern.strobe_ns(waves, cycles, 10, 1.2)

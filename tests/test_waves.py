@@ -68,3 +68,14 @@ def test_source_current_under_its_branch_name(tmp_path):
     rows = [(0.0, -2e-3), (1e-9, -2e-3)]
     waves = Waves(write(tmp_path / "b.txt", "time vdd#branch", rows))
     assert waves.integral("i(vdd)", 0, 1e-9) == pytest.approx(-2e-12)
+
+
+def test_node_voltage_under_its_bare_name(tmp_path):
+    # wrdata with wr_vecnames heads v(clk) as clk and v(x.y) as x.y
+    rows = [(0.0, 0.1, 0.2), (1e-9, 1.1, 0.9)]
+    waves = Waves(write(tmp_path / "w.txt", "time clk xdut.xper.strobe", rows))
+    assert waves.at("v(clk)", 1e-9) == pytest.approx(1.1)
+    assert waves.at("v(xdut.xper.strobe)", 0.0) == pytest.approx(0.2)
+    assert waves.at("clk", 0.0) == pytest.approx(0.1)
+    with pytest.raises(KeyError):
+        waves["i(clk)"]

@@ -31,9 +31,10 @@ class Waves:
 
     def __getitem__(self, name):
         key = name.lower()
-        # wrdata names a source's current NAME#branch
-        branch = key[2:-1] + "#branch" if key.startswith("i(") and key.endswith(")") else key
-        for candidate in (key, f"v({key})", branch):
+        # wrdata names a node voltage NAME and a source's current NAME#branch
+        inner = key[2:-1] if key[:2] in ("v(", "i(") and key.endswith(")") else key
+        branch = inner + "#branch" if key.startswith("i(") else key
+        for candidate in (key, f"v({key})", inner if key.startswith("v(") else key, branch):
             if candidate in self.columns:
                 return self.columns[candidate]
         raise KeyError(f"{self.path}: no vector {name}")
