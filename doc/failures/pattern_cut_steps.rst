@@ -1,0 +1,10 @@
+Cheaper steps for the pattern
+=============================
+
+The pattern bench was tried at Gear reltol 3e-3 (from 1e-3), with its 25 MHz parts stepping at a hundredth of their own period, 0.4 ns, instead of the 0.25 ns cap (commit 7abee83).
+The screen behind it had been the first 24 cycles of the tt part 2 deck, where reltol 3e-3 took 16% fewer Newton iterations than 1e-3 (doc/cpu.rst).
+
+The ss part 1 at 1.0 V and 25 MHz stopped with 'timestep too small' at 1742.6 ns, 2.6 ns after CLK fell in cycle 43, with trouble named at node clk (development run `signoff sim signoff/topsram8.toml pattern --corner ss --at vdd=1.0 --at period_ns=40 --at part=1`, 1,276 s of CPU to the stop).
+The same deck run again with every node saved from 1736 ns stopped at the same time.
+Its last three accepted steps, 0.30 and 0.40 ns long, carried the control block's read-clock delay chain through its whole swing: CLKD fell 0.69 V in one step, CLKDB rose 0.52 V, and E1, E2 and E3, the long-channel stages behind CLKD, each moved 0.3 to 0.6 V a step while D2 and WD1 went 90 mV below ground and WD2 77 mV above the 1.0 V supply.
+That is the failure of doc/failures/slow_clock_steps.rst again: the chain's nodes need steps of at most 0.25 ns while they switch, and reltol 3e-3 no longer shortens a 0.4 ns step there on its own.
