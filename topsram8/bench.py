@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ngspice
-from .stimulus import TMAX_NS, TMAX_SHARE, column_node, control, testbench
+from .stimulus import TMAX_SHARE, column_node, control, testbench
 from .waves import Waves
 
 FUNCTIONAL = "klu"
@@ -68,7 +68,7 @@ def cell_nodes(column, row, value, vdd):
 
 
 def simulate(run, top, cycles, codes, saves, name, initial=None, options=FUNCTIONAL, high=0.5,
-             header=None, vdd=None, period_ns=None, share=TMAX_SHARE, cap=TMAX_NS):
+             header=None, vdd=None, period_ns=None, share=TMAX_SHARE):
     """One transient of the slice or the macro; returns its waveforms and the ngspice log."""
     vdd = run.vdd if vdd is None else vdd
     period_ns = run.period_ns if period_ns is None else period_ns
@@ -76,6 +76,6 @@ def simulate(run, top, cycles, codes, saves, name, initial=None, options=FUNCTIO
     deck += ngspice.includes(run.netlist)
     deck += testbench(cycles, period_ns, codes, vdd, top, saves, initial, high=high)
     stop = period_ns * (len(cycles) + 1)
-    deck += control(stop, period_ns, options, f"{name}.txt", "rusage all", share, cap)
+    deck += control(stop, period_ns, options, f"{name}.txt", "rusage all", share)
     log = ngspice.run(deck, run.folder, name)
     return Waves(run.folder / f"{name}.txt"), log

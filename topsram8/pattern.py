@@ -34,14 +34,18 @@ def pixel_lines(path=PIXELS):
 
 
 LAG = 8
-# tmax a hundredth of the period, 0.1 ns at 100 MHz and 0.4 ns at 25 MHz, with no 0.25 ns cap: at a
-# fortieth, a closed sense latch of a few fC flipped in one 133 ps step at ff
-# (doc/failures/pattern_function.rst)
+# tmax a hundredth of the period (0.1 ns at 100 MHz; 25 MHz keeps the 0.25 ns cap): at a fortieth,
+# a closed sense latch of a few fC flipped in one 133 ps step at ff (doc/failures/pattern_function.rst)
 STEP_SHARE = 100
-# R2's check on whole parts (doc/cpu.rst)
-OPTIONS = "klu reltol=3e-3"
 LINE_B_WORDS = 16
 STROBE = "v(xdut.xper.strobe)"
+
+
+def solver_options(period_ns):
+    """Gear at reltol 3e-3 at 100 MHz (R2's check in doc/cpu.rst); slower clocks keep reltol 1e-3,
+    since at 25 MHz 3e-3 stopped in the control block's delay chain
+    (doc/failures/pattern_cut_steps.rst)."""
+    return "klu reltol=3e-3" if period_ns <= 10 else bench.FUNCTIONAL
 
 
 def half(part):
@@ -154,8 +158,8 @@ def main():
     cycles, energy_cycles = sequence(run.part, pixel_lines())
     saves = [f"v({name})" for name in OUTPUTS] + ["v(clk)", STROBE, "i(vdd)"]
     waves, log = bench.simulate(run, "topsram8", cycles, found.code, saves, "pattern",
-                                initial=initial_state(run.vdd), options=OPTIONS,
-                                share=STEP_SHARE, cap=None)
+                                initial=initial_state(run.vdd),
+                                options=solver_options(run.period_ns), share=STEP_SHARE)
     errors, reads = errors_and_reads(waves, cycles, run.period_ns, run.vdd)
     print(f"errors = {errors}")
     print(f"reads = {reads}")

@@ -205,16 +205,16 @@ def testbench(cycles, period_ns, trim, vdd, top, saves, initial=None, extra="", 
     return "\n".join(lines) + "\n"
 
 
-def time_step(period_ns, share=TMAX_SHARE, cap=TMAX_NS):
+def time_step(period_ns, share=TMAX_SHARE):
     """Print step and tmax of a slice or macro transient: a share of the period (a fortieth unless
-    the bench says otherwise), and never more than the cap, since the macro's own edges do not
+    the bench says otherwise), and never more than TMAX_NS, since the macro's own edges do not
     scale with the clock."""
-    return min(period_ns / share, cap or period_ns)
+    return min(period_ns / share, TMAX_NS)
 
 
-def control(stop_ns, period_ns, options, written, after="", share=TMAX_SHARE, cap=TMAX_NS):
+def control(stop_ns, period_ns, options, written, after="", share=TMAX_SHARE):
     """The .control block: one thread, tmax scaled with the period, data written as text."""
-    step = time_step(period_ns, share, cap)
+    step = time_step(period_ns, share)
     return "\n".join([
         ".control", "set num_threads=1", f"option {options}",
         f"tran {step:.4g}n {stop_ns:.4g}n 0 {step:.4g}n",
