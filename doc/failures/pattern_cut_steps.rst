@@ -8,3 +8,9 @@ The ss part 1 at 1.0 V and 25 MHz stopped with 'timestep too small' at 1742.6 ns
 The same deck run again with every node saved from 1736 ns stopped at the same time.
 Its last three accepted steps, 0.30 and 0.40 ns long, carried the control block's read-clock delay chain through its whole swing: CLKD fell 0.69 V in one step, CLKDB rose 0.52 V, and E1, E2 and E3, the long-channel stages behind CLKD, each moved 0.3 to 0.6 V a step while D2 and WD1 went 90 mV below ground and WD2 77 mV above the 1.0 V supply.
 That is the failure of doc/failures/slow_clock_steps.rst again: the chain's nodes need steps of at most 0.25 ns while they switch, and reltol 3e-3 no longer shortens a 0.4 ns step there on its own.
+
+The step alone was then tried: the same part with 0.4 ns steps at reltol 1e-3 (development run on commit 7abee83 with reltol 1e-3) stopped too, at 2342.6 ns, again 2.6 ns after CLK fell and again with trouble named at clk, after 1,793 s of CPU.
+So the 0.4 ns step is what the chain cannot take, at either reltol.
+
+Fix: the 25 MHz parts keep the 0.25 ns cap and reltol 1e-3, as in the CI of commit 0ae0798, where both ran through; reltol 3e-3 is kept for the 100 MHz parts only, whose steps are 0.1 ns (commit 35dc00d).
+A step longer than 0.25 ns through the idle part of a slow cycle would need a short step through the 10 ns after each edge, which ngspice's single tmax cannot give, and was not tried.
