@@ -162,7 +162,3 @@ def test_a_read_without_a_strobe_fails(tmp_path):
     with pytest.raises(ValueError):
         pattern.strobe_ns(waves, cycles, 10, 1.2)
 
-
-@pytest.mark.parametrize("period_ns, options", [(10, "klu reltol=3e-3"), (40, "klu")])
-def test_solver_options_follow_the_clock(period_ns, options):
-    assert pattern.solver_options(period_ns) == options

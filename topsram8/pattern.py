@@ -41,13 +41,6 @@ LINE_B_WORDS = 16
 STROBE = "v(xdut.xper.strobe)"
 
 
-def solver_options(period_ns):
-    """Gear at reltol 3e-3 at 100 MHz (R2's check in doc/cpu.rst); slower clocks keep reltol 1e-3,
-    since at 25 MHz 3e-3 stopped in the control block's delay chain
-    (doc/failures/pattern_cut_steps.rst)."""
-    return "klu reltol=3e-3" if period_ns <= 10 else bench.FUNCTIONAL
-
-
 def half(part):
     """Rows of a part, and its words in column-address-first order."""
     if part not in (1, 2):
@@ -158,8 +151,7 @@ def main():
     cycles, energy_cycles = sequence(run.part, pixel_lines())
     saves = [f"v({name})" for name in OUTPUTS] + ["v(clk)", STROBE, "i(vdd)"]
     waves, log = bench.simulate(run, "topsram8", cycles, found.code, saves, "pattern",
-                                initial=initial_state(run.vdd),
-                                options=solver_options(run.period_ns), share=STEP_SHARE)
+                                initial=initial_state(run.vdd), share=STEP_SHARE)
     errors, reads = errors_and_reads(waves, cycles, run.period_ns, run.vdd)
     print(f"errors = {errors}")
     print(f"reads = {reads}")

@@ -12,5 +12,10 @@ That is the failure of doc/failures/slow_clock_steps.rst again: the chain's node
 The step alone was then tried: the same part with 0.4 ns steps at reltol 1e-3 (development run on commit 7abee83 with reltol 1e-3) stopped too, at 2342.6 ns, again 2.6 ns after CLK fell and again with trouble named at clk, after 1,793 s of CPU.
 So the 0.4 ns step is what the chain cannot take, at either reltol.
 
-Fix: the 25 MHz parts keep the 0.25 ns cap and reltol 1e-3, as in the CI of commit 0ae0798, where both ran through; reltol 3e-3 is kept for the 100 MHz parts only, whose steps are 0.1 ns (commit 35dc00d).
+Fix: the 25 MHz parts keep the 0.25 ns cap and reltol 1e-3, as in the CI of commit 0ae0798, where both ran through.
+
+Reltol 3e-3 at 100 MHz, with its 0.1 ns steps, was not kept either.
+The tt part 1 at 1.2 V ran through at reltol 3e-3 (development run on commit 7abee83, seven to eight runs side by side) and read its 104 words right, with 1.176 pJ against the 1.168 pJ of the same circuit at reltol 1e-3 in the CI of commit 0ae0798, and a CLK to STROBE of 2.261 ns (largest 2.266 ns), for 2,242 s of CPU and 71,859 Newton iterations, about 4% under the 2,335 s of the table in doc/cpu.rst.
+The runs that R2's check compares it with, the same part and the ss part 1 at 25 MHz at reltol 1e-4, were ended by sign-off's time-out after 96 minutes, so the check was not made, and the cut stays out.
+Those references are run with ngspice straight on their decks, which have no time-out.
 A step longer than 0.25 ns through the idle part of a slow cycle would need a short step through the 10 ns after each edge, which ngspice's single tmax cannot give, and was not tried.
