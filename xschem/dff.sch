@@ -36,7 +36,7 @@ C {lab_pin.sym} 580 350 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 580 320 0 1 {name=l16 lab=VSS}
 T {master inverter, drives slave} 520 362 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 0 0 0 {name=MF1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 30 0 1 {name=l17 lab=F1}
+C {lab_pin.sym} 840 30 0 1 {name=l17 lab=F}
 C {lab_pin.sym} 800 0 0 0 {name=l18 lab=MB}
 C {lab_pin.sym} 840 -30 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 840 0 0 1 {name=l20 lab=VDD}
@@ -44,17 +44,17 @@ T {weak feedback, minimum size} 780 42 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 160 0 0 {name=MF2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 190 0 1 {name=l21 lab=M}
 C {lab_pin.sym} 800 160 0 0 {name=l22 lab=CKB}
-C {lab_pin.sym} 840 130 0 1 {name=l23 lab=F1}
+C {lab_pin.sym} 840 130 0 1 {name=l23 lab=F}
 C {lab_pin.sym} 840 160 0 1 {name=l24 lab=VDD}
 T {master holds while CK high} 780 202 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 320 0 0 {name=MF3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 290 0 1 {name=l25 lab=M}
 C {lab_pin.sym} 800 320 0 0 {name=l26 lab=CK}
-C {lab_pin.sym} 840 350 0 1 {name=l27 lab=F2}
+C {lab_pin.sym} 840 350 0 1 {name=l27 lab=F}
 C {lab_pin.sym} 840 320 0 1 {name=l28 lab=VSS}
 T {master holds while CK high} 780 362 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 480 0 0 {name=MF4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 450 0 1 {name=l29 lab=F2}
+C {lab_pin.sym} 840 450 0 1 {name=l29 lab=F}
 C {lab_pin.sym} 800 480 0 0 {name=l30 lab=MB}
 C {lab_pin.sym} 840 510 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 840 480 0 1 {name=l32 lab=VSS}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 1360 350 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1360 320 0 1 {name=l48 lab=VSS}
 T {drives Q load} 1300 362 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MG1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 1 {name=l49 lab=G1}
+C {lab_pin.sym} 1620 30 0 1 {name=l49 lab=G}
 C {lab_pin.sym} 1580 0 0 0 {name=l50 lab=Q}
 C {lab_pin.sym} 1620 -30 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 1620 0 0 1 {name=l52 lab=VDD}
@@ -93,18 +93,21 @@ T {weak feedback, minimum size} 1560 42 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 160 0 0 {name=MG2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 190 0 1 {name=l53 lab=S}
 C {lab_pin.sym} 1580 160 0 0 {name=l54 lab=CK}
-C {lab_pin.sym} 1620 130 0 1 {name=l55 lab=G1}
+C {lab_pin.sym} 1620 130 0 1 {name=l55 lab=G}
 C {lab_pin.sym} 1620 160 0 1 {name=l56 lab=VDD}
 T {slave holds while CK low} 1560 202 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 320 0 0 {name=MG3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 290 0 1 {name=l57 lab=S}
 C {lab_pin.sym} 1580 320 0 0 {name=l58 lab=CKB}
-C {lab_pin.sym} 1620 350 0 1 {name=l59 lab=G2}
+C {lab_pin.sym} 1620 350 0 1 {name=l59 lab=G}
 C {lab_pin.sym} 1620 320 0 1 {name=l60 lab=VSS}
 T {slave holds while CK low} 1560 362 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 480 0 0 {name=MG4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 450 0 1 {name=l61 lab=G2}
+C {lab_pin.sym} 1620 450 0 1 {name=l61 lab=G}
 C {lab_pin.sym} 1580 480 0 0 {name=l62 lab=Q}
 C {lab_pin.sym} 1620 510 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1620 480 0 1 {name=l64 lab=VSS}
 T {weak feedback, minimum size} 1560 522 0 0 0.2 0.2 {}
+T {Each hold gate is an inverter (F, G) and a transmission gate, so no node of a loop floats while
+its latch is open. As clocked inverters their middle nodes floated at 0 C, held only by leakage
+and kicked past the rails by the clocks (doc/failures/ff_cold_stop.rst).} 220 -160 0 0 0.25 0.25 {}
