@@ -509,6 +509,18 @@ C {lab_pin.sym} 6200 230 0 0 {name=l971 lab=VSS}
 C {capa.sym} 6360 200 0 0 {name=CW12 m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 6360 170 0 0 {name=l972 lab=E3}
 C {lab_pin.sym} 6360 230 0 0 {name=l973 lab=VSS}
+C {capa.sym} 6520 200 0 0 {name=CW13 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 6520 170 0 0 {name=l974 lab=SETB}
+C {lab_pin.sym} 6520 230 0 0 {name=l975 lab=VSS}
+C {capa.sym} 6680 200 0 0 {name=CW14 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 6680 170 0 0 {name=l976 lab=RS}
+C {lab_pin.sym} 6680 230 0 0 {name=l977 lab=VSS}
+C {capa.sym} 6840 200 0 0 {name=CW15 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 6840 170 0 0 {name=l978 lab=RCKB}
+C {lab_pin.sym} 6840 230 0 0 {name=l979 lab=VSS}
+T {local wire of the read clock latch and its set node, about 5 um at 0.2 fF/um: without it the latch
+regenerated through device capacitance alone and Gear stopped as the set pulse ended at ff, 0 C
+(doc/failures/ff_cold_stop.rst)} 6480 60 0 0 0.25 0.25 {}
 T {read clock latch} 220 3100 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 3200 0 0 {name=MK1P l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 3230 0 1 {name=l400 lab=E1}
