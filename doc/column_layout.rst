@@ -82,7 +82,7 @@ longer.
 block                           height (um)  content, top to bottom
 ==============================  ===========  ==============================================
 gap under row 0                 0.14
-sense (with precharge)          7.84         MP, MPK, MS1/MS2, MT1/MT2, feedback, MO1/MO2, taps
+sense (with precharge)          8.58         MP, MPK, MS3 (diode), MS1/MS2, MT1/MT2, feedback, MO1/MO2, taps
 footer                          5.36         M1, M2, NAND, inverter, taps
 wdriver                         8.32         output stages, ENB and X inverters, TG, feedback, taps
 ==============================  ===========  ==============================================
@@ -195,11 +195,11 @@ item       drawn (um2)          plan (um2)
 =========  ===================  ==========
 bit cell   12.0 (4.0 x 3.0)     12
 16 rows    192.0 (4.0 x 48.0)   192
-periphery  86.6 (4.0 x 21.66)   108
-column     278.6 (4.0 x 69.66)  300
+periphery  89.6 (4.0 x 22.40)   108
+column     281.6 (4.0 x 70.40)  300
 =========  ===================  ==========
 
-The figure ``column.area_um2`` in the sign-off report (820.6 um2) is the bounding box, which
+The figure ``column.area_um2`` in the sign-off report (829.3 um2) is the bounding box, which
 includes the neighbours' tracks 4 um to each side.
 
 Open points
