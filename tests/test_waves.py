@@ -68,3 +68,9 @@ def test_source_current_under_its_branch_name(tmp_path):
     rows = [(0.0, -2e-3), (1e-9, -2e-3)]
     waves = Waves(write(tmp_path / "b.txt", "time vdd#branch", rows))
     assert waves.integral("i(vdd)", 0, 1e-9) == pytest.approx(-2e-12)
+
+
+def test_node_voltage_under_its_bare_name(tmp_path):
+    rows = [(0.0, 0.0), (1e-9, 1.2)]
+    waves = Waves(write(tmp_path / "n.txt", "time clk", rows))
+    assert waves.crossing("v(clk)", 0.6, True, 0) == pytest.approx(0.5e-9)

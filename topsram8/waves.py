@@ -33,7 +33,9 @@ class Waves:
         key = name.lower()
         # wrdata names a source's current NAME#branch
         branch = key[2:-1] + "#branch" if key.startswith("i(") and key.endswith(")") else key
-        for candidate in (key, f"v({key})", branch):
+        # and a node saved as v(x) under its bare name x
+        node = key[2:-1] if key.startswith("v(") and key.endswith(")") else key
+        for candidate in (key, f"v({key})", branch, node):
             if candidate in self.columns:
                 return self.columns[candidate]
         raise KeyError(f"{self.path}: no vector {name}")
