@@ -43,6 +43,7 @@ The pattern figures below are from the pattern runs of commit 9ba5c70 (doc/patte
 | Pattern errors, tt, 1.2 V, 100 MHz, both parts (104 reads each), extracted column | 0 of 416 bits in each part | 0 | pattern runs of commit 9ba5c70 (doc/pattern.rst), CI of commit 0ae0798 |
 | Pattern errors, ss, ff, sf and fs, 100 MHz, extracted column | 0 of 416 bits in each part at every corner (steps of at most 0.1 ns; doc/failures/pattern_function.rst) | 0 | as above |
 | Pattern errors, ss, 1.0 V, 25 MHz, extracted column | 0 of 416 bits in each part | 0 | as above |
+| Pattern errors, ff, 1.32 V, 0 C, 100 MHz, part 1 (outside CI), extracted column | 0 of 416 bits, 1.542 pJ | 0 | development run of commit c5b530d (doc/failures/ff_cold_stop.rst) |
 | Energy of one read and one write (line A read while line B is written), tt, 1.2 V, extracted column | 1.168 pJ (part 1), 1.121 pJ (part 2) | 3 pJ | as above |
 | Trimmed code (first passing code + 1) at 1.0 V, 25 MHz, 25 C, extracted column | 4 at tt, ff and fs, 5 at ss and sf (read path and slice agree) | 1 to 7 | `make trim-check` (doc/trim_check.rst) |
 | Read access, ss, 1.08 V, 0 C and 85 C, extracted column | 4.56 and 4.98 ns at the trimmed code 5 | 6 ns | CI of commit 5961e22 |
