@@ -127,4 +127,6 @@ What it changes elsewhere
 Both changes sit in leaf cells that every level uses: the flip-flop (xschem/dff.sch) in the registers of the macro and the slice and in the read path's registers, and the control block (xschem/ctrl.sch) in the read periphery of the macro, the slice and the read path.
 So the pattern, column, droop, leakage, read-phase and pulses benches and the trim search all run the changed cells.
 The trim found the same code on the read path before and after (4, first passing code 3).
-The wire on SETB lengthens the RCK set pulse that the set_pulse row measures (8.3 FO4 at ff, 0 C before); the pulses deck and the other benches were not run again on these commits.
+The set_pulse row reads 8.21 FO4 at ff, 0 C and 9.41 FO4 at 85 C on commit c5b530d (``signoff sim signoff/topsram8.toml pulses --corner ff --at temp=0,85``, schematic periphery, 15 and 21 s), against 8.3 FO4 at 0 C in the CI of commit 5961e22, with 3 FO4 the least allowed.
+The read-phase row at ss reads 0 errors on the same commit (``signoff sim signoff/topsram8.toml readphase --corner ss``, 36 s).
+The column, droop and leakage benches were not run again on these commits.
