@@ -87,7 +87,7 @@ longer.
 block                           height (um)  content, top to bottom
 ==============================  ===========  ==============================================
 gap under row 0                 0.14
-sense (with precharge)          8.58         MP, MPK, MS3 (diode), MS1/MS2, MT1/MT2, feedback, MO1/MO2, taps
+sense (with precharge)          7.84         MP, MPK, MS1/MS2, MT1/MT2, feedback, MO1/MO2, taps
 footer                          5.36         M1, M2, NAND, inverter, taps
 wdriver                         8.32         output stages, ENB and X inverters, TG, feedback, taps
 ==============================  ===========  ==============================================
@@ -215,14 +215,13 @@ item       drawn (um2)          plan (um2)
 =========  ===================  ==========
 bit cell   13.2 (4.4 x 3.0)     12
 16 rows    211.2 (4.4 x 48.0)   192
-periphery  98.6 (4.4 x 22.40)   108
-column     309.8 (4.4 x 70.40)  300
+periphery  95.3 (4.4 x 21.66)   108
+column     306.5 (4.4 x 69.66)  300
 =========  ===================  ==========
 
-The shield costs 0.4 um of pitch, so the cell is 10% and the column 3% over the plan
-(doc/failures/column_shield_pitch.rst), and the sense stage's diode added 0.74 um of height. The
-figure ``column.area_um2`` in the sign-off report (894.4 um2) is the bounding box, which includes
-the neighbours' tracks 4.4 um to each side.
+The shield costs 0.4 um of pitch, so the cell is 10% and the column 2% over the plan
+(doc/failures/column_shield_pitch.rst). The figure ``column.area_um2`` in the sign-off report
+(885.1 um2) is the bounding box, which includes the neighbours' tracks 4.4 um to each side.
 
 Open points
 -----------

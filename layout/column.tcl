@@ -381,15 +381,13 @@ proc block {name columns levels} {
 }
 
 # precharge and sense stage share the RBL diffusion, so they are one block
-block sense {RBL 3.805 PCB 0.635 SN 1.865 LN 1.865 SSL 2.275 SO 2.275 SSLB 0.225 S 3.395} {
+block sense {RBL 3.805 PCB 0.635 SN 1.865 LN 1.865 SSL 2.275 SO 2.275 SSLB 0.225} {
     {c VDD {}}
     {g {PCB 0.6 0.13 l} {}}
     {c RBL {}}
     {g {SN 0.15 1.0 m} {}}
     {c VDD VSS}
-    {g {} {S 0.15 0.26 r}}
-    {c VDD S}
-    {g {RBL 1.2} {RBL 0.15 0.13 r}}
+    {g {RBL 0.6} {RBL 0.15 0.26 r}}
     {c SN SN}
     {g {SSLB 0.3 0.13 l} {SSL 0.3 0.13 m}}
     {c LN LN}

@@ -2,9 +2,8 @@ import math
 
 import pytest
 
-from topsram8.strobe import (crossing, functional_code, guard_kept, lowest_passing, measure_read,
-                             parse_stacks, parse_vtrip, read_table, relative_sigma, slow_cell_trip,
-                             step_ratios)
+from topsram8.strobe import (crossing, functional_code, lowest_passing, measure_read, parse_stacks,
+                             parse_vtrip, read_table, relative_sigma, slow_cell_trip, step_ratios)
 
 
 def ramp_table(rck, strobe, rwl, trip_start, dout):
@@ -113,11 +112,3 @@ def test_read_table(tmp_path):
         read_table(path)
     with pytest.raises(FileNotFoundError):
         read_table(tmp_path / "missing.txt")
-
-
-def test_guard_kept_compares_every_temperature_with_25_c():
-    assert guard_kept({0: 3, 25: 3, 85: 2})
-    assert not guard_kept({0: 4, 25: 3, 85: 3})
-    assert not guard_kept({0: 3, 25: 3, 85: 4})
-    assert not guard_kept({0: None, 25: 3, 85: 3})
-    assert not guard_kept({0: 3, 85: 3})

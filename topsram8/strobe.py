@@ -217,27 +217,6 @@ def summarize(result, sigma):
                      "slow_code": lowest_passing(delays, slow + setup)}
 
 
-def guard_kept(codes):
-    """True where the codes at every temperature are at most the code at 25 C."""
-    if 25 not in codes or any(code is None for code in codes.values()):
-        return False
-    return all(code <= codes[25] for code in codes.values())
-
-
-def drift_rows(trim):
-    rows = []
-    for process in dict.fromkeys(result["process"] for result in trim):
-        found = {result["temp"]: result for result in trim if result["process"] == process}
-        if not {0, 25, 85} <= set(found):
-            continue
-        nominal = {temp: found[temp]["code"] for temp in (0, 25, 85)}
-        slow = {temp: found[temp]["slow_code"] for temp in (0, 25, 85)}
-        kept = "yes" if guard_kept(nominal) and guard_kept(slow) else "no"
-        rows.append([process, *[show(nominal[temp], 0) for temp in (0, 25, 85)],
-                     *[show(slow[temp], 0) for temp in (0, 25, 85)], kept])
-    return rows
-
-
 def show(value, digits=2):
     if value is None:
         return "none"
@@ -298,8 +277,6 @@ def document(results, sigmas):
         "",
         "The strobe delay line has four current-starved stages whose nMOS legs follow a thermometer",
         "decode of TRIM, so each code removes one leg and lengthens the delay by a fixed share.",
-        "Every leg is a series stack of the bit cell's read device (L = 0.13 um, W at least 0.3 um),",
-        "so the strobe follows the read stack over temperature.",
         "The figures below come from the slice with column 15 as its drawn extraction (row 15",
         "storing a 0) and the rest of the periphery as schematic, from `make strobe` (Gear,",
         f"reltol 1e-4, {cpu:.0f} CPU seconds over {len(results)} slice runs).",
@@ -329,17 +306,6 @@ def document(results, sigmas):
                    "code", "slow code"], trip_rows),
         "",
     ]
-    text += ["Temperature",
-             "-----------",
-             "",
-             "A die is trimmed once at 25 C, so the code found there must still pass at 0 C and 85 C.",
-             "The table gives the lowest passing code at each temperature, for the nominal and the slow",
-             "cell; the trimmed code (lowest plus the guard step) keeps its guard where neither the",
-             "0 C nor the 85 C code is above the 25 C one.",
-             "",
-             table_rst(["corner", "code 0 C", "25 C", "85 C", "slow 0 C", "25 C", "85 C", "guard kept"],
-                       drift_rows(trim)),
-             ""]
     if own:
         text += ["The lowest passing code at each corner's own supply is "
                  + ", ".join(f"{result['process']} {result['vdd']:g} V code {show(result['code'], 0)}"

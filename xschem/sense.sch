@@ -11,24 +11,18 @@ C {opin.sym} 0 90 0 0 {name=p4 lab=SO}
 C {iopin.sym} 0 120 0 0 {name=p5 lab=VDD}
 C {iopin.sym} 0 150 0 0 {name=p6 lab=VSS}
 T {skewed inverter} 220 60 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 160 0 0 {name=MS1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 160 0 0 {name=MS1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 190 0 1 {name=l1 lab=SN}
 C {lab_pin.sym} 280 160 0 0 {name=l2 lab=RBL}
 C {lab_pin.sym} 320 130 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 320 160 0 1 {name=l4 lab=VDD}
-T {wide, its current at a 0.4 V gate drive sets the trip} 260 202 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 320 0 0 {name=MS2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {strong, trip above VDD/2} 260 202 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 320 0 0 {name=MS2 l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 290 0 1 {name=l5 lab=SN}
 C {lab_pin.sym} 280 320 0 0 {name=l6 lab=RBL}
-C {lab_pin.sym} 320 350 0 1 {name=l7 lab=S}
+C {lab_pin.sym} 320 350 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 320 320 0 1 {name=l8 lab=VSS}
-T {weak, source on the diode below} 260 362 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 480 0 0 {name=MS3 l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 450 0 1 {name=l90 lab=S}
-C {lab_pin.sym} 280 480 0 0 {name=l91 lab=S}
-C {lab_pin.sym} 320 510 0 1 {name=l92 lab=VSS}
-C {lab_pin.sym} 320 480 0 1 {name=l93 lab=VSS}
-T {diode, lifts the trip to about 0.65 VDD, where width skew alone gave 0.5 VDD} 260 522 0 0 0.2 0.2 {}
+T {weak, long L skews trip} 260 362 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 160 0 0 {name=MPK l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 190 0 1 {name=l9 lab=RBL}
 C {lab_pin.sym} 540 160 0 0 {name=l10 lab=SN}

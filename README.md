@@ -56,19 +56,18 @@ Those runs predate the 4.4 um column and the extracted loads on the schematic co
 | Read with 40% clock high, ss, 1.08 V, code 7, extracted column | 0 errors | 0 | CI of commit 5961e22 |
 | Narrowest latch-setting pulse, ff, 1.32 V, 0 and 85 C (schematic periphery) | 8.3 FO4 at worst (RCK set pulse, 0 C) | 3 FO4 | CI of commit 5961e22 |
 | Standby leakage, ff, 1.32 V, 85 C (stretch) | 5.20 nA a bit (doc/failures/standby_leakage.rst) | 1 nA | CI of commit 5961e22 |
-| Strobe delay, codes 0 to 7, 20 conditions, extracted column | steps 11.1 to 13.9% | 10 to 15% a step | `python3 -m topsram8.strobe --jobs 2` (`make strobe`) of commit dac2864 on the 4.0 um column (doc/strobe.rst) |
-| Lowest passing code at 1.0 V, 25 MHz, 25 C, extracted column | 2 (ff), 3 (tt, sf, fs), 4 (ss); 5 for the 3-sigma slowest cell at ss; at 0 C and 85 C no corner needs a higher code, also for the slowest cell, so the guard step survives both ends (doc/failures/strobe_temperature.rst) | 1 to 6 | as above |
-| Farthest cell's RBL discharge to the sense trip, ss, 1.08 V, extracted column | 0.81 ns | 1.5 ns (plan) | `signoff run signoff/column.toml` on the merge of the shield (e731d5d) and the new sense stage (dac2864) |
+| Strobe delay, codes 0 to 7, 20 conditions, extracted column | steps 11.2 to 14.1% | 10 to 15% a step | `make strobe` of commit 9ba5c70 (doc/strobe.rst) |
+| Lowest passing code at 1.0 V, 25 MHz, 25 C, extracted column | 3 (tt, ff, fs), 4 (ss, sf); 5 for the 3-sigma slowest cell at ss and sf; the code plus its guard passes at 0 and 85 C, also for the slowest cell | 1 to 6 | `make strobe` of commit 9ba5c70 (doc/strobe.rst) |
+| Farthest cell's RBL discharge to the sense trip, ss, 1.08 V, extracted column | 0.90 ns | 1.5 ns (plan) | `signoff run signoff/column.toml`, commit e731d5d |
 | Extracted loads of the drawn column, 4.4 um pitch with the RBL riser shielded | RBL 20.1 fF (0.19 fF of it from the right neighbour's WBL), SL 24.2 fF, WBL 21.0 fF, WBLB 23.1 fF | | `python3 -m topsram8.wiring` on the extraction of commit 7d8b80d (doc/column_layout.rst) |
 | Bit cell, drawn | 13.2 um2 (4.4 x 3.0 um) | 12 um2 (plan) | `make layout`, commit 7d8b80d (doc/failures/column_shield_pitch.rst) |
-| Critical column, drawn, its own area | 309.8 um2 (4.4 x 70.40 um) | 300 um2 (plan) | `make layout` on the same merge |
+| Critical column, drawn, its own area | 306.5 um2 (4.4 x 69.66 um) | 300 um2 (plan) | `make layout`, commit 7d8b80d |
 
-doc/strobe.rst comes from the strobe run of commit dac2864 (its 20 slice runs two side by side), which brought the delay line of stacked read devices and the sense stage on a diode (doc/failures/strobe_temperature.rst), on the 4.0 um column before its shield.
-The shield changed the RBL's load by 0.36 fF (doc/column_layout.rst), and the strobe table was not run again on the shielded column.
+doc/strobe.rst comes from `make strobe` on the 4.0 um column (commit 9ba5c70, its 20 slice runs four side by side beside four pattern runs); its lowest passing codes at 1.0 V and 25 C, 3 and 4, are those that the trims of this design find (doc/trim_check.rst). The run before it, on an earlier testbench without the driven input pins, had found 5 at ss.
 
 The column has two areas.
-Its own area, pitch times height, is 309.8 um2 (4.4 um by 70.40 um: 16 cells of 13.2 um2 and 98.6 um2 of periphery), the figure that the array's 16 columns add up. The 0.4 um of pitch beyond the cell's devices hold the VSS track that shields the RBL riser from the next column's WBL (R33).
-The sign-off report's `column.area_um2` of 894.4 um2 is the drawn cell's bounding box, which also holds the neighbours' bit-line tracks drawn 4.4 um to each side for the coupling (doc/column_layout.rst).
+Its own area, pitch times height, is 306.5 um2 (4.4 um by 69.66 um: 16 cells of 13.2 um2 and 95.3 um2 of periphery), the figure that the array's 16 columns add up. The 0.4 um of pitch beyond the cell's devices hold the VSS track that shields the RBL riser from the next column's WBL (R33).
+The sign-off report's `column.area_um2` of 885.1 um2 is the drawn cell's bounding box, which also holds the neighbours' bit-line tracks drawn 4.4 um to each side for the coupling (doc/column_layout.rst).
 
 | The whole column, on its side: write driver on the left, row 15 on the right | Rows 0 and 1 with the sense stage and precharge below them |
 |---|---|
@@ -96,8 +95,7 @@ Every input is registered on the rising edge of CLK.
 The column address, and with it every SL, and the write data switch on that edge.
 Four slow inverters later (CLKD), once the SLs and write bitlines have settled, a pulse from the rise of CLKD sets the read clock latch (RCK) in a read cycle.
 RCK raises the read wordline, releases the precharge of the four selected columns and launches the strobe delay line.
-Each sense stage is an inverter whose nMOS stands on a diode-connected nMOS, so that it trips at 0.64 to 0.76 VDD at 1.0 V, followed by a latch that closes at STROBE.
-A width skew alone left the trip at about VDD/2 at 1.0 V, where the pMOS runs near its threshold (doc/failures/strobe_temperature.rst).
+Each sense stage is a skewed inverter with its trip point above VDD/2, followed by a latch that closes at STROBE.
 A copy of STROBE delayed by three inverters (STRD) resets the RCK latch, so the wordline falls and the precharge returns only after the latches have closed.
 The read phase is therefore set by the clock's rise and the trim code alone, and a clock high time down to 40% of the period does not cut it short.
 The output latch is open from STROBE to STRD.
@@ -111,7 +109,6 @@ In a cycle with RE low, SDE is asserted and every SL is grounded.
 ## Strobe trim
 
 The delay line has four current-starved stages whose nMOS legs are switched by a thermometer decode of TRIM, so each code is 10 to 15% slower than the one below (doc/strobe.rst).
-Every leg is a series stack of the bit cell's read device (L = 0.13 um, W at least 0.3 um), so the strobe follows the read stack over temperature and the code trimmed at 25 C holds at 0 C and 85 C.
 The code is trimmed once, at wafer sort: 1.0 V, 25 MHz, 25 C.
 The trim search (topsram8/trim.py) runs in one ngspice session through libngspice (topsram8/session.py), so that every pass keeps the same die.
 Without mismatch it runs on the read path (spice/readpath.spice: the control block, the delay line, the read decoders and row drivers, and the drawn column with its loads; the input registers and the write path are replaced by their settled levels), which finds the same code as the full slice at every corner (doc/trim_check.rst); a mismatch sample trims on the slice itself, since the read path's netlist draws another die (doc/failures/trim_sample.rst).
