@@ -212,13 +212,13 @@ Findings whose test comes with a later part say so.
    * - R31
      - serious
      - The strobe delay grew 7 to 14% from 0 to 85 C at 1.0 V (long-channel starving legs) while the RBL reached the sense trip 3 to 5% sooner, so the lowest passing code at 0 C was one above the 25 C code at tt, ss and fs, and the trimmed code had no guard step left when cold; at ss the 3-sigma slow cell needed code 6 at 0 C, its trimmed code.
-     - Each starving leg is a series stack of the bit cell's read device (L = 0.13 um), with widths refitted for steps of 11 to 14% (doc/failures/strobe_temperature.rst).
-     - `make strobe` of commit dac2864 on the 4.0 um extracted column (doc/strobe.rst): at every corner the lowest passing code at 0 C and at 85 C is at most the 25 C code, for the nominal and the 3-sigma slow cell.
+     - Attempt 1: every starving leg a series stack of the bit cell's read device, with R32's sense stage. In `make strobe` of commit dac2864 the guard step then survived 0 and 85 C at every corner for the nominal and the slow cell, but the column bench misread and the attempt was taken out again (doc/failures/strobe_temperature.rst).
+     - Not yet: the design keeps the legs of commit 9ba5c70 (doc/strobe.rst).
    * - R32
      - moderate
      - The sense stage tripped at 0.45 to 0.54 VDD at 1.0 V (0.446 V at fs, 0 C), since at that supply the pMOS threshold cancels the width skew, and no resizing of the inverter alone lifted it above 0.51 VDD.
-     - The sense nMOS stands on a diode-connected nMOS and the pMOS is 1.2 um wide, so the trip sits near two nMOS gate-source voltages: 0.64 to 0.76 VDD at 1.0 V at every corner and temperature. The drawn column follows (0.74 um taller).
-     - doc/strobe.rst (trip points); droop's stay-high read at every corner; signoff/column.toml (DRC, LVS, RBL discharge 0.81 ns at ss, 1.08 V).
+     - Attempt 1: the sense nMOS on a diode-connected nMOS, a trip of 0.64 to 0.76 VDD. The diode left SN at 0.4 V after a read of a 0, so the stay-high read that followed misread at ss, 1.08 V, 0 and 85 C, and the strobe margin at fs, 1.08 V, 0 C was 0.10 ns. A reset of SN while the latch is closed is the next attempt (doc/failures/strobe_temperature.rst).
+     - Not yet.
    * - R33
      - serious
      - The drawn column's RBL riser ran 0.22 um from the right neighbour's WBL with nothing between them (3.37 fF, 17% of the RBL), and every netlist tied that WBL to VSS, so no bench moved it. Driven full swing at ff, 1.32 V, 85 C it gave 77 mV of droop against the reported 4.6 to 6.8 mV.
