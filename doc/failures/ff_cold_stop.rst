@@ -121,6 +121,13 @@ At tt, part 1 read every word right as in doc/pattern.rst (commit 9ba5c70: 0 of 
 Those runs used reltol 1e-3, and this one the bench's reltol 3e-3 (commit 7abee83), so the two changes are not separated by these runs; three 1 fF nodes switching once a read cycle add about 4 fJ at 1.2 V, 0.4% of the energy.
 doc/pattern.rst has no CLK to STROBE figure to compare with.
 
+On the shielded column
+----------------------
+
+The same part at ff, 1.32 V, 0 C, run again on the design that merges this fix with the shielded 4.4 um column (commit 8d4e9dd, the bench at reltol 1e-3 again, eight runs side by side), stopped with 'timestep too small' at 347.7 ns, 2.7 ns after CLK fell in cycle 34, with trouble named at clk, after 62,790 Newton iterations and 948 s of CPU (development run ``signoff sim signoff/topsram8.toml pattern --corner ff --at vdd=1.32 --at period_ns=10 --at part=1 --at temp=0 -j 1 --out build/dev/m_ff0``).
+The fix above therefore did not cure fast and cold: it moved the stop, and R25 stays open.
+The stop of the pattern's ss part at 25 MHz with 0.4 ns steps (pattern_cut_steps.rst) also fell 2.6 ns after CLK fell, as the control block's read-clock delay chain (D2, D3, CLKD, CLKDB and the E stages) switched, and D2, D3, CLKD and CLKDB still have no wire of their own.
+
 What it changes elsewhere
 -------------------------
 
