@@ -44,7 +44,7 @@ Those runs predate the 4.4 um column and the extracted loads on the schematic co
 | Pattern errors, tt, 1.2 V, 100 MHz, both parts (104 reads each), extracted column | 0 of 416 bits in each part | 0 | pattern runs of commit 9ba5c70 (doc/pattern.rst), CI of commit 0ae0798 |
 | Pattern errors, ss, ff, sf and fs, 100 MHz, extracted column | 0 of 416 bits in each part at every corner (steps of at most 0.1 ns; doc/failures/pattern_function.rst) | 0 | as above |
 | Pattern errors, ss, 1.0 V, 25 MHz, extracted column | 0 of 416 bits in each part | 0 | as above |
-| Pattern errors, ff, 1.32 V, 0 C, 100 MHz, part 1 (outside CI), extracted column | 0 of 416 bits, 1.542 pJ | 0 | development run of commit c5b530d (doc/failures/ff_cold_stop.rst) |
+| Pattern errors, ff, 1.32 V, 0 C, 100 MHz, part 1 (outside CI), extracted column | 0 of 416 bits, 1.542 pJ on commit c5b530d at reltol 3e-3; on the shielded column at reltol 1e-3 the part stops at 347.7 ns, so fast and cold stays open (R25) | 0 | development runs of commits c5b530d and 8d4e9dd (doc/failures/ff_cold_stop.rst) |
 | Energy of one read and one write (line A read while line B is written), tt, 1.2 V, extracted column | 1.168 pJ (part 1), 1.121 pJ (part 2) | 3 pJ | as above |
 | Trimmed code (first passing code + 1) at 1.0 V, 25 MHz, 25 C, extracted column | 4 at tt, ff and fs, 5 at ss and sf (read path and slice agree) | 1 to 7 | `make trim-check` (doc/trim_check.rst) |
 | Read access, ss, 1.08 V, 0 C and 85 C, extracted column | 4.56 and 4.98 ns at the trimmed code 5 | 6 ns | `signoff sim signoff/topsram8.toml column --corner ss --at temp=0,85 --samples 0 -j 1`, commit e731d5d |
