@@ -125,8 +125,12 @@ On the shielded column
 ----------------------
 
 The same part at ff, 1.32 V, 0 C, run again on the design that merges this fix with the shielded 4.4 um column (commit 8d4e9dd, the bench at reltol 1e-3 again, eight runs side by side), stopped with 'timestep too small' at 347.7 ns, 2.7 ns after CLK fell in cycle 34, with trouble named at clk, after 62,790 Newton iterations and 948 s of CPU (development run ``signoff sim signoff/topsram8.toml pattern --corner ff --at vdd=1.32 --at period_ns=10 --at part=1 --at temp=0 -j 1 --out build/dev/m_ff0``).
-The fix above therefore did not cure fast and cold: it moved the stop, and R25 stays open.
-The stop of the pattern's ss part at 25 MHz with 0.4 ns steps (pattern_cut_steps.rst) also fell 2.6 ns after CLK fell, as the control block's read-clock delay chain (D2, D3, CLKD, CLKDB and the E stages) switched, and D2, D3, CLKD and CLKDB still have no wire of their own.
+The deck run again with every node saved from 338 ns stopped at the same time.
+Its stop falls 0.2 ns into the input edge at 347.5 ns, with CLK low, where R25's second stop (197.7 ns) also fell: DIN0 to DIN3 were falling and RA0 and WA0 rising through their 2 kOhm, and the masters of the flip-flops behind them (M, then MB) were following, in steps of 0.04 to 0.07 ns.
+Over the saved window, stack nodes of the column decoders' NAND gates (K21, K22) went 0.33 V below ground and WD1 of the control block 0.2 V above the 1.32 V supply.
+Which equation failed was not traced further.
+
+The fix above therefore did not cure fast and cold: the stop inside an input edge is still there, and R25 stays open.
 
 What it changes elsewhere
 -------------------------
