@@ -263,3 +263,50 @@ The whole specification
 -----------------------
 
 With the model bench (10 runs at the plan's 2.5 CPU minutes, and as many again for its planted fault), the controller's bench and its stock-flow run (about 10 CPU minutes together), the whole specification comes to about 651 CPU minutes at the speed of commit 0ae0798's day, (479 + 112 + 60) x 1.2 / 8 + 3, about 101 minutes of CI on this machine, against the plan's 90 and CI's 100; the pattern is 479 of those minutes, so the model's and controller's benches need room made in the pattern's cycle cost.
+
+Runs of the shielded column, eight side by side
+-----------------------------------------------
+
+The design with the shielded 4.4 um column, the extracted loads on every schematic column and the cure of doc/failures/ff_cold_stop.rst (commit 8d4e9dd) was run part by part at the CI's conditions, eight runs side by side, each by ``signoff sim signoff/topsram8.toml pattern --corner C --at vdd=V --at period_ns=P --at part=N -j 1`` (development runs, Gear at reltol 1e-3, KLU).
+CPU is the bench's own figure (the trim on the read path and the macro's transient).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Result
+     - Macro: CPU, Newton iterations, time points
+     - Trim
+   * - tt, 1.2 V, 100 MHz, part 1
+     - 0 errors in 104 reads, 1.243 pJ, CLK to STROBE 2.326 ns (largest 2.340), code 4
+     - 2,746 s, 92,514, 19,891
+     - 124 s
+   * - ff, 1.32 V, 85 C, 100 MHz, part 1
+     - 0 errors in 104 reads, 1.676 pJ, 1.849 ns (1.857), code 4
+     - 2,966 s, 99,362, 21,496
+     - 108 s
+   * - sf, 1.08 V, 0 C, 100 MHz, part 1
+     - 0 errors in 104 reads, 0.983 pJ, 2.969 ns (2.979), code 5
+     - 2,383 s, 81,962, 17,258
+     - 118 s
+   * - fs, 1.08 V, 85 C, 100 MHz, part 2
+     - 0 errors in 104 reads, 0.981 pJ, 3.069 ns (3.081), code 4
+     - 2,270 s, 76,179, 16,965
+     - 119 s
+   * - ss, 1.0 V, 0 C, 25 MHz, part 1
+     - 0 errors in 104 reads, 0.812 pJ, 4.673 ns (4.708), code 6
+     - 3,664 s, 123,054, 29,307
+     - 125 s
+   * - ss, 1.0 V, 0 C, 25 MHz, part 2
+     - stopped with 'timestep too small' at 4363.4 ns, 3.4 ns after a rising CLK edge (doc/failures/pattern_lowv_stop.rst)
+     - 3,508 s to the stop, 238,348, 28,028
+     - 123 s
+
+`make smoke` on the same design, beside four of those runs, cost 22.4 s a cycle (102 time points a cycle).
+The parts cost 18 to 23% more CPU than the table's runs of commit 9ba5c70 at 100 MHz and 16% more at 25 MHz.
+Their energies are 6 to 8% above those of commit 0ae0798 (tt 1.243 against 1.168 pJ), from the extracted wire loads that the fifteen schematic columns now carry.
+
+With these runs for the pattern (ss at 100 MHz taken at the table's 1,903 s scaled by the same 20%) and the other benches at the table's figures with the same 20% and the droop deck's new 205 s, CI comes to about 754 CPU minutes, 754 x 1.2 / 8 + 3, about 116 minutes, over the 100 that a prediction may reach.
+So the CI of this design was not run: its cycles, time points or steps must be cut first, with R2's check on whole parts, and the stop at ss, 25 MHz must be found, since the lowv_function row would fail on it.
+
+The same tt and ff parts 1 and the sf part 1 and fs part 2 were started again with ngspice straight on their decks at reltol 3e-3, and the tt and ff parts at reltol 1e-4, for R2's check of reltol 3e-3 at 100 MHz (below, where they finished).
