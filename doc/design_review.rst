@@ -194,6 +194,11 @@ Findings whose test comes with a later part say so.
      - The model's runs would cost two to three times their budget: every run of its rows is a mismatch die, which trims on the full slice (190 to 235 CPU s), then reads the slice's access at reltol 1e-4, then runs block decks at two conditions.
      - One model run is timed with eight side by side before the rest; the slice is loaded once for the trim and the access; each condition's block instances share one deck; the datasheet's sweeps run outside CI; mismatch dies trim on the read path once it draws the slice's die.
      - Not yet: the model is not built (error_model in signoff/pending), and the read path still draws its own die, so mismatch dies trim on the slice.
+   * - R27
+     - serious
+     - The CI of commit 0ae0798 took 101 minutes, and the rest of the specification adds about 100 CPU minutes; the two 25 MHz parts started about 40 minutes in and set CI's length.
+     - The 25 MHz parts start first (the lock's row order). Tried: steps of a hundredth of the period at 25 MHz, which stop in the control block's delay chain at either reltol (doc/failures/pattern_cut_steps.rst), and reltol 3e-3, whose check against reltol 1e-4 is under way (doc/cpu.rst).
+     - Not yet: on the shielded column CI is predicted at about 116 minutes (doc/cpu.rst), and no cut is kept.
    * - R28
      - serious
      - The model's access leaves out the periphery (about 2.7 ns of the 4.56 ns at ss, 1.08 V), and the planted fault of the plan sits in a block the model must measure, so it could not fail its row.
