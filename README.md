@@ -38,6 +38,7 @@ In every run of signoff/topsram8.toml column 15 is the drawn column's extraction
 The hold and write margins are taken on the schematic bit cell.
 The pattern figures below are from the pattern runs of commit 9ba5c70 (doc/pattern.rst), and the CI of commit 0ae0798 gave the same bits, codes and energies; the farthest-cell, read-phase, pulse, margin and leakage figures are from the CI of commit 5961e22, with the input pins driven through 2 kOhm (doc/failures/input_drive.rst), and the CI of commit 0ae0798 gave the same.
 Those runs predate the 4.4 um column and the extracted loads on the schematic columns (commits 7d8b80d and 8f93fea), and so do the pattern, trim and strobe figures. The access, the droop and the drawn column's own figures were run again on commit e731d5d.
+On the shielded column with the cure of doc/failures/ff_cold_stop.rst, development runs at the CI's conditions (doc/cpu.rst, commit 8d4e9dd) read every word right in tt and ff part 1, sf part 1, fs part 2 and ss part 1 at 25 MHz, with tt energy of 1.243 pJ, and the ss part 2 at 25 MHz stopped with 'timestep too small' (doc/failures/pattern_lowv_stop.rst); no CI has run on this design.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
