@@ -1,0 +1,9 @@
+Stop of the 25 MHz part 2 on the shielded column
+================================================
+
+Part 2 of the pattern at ss, 1.0 V, 0 C and 25 MHz, the lowv_function row's second run, stopped with 'timestep too small' at 4363.4 ns, 3.4 ns after the rising CLK edge of cycle 108, with trouble named at clk.
+It ran at the CI's settings (Gear, reltol 1e-3, KLU, steps of at most 0.25 ns), on commit 8d4e9dd, eight runs side by side: ``signoff sim signoff/topsram8.toml pattern --corner ss --at vdd=1.0 --at period_ns=40 --at part=2 -j 1``.
+It took 238,348 Newton iterations for 28,028 time points, against 123,054 for 29,307 in part 1 of the same run, which read all 104 words right, so the solver had been struggling long before the stop.
+Both parts ran through in the CI of commit 0ae0798, before the shielded column, the extracted loads on the schematic columns, the flip-flops' new hold and the read clock latch's wire.
+
+At 3.4 ns after the edge the read is under way: the strobe rises 4.7 ns after CLK at code 6.
