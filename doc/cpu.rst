@@ -310,3 +310,34 @@ With these runs for the pattern (ss at 100 MHz taken at the table's 1,903 s scal
 So the CI of this design was not run: its cycles, time points or steps must be cut first, with R2's check on whole parts, and the stop at ss, 25 MHz must be found, since the lowv_function row would fail on it.
 
 The same tt and ff parts 1 and the sf part 1 and fs part 2 were started again with ngspice straight on their decks at reltol 3e-3, and the tt and ff parts at reltol 1e-4, for R2's check of reltol 3e-3 at 100 MHz (below, where they finished).
+
+.. list-table:: Reltol 3e-3 on the same decks (ngspice straight on the decks of the runs above, eight runs side by side)
+   :header-rows: 1
+
+   * - Part
+     - Read data
+     - Energy against reltol 1e-3
+     - CLK to STROBE against reltol 1e-3
+     - Macro CPU, Newton iterations, time points
+   * - tt, part 1
+     - 0 errors in 104 reads
+     - 1.251 pJ, +0.6%
+     - 2.335 ns, +0.4%
+     - 2,135 s (-22%), 70,387, 13,653
+   * - ff, part 1
+     - 0 errors in 104 reads
+     - 1.713 pJ, +2.2%
+     - 1.842 ns, -0.4%
+     - 2,170 s (-27%), 71,737, 14,312
+   * - sf, part 1
+     - 0 errors in 104 reads
+     - 0.987 pJ, +0.4%
+     - 2.964 ns, -0.2%
+     - 1,978 s (-17%), 64,068, 13,436
+   * - fs, part 2
+     - 0 errors in 104 reads
+     - 0.983 pJ, +0.2%
+     - 3.091 ns, +0.7%
+     - 1,896 s (-16%), 60,732, 13,466
+
+At ff the two settings already differ by 2.2% in energy, so at least one of them misses R2's 1% there; the runs at reltol 1e-4 decide which.
