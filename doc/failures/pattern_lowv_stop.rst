@@ -7,3 +7,6 @@ It took 238,348 Newton iterations for 28,028 time points, against 123,054 for 29
 Both parts ran through in the CI of commit 0ae0798, before the shielded column, the extracted loads on the schematic columns, the flip-flops' new hold and the read clock latch's wire.
 
 At 3.4 ns after the edge the read is under way: the strobe rises 4.7 ns after CLK at code 6.
+
+The same part on the shielded column before that cure (commit a2af453: the column's shield, the extracted loads and edge couplings on the schematic columns and the live write driver on the right-hand tracks, but the earlier flip-flops and no wire on the read clock latch) stopped sooner, at 1161.35 ns, 1.35 ns after a rising CLK edge, where R25's first stop fell, after 50,350 Newton iterations for only 4,337 time points, about 11.6 an accepted point against 4.2 in part 1 above (development run ``signoff sim signoff/topsram8.toml pattern --corner ss --at vdd=1.0 --at period_ns=40 --at part=2 -j 1`` on a checkout of a2af453, 737 s of CPU to the stop).
+So the trouble came with the shielded column's netlists, and the latch's wire moved it later in the part without curing it.
