@@ -341,3 +341,5 @@ The same tt and ff parts 1 and the sf part 1 and fs part 2 were started again wi
      - 1,896 s (-16%), 60,732, 13,466
 
 At ff the two settings already differ by 2.2% in energy, so at least one of them misses R2's 1% there; the runs at reltol 1e-4 decide which.
+
+The ss part 1 at 25 MHz, whose deck at reltol 1e-3 ran through above, stopped at reltol 3e-3 with its 0.25 ns steps at 680.66 ns, 0.66 ns after a rising CLK edge (trouble named at ra0, 356 s of CPU), so at 25 MHz reltol 3e-3 fails with either step.
