@@ -10,3 +10,8 @@ At 3.4 ns after the edge the read is under way: the strobe rises 4.7 ns after CL
 
 The same part on the shielded column before that cure (commit a2af453: the column's shield, the extracted loads and edge couplings on the schematic columns and the live write driver on the right-hand tracks, but the earlier flip-flops and no wire on the read clock latch) stopped sooner, at 1161.35 ns, 1.35 ns after a rising CLK edge, where R25's first stop fell, after 50,350 Newton iterations for only 4,337 time points, about 11.6 an accepted point against 4.2 in part 1 above (development run ``signoff sim signoff/topsram8.toml pattern --corner ss --at vdd=1.0 --at period_ns=40 --at part=2 -j 1`` on a checkout of a2af453, 737 s of CPU to the stop).
 So the trouble came with the shielded column's netlists, and the latch's wire moved it later in the part without curing it.
+
+The deck of commit 8d4e9dd run again with every node saved from 4340 ns stopped at the same time, 4363.4 ns.
+In its last accepted steps, 0.09 to 0.10 ns long, the read of row 3 in column group 1 was starting: PCB1 released the precharge, RWL3 and SSL rose, and in the sense stages of columns 1, 5, 9 and 13 the latch node LN fell 0.26 and then 0.30 V a step while the sense output SO rose 0.37 V in the last one, and the output latches' master nodes (XD0 and XD2, M) followed.
+LN, SO and the output latch nodes have only their devices' own capacitance, as the control block's delay nodes and the read clock latch had before they were given their wire (slow_clock_steps.rst, ff_cold_stop.rst).
+The next attempt gives the sense and output latch nodes their local wire, as the cells' storage nodes have, and runs this part again; it has not been run.
