@@ -343,3 +343,7 @@ The same tt and ff parts 1 and the sf part 1 and fs part 2 were started again wi
 At ff the two settings already differ by 2.2% in energy, so at least one of them misses R2's 1% there; the runs at reltol 1e-4 decide which.
 
 The ss part 1 at 25 MHz, whose deck at reltol 1e-3 ran through above, stopped at reltol 3e-3 with its 0.25 ns steps at 680.66 ns, 0.66 ns after a rising CLK edge (trouble named at ra0, 356 s of CPU), so at 25 MHz reltol 3e-3 fails with either step.
+
+R2's references at reltol 1e-4, run the same way (ngspice straight on the decks, 5,421 and 5,652 s of CPU, 193,637 and 201,442 Newton iterations), read the same data, with tt part 1 at 1.246 pJ and 2.301 ns and ff part 1 at 1.662 pJ and 1.824 ns.
+Against them reltol 1e-3 is within R2's check (tt -0.2% in energy and +1.1% in CLK to STROBE, ff +0.8% and +1.4%), and reltol 3e-3 is not: its ff energy is 3.1% high (tt +0.4% and +1.5%, ff strobe +1.0%).
+So reltol 3e-3 is not kept at 100 MHz either; the sf and fs references had not finished.

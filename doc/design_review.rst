@@ -197,7 +197,7 @@ Findings whose test comes with a later part say so.
    * - R27
      - serious
      - The CI of commit 0ae0798 took 101 minutes, and the rest of the specification adds about 100 CPU minutes; the two 25 MHz parts started about 40 minutes in and set CI's length.
-     - The 25 MHz parts start first (the lock's row order). Tried: steps of a hundredth of the period at 25 MHz, which stop in the control block's delay chain at either reltol (doc/failures/pattern_cut_steps.rst), and reltol 3e-3, whose check against reltol 1e-4 is under way (doc/cpu.rst).
+     - The 25 MHz parts start first (the lock's row order). Tried: steps of a hundredth of the period at 25 MHz, which stop in the control block's delay chain at either reltol (doc/failures/pattern_cut_steps.rst), and reltol 3e-3, whose ff energy is 3.1% off reltol 1e-4, outside R2's 1% (doc/cpu.rst).
      - Not yet: on the shielded column CI is predicted at about 116 minutes (doc/cpu.rst), and no cut is kept.
    * - R28
      - serious

@@ -19,3 +19,5 @@ The tt part 1 at 1.2 V ran through at reltol 3e-3 (development run on commit 7ab
 The runs that R2's check compares it with, the same part and the ss part 1 at 25 MHz at reltol 1e-4, were ended by sign-off's time-out after 96 minutes, so the check was not made, and the cut stays out.
 Those references are run with ngspice straight on their decks, which have no time-out.
 A step longer than 0.25 ns through the idle part of a slow cycle would need a short step through the 10 ns after each edge, which ngspice's single tmax cannot give, and was not tried.
+
+On the shielded column the check was made (doc/cpu.rst): reltol 3e-3 read the same data and saved 16 to 27% of the CPU at 100 MHz, but its energy at ff came out 3.1% above reltol 1e-4, against R2's 1%, while reltol 1e-3 stayed within 0.8%. At 25 MHz it stopped with the 0.25 ns steps as well. Reltol stays at 1e-3.
