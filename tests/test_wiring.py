@@ -48,3 +48,11 @@ def test_a_net_without_capacitance_fails(tmp_path):
     path.write_text(NETLIST)
     with pytest.raises(ValueError):
         wiring.net_table(wiring.couplings(path), "WBLB")
+
+
+def test_schematic_loads_follow_the_netlist_writer():
+    loads = wiring.schematic_loads()
+    assert loads["RBL"]["SL"] == loads["SL"]["RBL"] > 0
+    assert loads["WBL"]["WBLB"] == loads["WBLB"]["WBL"] > 0
+    assert loads["RBL"]["WBL_R"] == loads["WBL"]["RBL_L"]
+    assert "VSS" not in loads

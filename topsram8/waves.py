@@ -31,10 +31,11 @@ class Waves:
 
     def __getitem__(self, name):
         key = name.lower()
-        # wrdata names a node voltage NAME and a source's current NAME#branch
-        inner = key[2:-1] if key[:2] in ("v(", "i(") and key.endswith(")") else key
-        branch = inner + "#branch" if key.startswith("i(") else key
-        for candidate in (key, f"v({key})", inner if key.startswith("v(") else key, branch):
+        candidates = [key, f"v({key})"]
+        # wrdata heads a node voltage v(x) as x and a source's current i(x) as x#branch
+        if key[:2] in ("v(", "i(") and key.endswith(")"):
+            candidates.append(key[2:-1] + ("#branch" if key[0] == "i" else ""))
+        for candidate in candidates:
             if candidate in self.columns:
                 return self.columns[candidate]
         raise KeyError(f"{self.path}: no vector {name}")

@@ -1,5 +1,6 @@
 """Wire capacitance of the drawn column's extraction beside the estimates it replaces."""
 
+import importlib.util
 import re
 import sys
 from collections import defaultdict
@@ -8,12 +9,25 @@ from pathlib import Path
 from .ngspice import EXTRACTED
 
 NETS = ["RBL", "SL", "WBL", "WBLB"]
-# the schematic columns' loads in spice/arrays.py, with the couplings across their edges
-ESTIMATES = {"RBL": {"VSS": 12.9, "SL": 5.35, "WBLB": 0.37, "WBL": 0.04, "RBL_L": 0.59, "RBL_R": 0.59,
-                     "WBL_R": 0.19},
-             "SL": {"VSS": 18.7, "RBL": 5.35},
-             "WBL": {"VSS": 18.9, "WBLB": 1.92, "RBL": 0.04, "RBL_L": 0.19},
-             "WBLB": {"VSS": 20.8, "WBL": 1.92, "RBL": 0.37}}
+ARRAYS = Path(__file__).resolve().parent.parent / "spice/arrays.py"
+
+
+def schematic_loads(path=ARRAYS):
+    """Each net's loads in a schematic column, as spice/arrays.py writes them, with the couplings
+    across its edges."""
+    spec = importlib.util.spec_from_file_location("arrays", path)
+    arrays = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(arrays)
+    loads = defaultdict(dict)
+    for (first, second), value in arrays.WIRES.items():
+        loads[first][second] = value
+        if second != "VSS":
+            loads[second][first] = value
+    loads["RBL"] |= {"RBL_L": arrays.EDGE["RBL"], "RBL_R": arrays.EDGE["RBL"], "WBL_R": arrays.EDGE["WBL"]}
+    loads["WBL"]["RBL_L"] = arrays.EDGE["WBL"]
+    return loads
+
+
 PREFIXES = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}
 
 
@@ -60,10 +74,11 @@ def net_table(pairs, net, smallest=0.3):
 
 def report(netlist):
     pairs = couplings(netlist)
+    loads = schematic_loads()
     lines, figures = [], {}
     for net in NETS:
         total, parts = net_table(pairs, net)
-        estimate = ESTIMATES[net]
+        estimate = loads[net]
         figures[f"{net.lower()}_ff"] = total
         lines.append(f"wiring: {net} {total:.1f} fF extracted, {sum(estimate.values()):.1f} fF in a schematic column")
         for other, value in parts:
