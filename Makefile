@@ -7,7 +7,11 @@ NETLISTS = $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
 .PHONY: netlists setup test smoke pattern pattern-all column strobe signoff clean layout extracted trim-check
 
-netlists: $(NETLISTS)
+# the drawn column's LVS takes its cells without the wire that only the schematic columns carry
+LVS_DIR = build/lvs
+LVS_NETLISTS = $(LVS_DIR)/sense.spice
+
+netlists: $(NETLISTS) $(LVS_NETLISTS)
 
 # xschem wants a writable config directory under HOME
 $(NETLIST_DIR)/%.spice: xschem/%.sch
@@ -18,6 +22,14 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch
 	@test -s $@ || { echo "$@: empty netlist"; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $* line"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbol"; rm -f $@; exit 1; }
+
+$(LVS_DIR)/%.spice: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem $(LVS_DIR)
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' \
+		-o $(CURDIR)/$(LVS_DIR) $<
+	@test -s $@ || { echo "$@: empty netlist"; rm -f $@; exit 1; }
+	@! grep -q '^C' $@ || { echo "$@: a capacitor left in the LVS netlist"; rm -f $@; exit 1; }
 
 setup:
 	python3 -m pip install -r requirements.txt

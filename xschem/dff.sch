@@ -111,3 +111,15 @@ T {weak feedback, minimum size} 1560 522 0 0 0.2 0.2 {}
 T {Each hold gate is an inverter (F, G) and a transmission gate, so no node of a loop floats while
 its latch is open. As clocked inverters their middle nodes floated at 0 C, held only by leakage
 and kicked past the rails by the clocks (doc/failures/ff_cold_stop.rst).} 220 -160 0 0 0.25 0.25 {}
+T {local wire of the master and slave nodes, about 5 um at 0.2 fF/um: without it the master
+followed an input edge through device capacitance alone and Gear stopped there at ff, 1.32 V, 0 C
+(doc/failures/ff_cold_stop.rst)} 220 700 0 0 0.25 0.25 {}
+C {capa.sym} 300 900 0 0 {name=CW1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 300 870 0 0 {name=l65 lab=M}
+C {lab_pin.sym} 300 930 0 0 {name=l66 lab=VSS}
+C {capa.sym} 460 900 0 0 {name=CW2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 460 870 0 0 {name=l67 lab=MB}
+C {lab_pin.sym} 460 930 0 0 {name=l68 lab=VSS}
+C {capa.sym} 620 900 0 0 {name=CW3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 870 0 0 {name=l69 lab=S}
+C {lab_pin.sym} 620 930 0 0 {name=l70 lab=VSS}

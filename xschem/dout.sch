@@ -131,3 +131,15 @@ C {lab_pin.sym} 1320 640 0 0 {name=l70 lab=LB}
 C {lab_pin.sym} 1360 670 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1360 640 0 1 {name=l72 lab=VSS}
 T {drives the DOUT pin} 1300 682 0 0 0.2 0.2 {}
+T {local wire of the mux node and the latch loop, about 5 um at 0.2 fF/um: without it the latch
+regenerated through device capacitance alone and Gear stopped as M switched at ss, 1.0 V
+(doc/failures/pattern_lowv_stop.rst)} 220 1300 0 0 0.25 0.25 {}
+C {capa.sym} 300 1500 0 0 {name=CW1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 300 1470 0 0 {name=l73 lab=M}
+C {lab_pin.sym} 300 1530 0 0 {name=l74 lab=VSS}
+C {capa.sym} 460 1500 0 0 {name=CW2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 460 1470 0 0 {name=l75 lab=L}
+C {lab_pin.sym} 460 1530 0 0 {name=l76 lab=VSS}
+C {capa.sym} 620 1500 0 0 {name=CW3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 1470 0 0 {name=l77 lab=LB}
+C {lab_pin.sym} 620 1530 0 0 {name=l78 lab=VSS}

@@ -78,3 +78,16 @@ C {lab_pin.sym} 1320 480 0 0 {name=l42 lab=SO}
 C {lab_pin.sym} 1360 510 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1360 480 0 1 {name=l44 lab=VSS}
 T {weak feedback, minimum size} 1300 522 0 0 0.2 0.2 {}
+T {local wire of the three driven nodes, as extracted from the drawn column's sense stage (SN 1.15 fF, LN 1.61 fF,
+SO 1.22 fF), for the schematic columns: without it the latch regenerated through device capacitance
+alone and Gear stopped as LN and SO switched at ss, 1.0 V (doc/failures/pattern_lowv_stop.rst).
+The drawn column carries its own extraction, so LVS leaves these out (lvs_ignore)} 220 600 0 0 0.25 0.25 {}
+C {capa.sym} 300 800 0 0 {name=CW1 m=1 value=1.15f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {lab_pin.sym} 300 770 0 0 {name=l45 lab=SN}
+C {lab_pin.sym} 300 830 0 0 {name=l46 lab=VSS}
+C {capa.sym} 460 800 0 0 {name=CW2 m=1 value=1.61f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {lab_pin.sym} 460 770 0 0 {name=l47 lab=LN}
+C {lab_pin.sym} 460 830 0 0 {name=l48 lab=VSS}
+C {capa.sym} 620 800 0 0 {name=CW3 m=1 value=1.22f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {lab_pin.sym} 620 770 0 0 {name=l49 lab=SO}
+C {lab_pin.sym} 620 830 0 0 {name=l50 lab=VSS}
