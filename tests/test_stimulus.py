@@ -109,6 +109,6 @@ def test_every_latch_of_each_top_starts_set():
     assert "xdut.xreg.xfwe.s" in latch_states("slice", 1.0)
 
 
-@pytest.mark.parametrize("period_ns, step", [(10, "0.1n"), (40, "0.25n")])
-def test_pattern_steps_a_hundredth_of_the_period_up_to_the_cap(period_ns, step):
+@pytest.mark.parametrize("period_ns, step", [(10, "0.25n"), (40, "0.25n")])
+def test_pattern_steps_a_fortieth_of_the_period_up_to_the_cap(period_ns, step):
     assert f"tran {step} 1000n 0 {step}\n" in control(1000, period_ns, "", "out.txt", share=STEP_SHARE)

@@ -34,9 +34,10 @@ def pixel_lines(path=PIXELS):
 
 
 LAG = 8
-# tmax a hundredth of the period (0.1 ns at 100 MHz; 25 MHz keeps the 0.25 ns cap): at a fortieth,
-# a closed sense latch of a few fC flipped in one 133 ps step at ff (doc/failures/pattern_function.rst)
-STEP_SHARE = 100
+# tmax a fortieth of the period (0.25 ns at 100 MHz, and the 0.25 ns cap at 25 MHz), since the sense
+# and output latch nodes carry their wire; without it a closed sense latch of a few fC flipped in one
+# 133 ps step at ff (doc/failures/pattern_function.rst), and a hundredth was needed
+STEP_SHARE = 40
 LINE_B_WORDS = 16
 STROBE = "v(xdut.xper.strobe)"
 
