@@ -20,14 +20,28 @@ WIRES = {("RBL", "VSS"): 12.9, ("RBL", "SL"): 5.35, ("RBL", "WBLB"): 0.37, ("RBL
          ("SL", "VSS"): 18.7, ("WBL", "VSS"): 18.9, ("WBLB", "VSS"): 20.8, ("WBL", "WBLB"): 1.92}
 # across a column edge: RBL to the next column's RBL and to its WBL, past the VSS shield
 EDGE = {"RBL": 0.59, "WBL": 0.19}
+# The drawn column carries its neighbours' tracks, and its extraction gives them these loads of
+# their own (to supplies, word lines and each other). A neighbour's schematic loads leave them out,
+# or they would count twice. The right-hand WBL faces the drawn column's shield.
+TRACKS = {"L": {("RBL", "VSS"): 3.45, ("RBL", "WBLB"): 0.19, ("RBL", "WBL"): 0.04,
+                ("WBL", "VSS"): 3.72, ("WBLB", "VSS"): 4.07, ("WBL", "WBLB"): 1.35},
+          "R": {("RBL", "VSS"): 3.12, ("RBL", "WBLB"): 0.19, ("RBL", "WBL"): 0.04,
+                ("WBL", "VSS"): 17.38, ("WBLB", "VSS"): 3.72, ("WBL", "WBLB"): 1.35}}
+
+
+def wires(side=None):
+    """Schematic wire loads of a column, less what the drawn column's extraction already gives
+    the tracks of its neighbour on that side."""
+    less = TRACKS[side] if side else {}
+    return {pair: round(value - less.get(pair, 0), 2) for pair, value in WIRES.items()}
 
 
 def wrap(words, width=8):
     return ["+ " + " ".join(words[i:i + width]) for i in range(0, len(words), width)]
 
 
-def column_netlist(name, drawn):
-    """The drawn column (neighbour tracks as ports, no wires) or the schematic one with its wire loads."""
+def column_netlist(name, drawn, side=None):
+    """The drawn column (neighbour tracks as ports, no wires) or a schematic one with its wire loads."""
     ports = COLUMN_PORTS + (NEIGHBOUR_PORTS if drawn else [])
     title = ("* critical column as drawn: sign-off runs take its extraction, so it carries no wire loads\n"
              if drawn else "* one column with the drawn column's wire loads: 16 cells, SSD footer, precharge, sense, write driver\n")
@@ -38,7 +52,10 @@ def column_netlist(name, drawn):
               "XS RBL SSL SSLB SO VDD VSS sense", "XW D EN WBL WBLB VDD VSS wdriver"]
     if not drawn:
         lines += ["", "* wires, as extracted from the drawn column"]
-        lines += [f"C{first}_{second} {first} {second} {value:g}f" for (first, second), value in WIRES.items()]
+        if side:
+            lines += [f"* less the loads of the drawn column's {'left' if side == 'L' else 'right'}-hand tracks"]
+        lines += [f"C{first}_{second} {first} {second} {value:g}f"
+                  for (first, second), value in wires(side).items() if value > 0]
         lines += ["* storage nodes, as extracted in the drawn cell: 0.6 fF on Q and 0.75 fF on QB"]
         for r in range(ROWS):
             lines += [f"CQ{r} Q{r} VSS 0.6f", f"CQB{r} QB{r} VSS 0.75f"]
@@ -104,7 +121,10 @@ def column(k, live, write):
     words += [f"RWL{r}" for r in range(ROWS)]
     words += [f"WWL{r}_{group}" if write else "VSS" for r in range(ROWS)]
     words += ["VDD", "VSS"]
-    words += neighbours(k, live, write) + ["column"] if k == CRITICAL else ["schematic_column"]
+    if k == CRITICAL:
+        words += neighbours(k, live, write) + ["column"]
+    else:
+        words += ["left_column" if k == CRITICAL - 1 else "schematic_column"]
     return [" ".join(words[:12])] + wrap(words[12:])
 
 
@@ -118,8 +138,9 @@ def neighbour_drivers(live, write):
         bit = other // GROUPS if other < COLUMNS else CRITICAL // GROUPS
         data, enable = (f"DQ{bit}", f"WCS{other % GROUPS}") if write else ("VSS", "VSS")
         lines += [f"XWN{other} {data} {enable} WBL{other} WBLB{other} VDD VSS wdriver"]
+        loads = wires("L" if other < CRITICAL else "R")
         lines += [f"C{first}_{second}{other} {first}{other} {second}{other if second != 'VSS' else ''} {value:g}f"
-                  for (first, second), value in WIRES.items() if first.startswith("WBL")]
+                  for (first, second), value in loads.items() if first.startswith("WBL")]
     if lines:
         lines.insert(0, "* write bit lines beside the critical column, with the drawn column's wire loads;")
         lines.insert(1, f"* column {CRITICAL + 1} is group {(CRITICAL + 1) % GROUPS} on bit {CRITICAL // GROUPS}'s data")
@@ -194,7 +215,8 @@ def core(name, live, write=True):
 if __name__ == "__main__":
     here = Path(__file__).parent
     (here / "column.spice").write_text(column_netlist("column", drawn=True))
-    (here / "schematic_column.spice").write_text(column_netlist("schematic_column", drawn=False))
+    (here / "schematic_column.spice").write_text(column_netlist("schematic_column", drawn=False)
+                                                 + column_netlist("left_column", drawn=False, side="L")[len(HEADER):])
     (here / "core.spice").write_text(core("core", list(range(COLUMNS))))
     (here / "slicecore.spice").write_text(core("slicecore", [CRITICAL]))
     (here / "readcore.spice").write_text(core("readcore", [CRITICAL], write=False))
