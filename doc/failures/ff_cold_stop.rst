@@ -141,3 +141,29 @@ The trim found the same code on the read path before and after (4, first passing
 The set_pulse row reads 8.21 FO4 at ff, 0 C and 9.41 FO4 at 85 C on commit c5b530d (``signoff sim signoff/topsram8.toml pulses --corner ff --at temp=0,85``, schematic periphery, 15 and 21 s), against 8.3 FO4 at 0 C in the CI of commit 5961e22, with 3 FO4 the least allowed.
 The read-phase row at ss reads 0 errors on the same commit (``signoff sim signoff/topsram8.toml readphase --corner ss``, 36 s).
 The column, droop and leakage benches were not run again on these commits.
+
+With the flip-flops' and latches' wire
+--------------------------------------
+
+The masters that followed the input edge at the stop have their wire since commit 723b057: 1 fF each on the flip-flops' M, MB and S, with the output latch's nodes and the sense stage's SN, LN and SO (pattern_lowv_stop.rst).
+On commit 7758cff, with the pattern's steps at a fortieth of the period (0.25 ns), part 1 at ff, 1.32 V, 0 C ran through its 113 cycles (development run ``signoff sim signoff/topsram8.toml pattern --corner ff --at vdd=1.32 --at period_ns=10 --at part=1 --at temp=0 -j 1``, eight to nine runs side by side).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Code
+     - Errors
+     - Energy
+     - CLK to STROBE, mean and largest
+     - Time points
+     - CPU (trim, ngspice)
+   * - ff, 1.32 V, 0 C, 100 MHz, part 1
+     - 4 (first passing 3)
+     - 0 of 416 bits
+     - 1.628 pJ
+     - 1.623 and 1.628 ns
+     - 19,767 (4,779 rejected), 103,869 iterations
+     - 111 s, 2,863 s
+
+As before, one run that passes shows that this deck runs; it does not prove that no time point of another deck can stop.

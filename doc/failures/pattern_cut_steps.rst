@@ -21,3 +21,7 @@ Those references are run with ngspice straight on their decks, which have no tim
 A step longer than 0.25 ns through the idle part of a slow cycle would need a short step through the 10 ns after each edge, which ngspice's single tmax cannot give, and was not tried.
 
 On the shielded column the check was made (doc/cpu.rst): reltol 3e-3 read the same data and saved 16 to 27% of the CPU at 100 MHz, but its energy at ff came out 3.1% above reltol 1e-4, against R2's 1%, while reltol 1e-3 stayed within 0.8%. At 25 MHz it stopped with the 0.25 ns steps as well. Reltol stays at 1e-3.
+
+A third try of 0.4 ns steps at 25 MHz came after the sense stage, output latch and flip-flop nodes were given their wire (commit b637de8, reltol 1e-3, ngspice straight on the deck of ``signoff sim signoff/topsram8.toml pattern --corner ss --at vdd=1.0 --at period_ns=40 --at part=1`` with its tran line changed to 0.4 ns).
+It stopped sooner than either run above, at 163.4 ns, 3.4 ns after the rising CLK edge of the fourth cycle, with trouble named at re, after 154 s of CPU.
+So with one tmax for the whole run the 25 MHz parts keep the 0.25 ns cap; three runs at 0.4 ns have now stopped.

@@ -14,4 +14,12 @@ So the trouble came with the shielded column's netlists, and the latch's wire mo
 The deck of commit 8d4e9dd run again with every node saved from 4340 ns stopped at the same time, 4363.4 ns.
 In its last accepted steps, 0.09 to 0.10 ns long, the read of row 3 in column group 1 was starting: PCB1 released the precharge, RWL3 and SSL rose, and in the sense stages of columns 1, 5, 9 and 13 the latch node LN fell 0.26 and then 0.30 V a step while the sense output SO rose 0.37 V in the last one, and the output latches' master nodes (XD0 and XD2, M) followed.
 LN, SO and the output latch nodes have only their devices' own capacitance, as the control block's delay nodes and the read clock latch had before they were given their wire (slow_clock_steps.rst, ff_cold_stop.rst).
-The next attempt gives the sense and output latch nodes their local wire, as the cells' storage nodes have, and runs this part again; it has not been run.
+
+Fix
+---
+
+The sense stage's SN, LN and SO carry the wire that the drawn column's extraction gives them (1.15, 1.61 and 1.22 fF), so the fifteen schematic columns switch them as the drawn one does; the output latch's M, L and LB and the flip-flops' M, MB and S carry 1 fF of local wire each, about 5 um at 0.2 fF/um (xschem/sense.sch, dout.sch, dff.sch; commit 723b057).
+The sense stage's wire is left out of the drawn column's LVS netlist (build/lvs/sense.spice, through xschem's lvs_ignore), since the drawn column has its own.
+
+With it, this part ran through at the same settings (commit 7758cff, eight runs side by side, 25 MHz steps still 0.25 ns).
+It misread 9 bits, whose columns were not looked at before its run folder was reused; part 1 of the same batch misread 15, all in column 14, from a fault of the netlists that the same wire brought out (neighbour_track_loads.rst).
