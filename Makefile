@@ -5,7 +5,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST_DIR = build/netlist
 NETLISTS = $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: netlists setup test smoke pattern pattern-all column strobe signoff clean layout extracted trim-check
+.PHONY: netlists setup test smoke pattern pattern-all column strobe signoff clean layout extracted trim-check draw-check
 
 # the drawn column's LVS takes its cells without the wire that only the schematic columns carry
 LVS_DIR = build/lvs
@@ -62,6 +62,11 @@ strobe: netlists extracted
 # the read-path trim against the full slice at every corner, recorded in doc/trim_check.rst
 trim-check: netlists extracted
 	python3 -m topsram8.trimcheck
+
+# the mismatch draws of the read path against those of the slice, two samples at every corner,
+# recorded in doc/draw_check.rst
+draw-check: netlists extracted
+	python3 -m topsram8.draws --jobs 2
 
 # the critical column's layout, drawn from nothing into build/layout; Magic's own output goes to a log
 layout:

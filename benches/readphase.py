@@ -12,7 +12,7 @@ from topsram8.stimulus import Cycle, edge_ns, sample_ns, testbench  # noqa: E402
 PERIOD_NS = 10
 HIGH = 0.4
 TRIM = 7
-LEVELS = ["slicecore", "registers", "read_periphery", "write_periphery", "slice"]
+LEVELS = ["slicecore", "read_periphery", "write_periphery", "slice"]
 
 # column 15 is data bit 3 at column address 3; row 15 holds a 0 and row 14 a 1
 CYCLES = [Cycle(), Cycle(read=63, expect=0), Cycle(read=59, expect=1), Cycle(read=63, expect=0), Cycle()]

@@ -2,7 +2,6 @@
 * written by benches/readphase.py, do not edit
 
 .include $ROOT/spice/slicecore.spice
-.include $ROOT/spice/registers.spice
 .include $ROOT/spice/read_periphery.spice
 .include $ROOT/spice/write_periphery.spice
 .include $ROOT/spice/slice.spice
@@ -97,24 +96,24 @@ CDOUT3 DOUT3 0 20f
 .ic v(xdut.xper.xctrl.rs)=0
 
 * the other latches
-.ic v(xdut.xreg.xfre.s)={vdd}
-.ic v(xdut.xreg.xfwe.s)={vdd}
-.ic v(xdut.xreg.xfra0.s)={vdd}
-.ic v(xdut.xreg.xfra1.s)={vdd}
-.ic v(xdut.xreg.xfra2.s)={vdd}
-.ic v(xdut.xreg.xfra3.s)={vdd}
-.ic v(xdut.xreg.xfra4.s)={vdd}
-.ic v(xdut.xreg.xfra5.s)={vdd}
-.ic v(xdut.xreg.xfwa0.s)={vdd}
-.ic v(xdut.xreg.xfwa1.s)={vdd}
-.ic v(xdut.xreg.xfwa2.s)={vdd}
-.ic v(xdut.xreg.xfwa3.s)={vdd}
-.ic v(xdut.xreg.xfwa4.s)={vdd}
-.ic v(xdut.xreg.xfwa5.s)={vdd}
-.ic v(xdut.xreg.xfd0.s)={vdd}
-.ic v(xdut.xreg.xfd1.s)={vdd}
-.ic v(xdut.xreg.xfd2.s)={vdd}
-.ic v(xdut.xreg.xfd3.s)={vdd}
+.ic v(xdut.xfre.s)={vdd}
+.ic v(xdut.xfra0.s)={vdd}
+.ic v(xdut.xfra1.s)={vdd}
+.ic v(xdut.xfra2.s)={vdd}
+.ic v(xdut.xfra3.s)={vdd}
+.ic v(xdut.xfra4.s)={vdd}
+.ic v(xdut.xfra5.s)={vdd}
+.ic v(xdut.xfwe.s)={vdd}
+.ic v(xdut.xfwa0.s)={vdd}
+.ic v(xdut.xfwa1.s)={vdd}
+.ic v(xdut.xfwa2.s)={vdd}
+.ic v(xdut.xfwa3.s)={vdd}
+.ic v(xdut.xfwa4.s)={vdd}
+.ic v(xdut.xfwa5.s)={vdd}
+.ic v(xdut.xfd0.s)={vdd}
+.ic v(xdut.xfd1.s)={vdd}
+.ic v(xdut.xfd2.s)={vdd}
+.ic v(xdut.xfd3.s)={vdd}
 .ic v(xdut.xcore.xcol15.xs_ln)=0
 .ic v(xdut.xcore.so15)={vdd}
 .ic v(xdut.xcore.xcol15.xw_ln)=0

@@ -57,15 +57,17 @@ def ports(write):
     return names + ["VDD", "VSS"]
 
 
-def row_drivers(write):
+def read_rows():
     lines = ["* read wordlines, Metal3 across 16 columns at 4 um pitch (64 um), 0.19 fF/um"]
     for row in range(ROWS):
         lines.append(f"XR{row} RPA{row % 4} RPB{row // 4} RPH RWL{row} VDD VSS rwldrv")
         lines.append(f"CRWL{row} RWL{row} VSS 12f")
-    if not write:
-        return lines
-    lines += ["", "* write rows, 20 um to the four local drivers, 0.2 fF/um",
-              "* local write wordlines reach columns g to g + 12 (64 um), 0.19 fF/um"]
+    return lines
+
+
+def write_rows():
+    lines = ["* write rows, 20 um to the four local drivers, 0.2 fF/um",
+             "* local write wordlines reach columns g to g + 12 (64 um), 0.19 fF/um"]
     for row in range(ROWS):
         lines.append(f"XWR{row} WPA{row % 4} WPB{row // 4} ROWB{row} VDD VSS wrowdec")
         lines.append(f"CROWB{row} ROWB{row} VSS 4f")
@@ -159,8 +161,14 @@ def global_lines(missing, write):
 
 def core(name, live, write=True):
     missing = [sum(1 for k in range(COLUMNS) if k % GROUPS == g and k not in live) for g in range(GROUPS)]
+    # The mismatch models draw each device in the order in which ngspice expands the netlist, so a
+    # slice takes its write rows last. Its read part then draws exactly the read path's die.
+    write_last = write and len(live) < COLUMNS
     lines = [HEADER + f".subckt {name}"] + wrap(ports(write))
-    lines += [""] + row_drivers(write) + ["", "* columns"]
+    lines += [""] + read_rows()
+    if write and not write_last:
+        lines += [""] + write_rows()
+    lines += ["", "* columns"]
     for k in live:
         lines += column(k, live, write)
     edge_lines = []
@@ -187,7 +195,10 @@ def core(name, live, write=True):
                 for group in range(GROUPS):
                     cells = 4 - sum(1 for k in live if k % GROUPS == group)
                     lines.append(f"CLW{row}_{group} WWL{row}_{group} VSS {cells}f")
-    lines += [""] + outputs(live) + [""] + global_lines(missing, write) + [".ends"]
+    lines += [""] + outputs(live) + [""] + global_lines(missing, write)
+    if write_last:
+        lines += [""] + write_rows()
+    lines += [".ends"]
     return "\n".join(lines) + "\n"
 
 

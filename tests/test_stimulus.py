@@ -106,7 +106,7 @@ def test_every_latch_of_each_top_starts_set():
     assert sum(1 for node in macro if node.endswith(".s")) == 18 and len(macro) == 18 + 16 * 4 + 8
     path = latch_states("readpath", 1.0)
     assert "xdut.xfra5.s" in path and "xdut.xcore.xwn14.x" in path and "xdut.xcore.xcol3.xs.ln" not in path
-    assert "xdut.xreg.xfwe.s" in latch_states("slice", 1.0)
+    assert "xdut.xfwe.s" in latch_states("slice", 1.0) and "xdut.xfre.s" in path
 
 
 @pytest.mark.parametrize("period_ns, step", [(10, "0.25n"), (40, "0.25n")])

@@ -67,14 +67,21 @@ def cell_nodes(column, row, value, vdd):
             column_node(column, f"qb{row}"): vdd * (1 - value)}
 
 
-def simulate(run, top, cycles, codes, saves, name, initial=None, options=FUNCTIONAL, high=0.5,
-             header=None, vdd=None, period_ns=None, share=TMAX_SHARE):
-    """One transient of the slice or the macro; returns its waveforms and the ngspice log."""
+def circuit(run, top, cycles, codes, saves, name, initial=None, high=0.5, header=None, vdd=None,
+            period_ns=None):
+    """Title, models and circuit of a slice or macro deck, before its control block."""
     vdd = run.vdd if vdd is None else vdd
     period_ns = run.period_ns if period_ns is None else period_ns
     deck = f"* topsram8 {top} run {name}\n" + (header or run.header)
     deck += ngspice.includes(run.netlist)
-    deck += testbench(cycles, period_ns, codes, vdd, top, saves, initial, high=high)
+    return deck + testbench(cycles, period_ns, codes, vdd, top, saves, initial, high=high)
+
+
+def simulate(run, top, cycles, codes, saves, name, initial=None, options=FUNCTIONAL, high=0.5,
+             header=None, vdd=None, period_ns=None, share=TMAX_SHARE):
+    """One transient of the slice or the macro; returns its waveforms and the ngspice log."""
+    period_ns = run.period_ns if period_ns is None else period_ns
+    deck = circuit(run, top, cycles, codes, saves, name, initial, high, header, vdd, period_ns)
     stop = period_ns * (len(cycles) + 1)
     deck += control(stop, period_ns, options, f"{name}.txt", "rusage all", share)
     log = ngspice.run(deck, run.folder, name)

@@ -31,7 +31,8 @@ BITLINE = f"xdut.xcore.rbl{COLUMN}"
 STEP_NS = 0.1
 LEAKAGE_STOP_NS = 150
 PERIPHERY_LEVELS = ["registers", "read_periphery", "write_periphery"]
-SLICE_LEVELS = ["slicecore"] + PERIPHERY_LEVELS + ["slice"]
+# the slice holds its flip-flops itself
+SLICE_LEVELS = ["slicecore", "read_periphery", "write_periphery", "slice"]
 MACRO_LEVELS = ["schematic_column", "core"] + PERIPHERY_LEVELS + ["topsram8"]
 LEAKAGE_WINDOWS_NS = {"na_per_bit_early": (60, 100), "na_per_bit": (100, 150)}
 

@@ -50,6 +50,15 @@ def corner_header(process, vdd, temp, seed=None):
     return os.path.expandvars("\n".join(lines)) + "\n"
 
 
+def revision():
+    """The commit that a recorded run ran on, marked where the netlists or the code differ from it."""
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", "spice", "topsram8", "xschem")
+    return git("rev-parse", "--short", "HEAD") + (" with local changes" if changed else "")
+
+
 # case matters: a deck may print its own figure named "errors"
 STOP = re.compile(r"[Tt]imestep too small")
 # an initial condition on a node that does not exist is only a warning to ngspice

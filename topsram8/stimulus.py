@@ -142,11 +142,11 @@ def latch_states(top, vdd):
     sense, write-driver and output latches. Left alone, a slave started at mid-supply and flipped
     some nanoseconds into the run, where Gear stopped."""
     states = {}
-    if top == "readpath":
-        registers = ["xdut.xfre"] + [f"xdut.xfra{bit}" for bit in range(6)]
-    else:
-        names = ["re", "we"] + [f"ra{b}" for b in range(6)] + [f"wa{b}" for b in range(6)]
-        registers = [f"xdut.xreg.xf{name}" for name in names + [f"d{b}" for b in range(4)]]
+    names = ["re"] + [f"ra{bit}" for bit in range(6)]
+    if top != "readpath":
+        names += ["we"] + [f"wa{bit}" for bit in range(6)] + [f"d{bit}" for bit in range(4)]
+    # the slice and the read path hold their flip-flops at the top, the macro in its register block
+    registers = [f"xdut.{'xreg.' if top == 'topsram8' else ''}xf{name}" for name in names]
     for register in registers:
         states[f"{register}.s"] = vdd
     columns = range(16) if top == "topsram8" else [CRITICAL]

@@ -171,17 +171,21 @@ class Trim:
         return self.first_passing is None
 
 
+def trim_circuit(run, top):
+    """Title, models and circuit of the trim's deck, before its options."""
+    header = retarget(run.header, TRIM_VDD, TRIM_TEMP, TRIM_PERIOD_NS)
+    cycles, codes = measure_cycles()
+    deck = f"* topsram8 production trim on the {top}\n" + header + includes(run.netlist)
+    return deck + testbench(cycles, TRIM_PERIOD_NS, codes, TRIM_VDD, top, SAVES, checkerboard(TRIM_VDD),
+                            slots=SLOTS)
+
+
 class TrimRun:
     """The trim's deck, loaded once; each pass sets its cycles with alterparam."""
 
     def __init__(self, run, top):
         self.top = top
-        header = retarget(run.header, TRIM_VDD, TRIM_TEMP, TRIM_PERIOD_NS)
-        cycles, codes = measure_cycles()
-        deck = f"* topsram8 production trim on the {top}\n" + header + includes(run.netlist)
-        deck += testbench(cycles, TRIM_PERIOD_NS, codes, TRIM_VDD, top, SAVES, checkerboard(TRIM_VDD),
-                          slots=SLOTS)
-        deck += f".option {FUNCTIONAL}\n.end\n"
+        deck = trim_circuit(run, top) + f".option {FUNCTIONAL}\n.end\n"
         self.session = Session(run.folder / "trim")
         self.session.load(deck, "trim")
         self.cycles = 0
