@@ -59,7 +59,8 @@ clean:
 strobe: netlists extracted
 	python3 -m topsram8.strobe --jobs 6
 
-# the read-path trim against the full slice at every corner, recorded in doc/trim_check.rst
+# the read-path trim against the full slice at every corner and for two mismatch samples at each,
+# two trims at once, recorded in doc/trim_check.rst
 trim-check: netlists extracted
 	python3 -m topsram8.trimcheck
 

@@ -5,17 +5,15 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import bench, column, trim
-from .ngspice import CONFIG, ROOT, SPICEINIT, revision
+from .ngspice import ROOT, SPICEINIT, corners, revision, sample_header
 
 DOC = ROOT / "doc/draw_check.rst"
 WORK = ROOT / "build/drawcheck"
-MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 SAMPLES = (1, 2)
 # what the kit's mismatch models draw for every MOS, with agauss
 DRAWN = ("w", "l", "delvto", "factuo")
@@ -118,30 +116,6 @@ def shown(shared):
             "read stack of the cell in row 15": first(lambda device: device.path.startswith(column)
                                                       and "rwl15" in device.nets),
             "last device of the read path": shared[-1]}
-
-
-def corners():
-    with open(CONFIG, "rb") as handle:
-        config = tomllib.load(handle)
-    with open(ROOT / config["include"], "rb") as handle:
-        limits = tomllib.load(handle)
-    return {corner["name"]: corner for corner in limits["corner"]}, config["spice"]["options"]
-
-
-def sample_header(corner, seed, options):
-    """Models and conditions of one mismatch sample at a corner of the lock, written as sign-off
-    writes a command bench's $SIGNOFF_HEADER."""
-    process = corner["process"]
-    sections = {"MOSlv": f"mos_{process}", "MOShv": f"mos_{process}",
-                "RES": f"res_{corner.get('res', 'typ')}", "CAP": f"cap_{corner.get('cap', 'typ')}",
-                "HBT": f"hbt_{corner.get('hbt', 'typ')}"}
-    lines = [f"* {corner['name']} sample {seed}"]
-    lines += [f".lib {MODELS}/corner{kind}.lib {section}_mismatch" for kind, section in sections.items()]
-    lines.append(f".lib {MODELS}/cornerDIO.lib dio_{process if process in ('ss', 'ff') else 'tt'}")
-    lines += [f".include {MODELS}/sg13g2_bondpad.lib", f".option seed={seed} {options}",
-              f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
-    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
-    return os.path.expandvars("\n".join(lines)) + "\n"
 
 
 def decks(header, folder, netlist=None):

@@ -59,6 +59,31 @@ def revision():
     return git("rev-parse", "--short", "HEAD") + (" with local changes" if changed else "")
 
 
+def corners():
+    """The lock's corners by name, and the configuration's solver options."""
+    with open(CONFIG, "rb") as handle:
+        config = tomllib.load(handle)
+    with open(ROOT / config["include"], "rb") as handle:
+        limits = tomllib.load(handle)
+    return {corner["name"]: corner for corner in limits["corner"]}, config["spice"]["options"]
+
+
+def sample_header(corner, seed, options):
+    """Models and conditions of one mismatch sample at a corner of the lock, written as sign-off
+    writes a command bench's $SIGNOFF_HEADER."""
+    process = corner["process"]
+    sections = {"MOSlv": f"mos_{process}", "MOShv": f"mos_{process}",
+                "RES": f"res_{corner.get('res', 'typ')}", "CAP": f"cap_{corner.get('cap', 'typ')}",
+                "HBT": f"hbt_{corner.get('hbt', 'typ')}"}
+    lines = [f"* {corner['name']} sample {seed}"]
+    lines += [f".lib {MODELS}/corner{kind}.lib {section}_mismatch" for kind, section in sections.items()]
+    lines.append(f".lib {MODELS}/cornerDIO.lib dio_{process if process in ('ss', 'ff') else 'tt'}")
+    lines += [f".include {MODELS}/sg13g2_bondpad.lib", f".option seed={seed} {options}",
+              f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    return os.path.expandvars("\n".join(lines)) + "\n"
+
+
 # case matters: a deck may print its own figure named "errors"
 STOP = re.compile(r"[Tt]imestep too small")
 # an initial condition on a node that does not exist is only a warning to ngspice

@@ -4,12 +4,11 @@ import argparse
 import os
 import sys
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .bench import FUNCTIONAL, Run, cell_nodes, retarget, right_driver
-from .ngspice import CONFIG, corner_header, includes
+from .ngspice import corner_header, corners, includes, sample_header
 from .session import Session
 from .stimulus import Cycle, edge_ns, slot_parameters, testbench, time_step
 from .waves import bits, wrong_bits
@@ -245,18 +244,22 @@ def report(found, run):
 
 
 def main():
-    """A trim outside sign-off, on the read path or the full slice, at one process corner."""
+    """A trim outside sign-off, on the read path or the full slice, at one process corner or one
+    mismatch sample at a corner of the lock."""
     parser = argparse.ArgumentParser(description=main.__doc__)
     parser.add_argument("--process", required=True)
+    parser.add_argument("--sample", type=int, help="mismatch sample, drawn with this seed as sign-off does")
     parser.add_argument("--top", choices=["readpath", "slice"], default="readpath")
     parser.add_argument("--folder", type=Path, required=True)
     arguments = parser.parse_args()
-    with open(CONFIG, "rb") as handle:
-        options = tomllib.load(handle)["spice"]["options"]
-    header = corner_header(arguments.process, TRIM_VDD, TRIM_TEMP) + f".option {options}\n"
-    run = Run(header=header + f".param period_ns={TRIM_PERIOD_NS}\n", netlist=None,
-              process=arguments.process, vdd=TRIM_VDD, temp=TRIM_TEMP, period_ns=TRIM_PERIOD_NS,
-              seed=1, folder=arguments.folder)
+    table, options = corners()
+    if arguments.sample:
+        header = sample_header(table[arguments.process], arguments.sample, options)
+    else:
+        header = corner_header(arguments.process, TRIM_VDD, TRIM_TEMP) + f".option {options}\n"
+        header += f".param period_ns={TRIM_PERIOD_NS}\n"
+    run = Run(header=header, netlist=None, process=arguments.process, vdd=TRIM_VDD, temp=TRIM_TEMP,
+              period_ns=TRIM_PERIOD_NS, seed=arguments.sample or 1, folder=arguments.folder)
     found = production_trim(run, arguments.top)
     report(found, run)
     print(f"code = {found.code}")
