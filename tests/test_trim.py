@@ -102,3 +102,25 @@ def test_a_mismatch_sample_is_trimmed_on_its_own_netlist():
               period_ns=40, seed=3, folder=".")
     assert trim.trim_top(run) == "slice"
     assert trim.trim_top(Run(**{**run.__dict__, "header": ".lib x mos_ss\n"})) == "readpath"
+
+
+def fake_trim(first, slowest_ps):
+    closes = {code: 1000.0 + 100 * code for code in range(8)}
+    return {"code": min(first + 1, 7), "first": str(first), "predicted": first, "cpu_s": 100,
+            "slowest_ps": slowest_ps, "close_ps": closes}
+
+
+def test_trim_check_names_the_trims_that_differ_and_their_margin():
+    from topsram8 import trimcheck
+    results = {("tt", None, "readpath"): fake_trim(3, 1290.0), ("tt", None, "slice"): fake_trim(4, 1310.0),
+               ("ss", None, "readpath"): fake_trim(5, 1400.0), ("ss", None, "slice"): fake_trim(5, 1410.0)}
+    assert trimcheck.agree(results, [("ss", None)]) and not trimcheck.agree(results, [("tt", None)])
+    lines = trimcheck.summary(results, [("tt", None), ("ss", None)], "at every corner")
+    assert lines[0] == "The read path and the full slice differ at tt."
+    assert "within 10 ps" in lines[1]
+    assert trimcheck.summary(results, [("ss", None)], "at every corner") == [
+        "The read path finds the same first passing code and code as the full slice at every corner."]
+    failed = results | {("ss", None, "slice"): {"error": "stopped"}}
+    assert not trimcheck.agree(failed, [("ss", None)])
+    assert any("failed: stopped" in line for line in trimcheck.table({"ss": (results[("ss", None, "readpath")],
+                                                                            failed[("ss", None, "slice")])}, "Corner"))
