@@ -96,12 +96,9 @@ def test_trim_check_reads_a_trim_printout_and_refuses_a_garbled_one():
         trimcheck.parse(text.replace("code = 6", "code 6"))
 
 
-def test_a_mismatch_sample_is_trimmed_on_its_own_netlist():
-    from topsram8.bench import Run
-    run = Run(header=".lib x mos_ss_mismatch\n", netlist=None, process="ss", vdd=1.0, temp=0,
-              period_ns=40, seed=3, folder=".")
-    assert trim.trim_top(run) == "slice"
-    assert trim.trim_top(Run(**{**run.__dict__, "header": ".lib x mos_ss\n"})) == "readpath"
+def test_every_die_is_trimmed_on_the_read_path():
+    import inspect
+    assert inspect.signature(trim.production_trim).parameters["top"].default == "readpath"
 
 
 def fake_trim(first, slowest_ps):

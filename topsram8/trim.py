@@ -198,15 +198,9 @@ class TrimRun:
         return self.session.transient(step, stop, step, SAVES, name)
 
 
-def trim_top(run):
-    """The read path, or the full slice for a mismatch sample: the mismatch models draw each device
-    in the order of the netlist, so only the slice's own netlist gives the die that its test uses."""
-    return "slice" if "_mismatch" in run.header else "readpath"
-
-
-def production_trim(run, top=None):
-    """The code for this die: first passing code at 1.0 V, 25 MHz, 25 C plus one guard step."""
-    top = top or trim_top(run)
+def production_trim(run, top="readpath"):
+    """The code for this die: first passing code at 1.0 V, 25 MHz, 25 C plus one guard step. A
+    mismatch sample is the same die on the read path as on the slice (doc/draw_check.rst)."""
     started = time.process_time()
     trim = TrimRun(run, top)
     waves = trim.simulate(*measure_cycles(), "measure")
