@@ -79,6 +79,10 @@ Measured runs
      - 1
      - signoff run signoff/column.toml, commit 2f05ad7
 
+The trim check of commit 5cf9cc0, with two trims side by side, took 86 to 122 s a trim on the read path and 178 to 238 s on the slice (doc/trim_check.rst).
+Since commit d1b0143 a mismatch die trims on the read path as well (doc/failures/trim_sample.rst).
+A development run of the column bench at ss with two samples on that commit (`signoff sim signoff/topsram8.toml column --corner ss --samples 2 -j 2`) cost 121 and 134 s a farthest-cell run at 1.0 V and 135 and 149 s a run at 0.9 V, of which the trims took 82 to 97 s, with two runs side by side; the rows above were measured with the trim on the slice and eight runs side by side.
+
 Solver settings for the functional benches (R14)
 ------------------------------------------------
 

@@ -193,7 +193,7 @@ Findings whose test comes with a later part say so.
      - serious
      - The model's runs would cost two to three times their budget: every run of its rows is a mismatch die, which trims on the full slice (190 to 235 CPU s), then reads the slice's access at reltol 1e-4, then runs block decks at two conditions.
      - One model run is timed with eight side by side before the rest; the slice is loaded once for the trim and the access; each condition's block instances share one deck; the datasheet's sweeps run outside CI; mismatch dies trim on the read path once it draws the slice's die.
-     - Not yet: the model is not built (error_model in signoff/pending), and the read path still draws its own die, so mismatch dies trim on the slice.
+     - In part: the model is not built (error_model in signoff/pending). The slice lists the read path's devices first and in its order, so all 812 of them draw the same values on both netlists for two samples at every corner (doc/draw_check.rst, tests/test_draws.py), and mismatch dies trim on the read path. Its codes match the slice's for 9 of those 10 samples and at three of five process corners; the others differ by one code where the slowest trip falls within 46 ps of a code's close (doc/trim_check.rst).
    * - R27
      - serious
      - The CI of commit 0ae0798 took 101 minutes, and the rest of the specification adds about 100 CPU minutes; the two 25 MHz parts started about 40 minutes in and set CI's length.

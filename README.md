@@ -37,7 +37,7 @@ Each figure names the run that made it and says whether it comes from the schema
 In every run of signoff/topsram8.toml column 15 is the drawn column's extraction (`signoff extract`), with its neighbours' tracks tied to column 14 and VSS in the macro and to write drivers of the neighbouring column groups on both sides in the slice; the other fifteen columns are schematic with the drawn column's extracted wire loads (since commit 8f93fea).
 The hold and write margins are taken on the schematic bit cell.
 The pattern figures below are from the pattern runs of commit 9ba5c70 (doc/pattern.rst), and the CI of commit 0ae0798 gave the same bits, codes and energies; the farthest-cell, read-phase, pulse, margin and leakage figures are from the CI of commit 5961e22, with the input pins driven through 2 kOhm (doc/failures/input_drive.rst), and the CI of commit 0ae0798 gave the same.
-Those runs predate the 4.4 um column and the extracted loads on the schematic columns (commits 7d8b80d and 8f93fea), and so do the pattern, trim and strobe figures. The access, the droop and the drawn column's own figures were run again on commit e731d5d.
+Those runs predate the 4.4 um column and the extracted loads on the schematic columns (commits 7d8b80d and 8f93fea), and so do the pattern and strobe figures. The access, the droop and the drawn column's own figures were run again on commit e731d5d, and the trim check on commit 5cf9cc0.
 On the shielded column with the cure of doc/failures/ff_cold_stop.rst, development runs at the CI's conditions (doc/cpu.rst, commit 8d4e9dd) read every word right in tt and ff part 1, sf part 1, fs part 2 and ss part 1 at 25 MHz, with tt energy of 1.243 pJ, and the ss part 2 at 25 MHz stopped with 'timestep too small' (doc/failures/pattern_lowv_stop.rst); no CI has run on this design.
 
 | Figure | Value | Limit | Run |
@@ -47,7 +47,7 @@ On the shielded column with the cure of doc/failures/ff_cold_stop.rst, developme
 | Pattern errors, ss, 1.0 V, 25 MHz, extracted column | 0 of 416 bits in each part | 0 | as above |
 | Pattern errors, ff, 1.32 V, 0 C, 100 MHz, part 1 (outside CI), extracted column | 0 of 416 bits, 1.542 pJ on commit c5b530d at reltol 3e-3; on the shielded column at reltol 1e-3 the part stops at 347.7 ns, so fast and cold stays open (R25) | 0 | development runs of commits c5b530d and 8d4e9dd (doc/failures/ff_cold_stop.rst) |
 | Energy of one read and one write (line A read while line B is written), tt, 1.2 V, extracted column | 1.168 pJ (part 1), 1.121 pJ (part 2) | 3 pJ | as above |
-| Trimmed code (first passing code + 1) at 1.0 V, 25 MHz, 25 C, extracted column | 4 at tt, ff and fs, 5 at ss and sf (read path and slice agree) | 1 to 7 | `make trim-check` (doc/trim_check.rst) |
+| Trimmed code (first passing code + 1) at 1.0 V, 25 MHz, 25 C, extracted column | 4 at tt, ff and fs, 5 at ss and sf on the read path; the slice finds one code more at tt and ss, where the slowest trip falls within 46 ps of a code's close | 1 to 7 | `make trim-check`, commit 5cf9cc0 (doc/trim_check.rst) |
 | Read access, ss, 1.08 V, 0 C and 85 C, extracted column | 4.56 and 4.98 ns at the trimmed code 5 | 6 ns | `signoff sim signoff/topsram8.toml column --corner ss --at temp=0,85 --samples 0 -j 1`, commit e731d5d |
 | Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples, extracted column | 0 errors in all 16 samples (codes 6 and 7) | 0 | CI of commit 5961e22 |
 | Farthest cell at 0.9 V, 10 MHz, ss, 8 samples (stretch), extracted column | 1 bit wrong in 6 of 8 samples (doc/failures/column_0v9.rst) | 0 | CI of commit 5961e22 |
@@ -112,7 +112,9 @@ In a cycle with RE low, SDE is asserted and every SL is grounded.
 The delay line has four current-starved stages whose nMOS legs are switched by a thermometer decode of TRIM, so each code is 10 to 15% slower than the one below (doc/strobe.rst).
 The code is trimmed once, at wafer sort: 1.0 V, 25 MHz, 25 C.
 The trim search (topsram8/trim.py) runs in one ngspice session through libngspice (topsram8/session.py), so that every pass keeps the same die.
-Without mismatch it runs on the read path (spice/readpath.spice: the control block, the delay line, the read decoders and row drivers, and the drawn column with its loads; the input registers and the write path are replaced by their settled levels), which finds the same code as the full slice at every corner (doc/trim_check.rst); a mismatch sample trims on the slice itself, since the read path's netlist draws another die (doc/failures/trim_sample.rst).
+It runs on the read path (spice/readpath.spice: the read registers, the control block, the delay line, the read decoders and row drivers, and the drawn column with its loads; the write registers and the write path hold their levels, and their loads are kept as capacitors).
+The slice lists the same devices first and in the same order, so a mismatch sample is the same die on both (doc/draw_check.rst, doc/failures/trim_sample.rst).
+The read path finds the same code as the full slice for 9 of 10 mismatch samples and at three of the five process corners. Where they differ by a code, the slowest cell trips within 46 ps of the close of the lower code on both netlists, so the reads that confirm that code can go either way (doc/trim_check.rst).
 The cells are preloaded with the checkerboard.
 One pass reads the column's sixteen cells: the eight discharging cells at code 7, to note when each sense output starts to fall, and the eight others at codes 0 to 7, to note when the latches close.
 The predicted code is then confirmed: the slowest cell must read right at the code and, after one RE-low cycle for the code change, fail at the code below.
@@ -125,7 +127,7 @@ The benches hold that code at their own supply and temperature.
 |---|---|
 | xschem/ | the 14 leaf cells, sg13_lv devices, each size with its reason |
 | spice/ | the drawn column's LVS schematic (column.spice), the other columns (schematic_column.spice), the cores of the macro, the slice and the read path, the registers, the read and write periphery, the macro, the one-column slice and the read path; the column and core files are written by spice/arrays.py |
-| topsram8/ | testbench writer, libngspice session, trim search and its check against the slice, the pattern and column benches with the extracted wiring report, the margin post script, make strobe, make smoke, and the generator of the droop and leakage decks |
+| topsram8/ | testbench writer, libngspice session, trim search and its check against the slice, the check of the mismatch draws, the pattern and column benches with the extracted wiring report, the margin post script, make strobe, make smoke, and the generator of the droop and leakage decks |
 | benches/ | the plain decks (droop, leakage, hold, write, readphase, pulses, and rbl for the drawn column) and the read-phase deck's generator |
 | layout/ | the Magic script that draws the critical column (`make layout`) and the script that draws doc/column.png and doc/column_detail.png |
 | tests/ | pytest suite; tests/cases/ holds the pixel lines of the pattern with their generator, tests/faults/ the planted faults |
