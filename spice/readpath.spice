@@ -1,5 +1,7 @@
 * read path of the slice: the read registers, timing control, delay line, read decoders, row
-* drivers and column 15 with its loads; the write registers and the write path hold their levels
+* drivers and column 15 with its loads; the write registers and the write path hold their levels.
+* The slice lists these devices first and in this order (tests/test_draws.py), so that a mismatch
+* sample draws the same die on both.
 .subckt readpath CLK RE RA0 RA1 RA2 RA3 RA4 RA5 TRIM0 TRIM1 TRIM2 DOUT3 VDD VSS
 XFRE RE CK CKB REQ VDD VSS dff
 XFRA0 RA0 CK CKB RAQ0 VDD VSS dff
