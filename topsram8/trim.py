@@ -4,12 +4,11 @@ import argparse
 import os
 import sys
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .bench import FUNCTIONAL, Run, cell_nodes, retarget, right_driver
-from .ngspice import CONFIG, corner_header, includes
+from .ngspice import corner_header, corners, includes, sample_header
 from .session import Session
 from .stimulus import Cycle, edge_ns, slot_parameters, testbench, time_step
 from .waves import bits, wrong_bits
@@ -171,17 +170,21 @@ class Trim:
         return self.first_passing is None
 
 
+def trim_circuit(run, top):
+    """Title, models and circuit of the trim's deck, before its options."""
+    header = retarget(run.header, TRIM_VDD, TRIM_TEMP, TRIM_PERIOD_NS)
+    cycles, codes = measure_cycles()
+    deck = f"* topsram8 production trim on the {top}\n" + header + includes(run.netlist)
+    return deck + testbench(cycles, TRIM_PERIOD_NS, codes, TRIM_VDD, top, SAVES, checkerboard(TRIM_VDD),
+                            slots=SLOTS)
+
+
 class TrimRun:
     """The trim's deck, loaded once; each pass sets its cycles with alterparam."""
 
     def __init__(self, run, top):
         self.top = top
-        header = retarget(run.header, TRIM_VDD, TRIM_TEMP, TRIM_PERIOD_NS)
-        cycles, codes = measure_cycles()
-        deck = f"* topsram8 production trim on the {top}\n" + header + includes(run.netlist)
-        deck += testbench(cycles, TRIM_PERIOD_NS, codes, TRIM_VDD, top, SAVES, checkerboard(TRIM_VDD),
-                          slots=SLOTS)
-        deck += f".option {FUNCTIONAL}\n.end\n"
+        deck = trim_circuit(run, top) + f".option {FUNCTIONAL}\n.end\n"
         self.session = Session(run.folder / "trim")
         self.session.load(deck, "trim")
         self.cycles = 0
@@ -195,15 +198,9 @@ class TrimRun:
         return self.session.transient(step, stop, step, SAVES, name)
 
 
-def trim_top(run):
-    """The read path, or the full slice for a mismatch sample: the mismatch models draw each device
-    in the order of the netlist, so only the slice's own netlist gives the die that its test uses."""
-    return "slice" if "_mismatch" in run.header else "readpath"
-
-
-def production_trim(run, top=None):
-    """The code for this die: first passing code at 1.0 V, 25 MHz, 25 C plus one guard step."""
-    top = top or trim_top(run)
+def production_trim(run, top="readpath"):
+    """The code for this die: first passing code at 1.0 V, 25 MHz, 25 C plus one guard step. A
+    mismatch sample is the same die on the read path as on the slice (doc/draw_check.rst)."""
     started = time.process_time()
     trim = TrimRun(run, top)
     waves = trim.simulate(*measure_cycles(), "measure")
@@ -241,18 +238,22 @@ def report(found, run):
 
 
 def main():
-    """A trim outside sign-off, on the read path or the full slice, at one process corner."""
+    """A trim outside sign-off, on the read path or the full slice, at one process corner or one
+    mismatch sample at a corner of the lock."""
     parser = argparse.ArgumentParser(description=main.__doc__)
     parser.add_argument("--process", required=True)
+    parser.add_argument("--sample", type=int, help="mismatch sample, drawn with this seed as sign-off does")
     parser.add_argument("--top", choices=["readpath", "slice"], default="readpath")
     parser.add_argument("--folder", type=Path, required=True)
     arguments = parser.parse_args()
-    with open(CONFIG, "rb") as handle:
-        options = tomllib.load(handle)["spice"]["options"]
-    header = corner_header(arguments.process, TRIM_VDD, TRIM_TEMP) + f".option {options}\n"
-    run = Run(header=header + f".param period_ns={TRIM_PERIOD_NS}\n", netlist=None,
-              process=arguments.process, vdd=TRIM_VDD, temp=TRIM_TEMP, period_ns=TRIM_PERIOD_NS,
-              seed=1, folder=arguments.folder)
+    table, options = corners()
+    if arguments.sample:
+        header = sample_header(table[arguments.process], arguments.sample, options)
+    else:
+        header = corner_header(arguments.process, TRIM_VDD, TRIM_TEMP) + f".option {options}\n"
+        header += f".param period_ns={TRIM_PERIOD_NS}\n"
+    run = Run(header=header, netlist=None, process=arguments.process, vdd=TRIM_VDD, temp=TRIM_TEMP,
+              period_ns=TRIM_PERIOD_NS, seed=arguments.sample or 1, folder=arguments.folder)
     found = production_trim(run, arguments.top)
     report(found, run)
     print(f"code = {found.code}")
