@@ -7,7 +7,7 @@ For two mismatch samples at each corner of the lock, ngspice loads the trim's de
 read path and the column bench's farthest-cell deck on the slice, each with the sample's
 header as sign-off writes it and the drawn column's extraction, and prints w, l, delvto
 and factuo of every device of the read path. No analysis runs.
-These are the figures of `make draw-check` on commit 1cf2590, 58 CPU s for the
+These are the figures of `make draw-check` on commit ea3775b, 44 CPU s for the
 20 decks.
 
 .. list-table::
