@@ -187,8 +187,8 @@ Findings whose test comes with a later part say so.
    * - R25
      - serious
      - Two-port traffic on the macro at ff, 1.32 V, 0 C stopped with 'timestep too small' within 25 cycles, once 1.4 ns after a clock edge and once inside an input edge, and no CI run sees fast and cold.
-     - The first stop did not repeat on its own circuit; a change of the flip-flops brought a stop back at the same point of the cycle, 1.365 ns after the edge, where the read clock latch holds RCK on its own loop after a set pulse that is narrowest at ff and 0 C. Its nodes RS and RCKB and its set node SETB carry their local wire, 1 fF each, and the flip-flops hold through an inverter and a transmission gate, so no node of their loops floats (doc/failures/ff_cold_stop.rst). The stop inside an input edge did not repeat and its cause is not known.
-     - Not yet: part 1 at ff, 1.32 V, 0 C read all 416 bits right at reltol 3e-3 on commit c5b530d, but on the shielded column at reltol 1e-3 it stopped again, 0.2 ns into an input edge with CLK low, as R25's second stop (doc/failures/ff_cold_stop.rst).
+     - The first stop did not repeat on its own circuit; a change of the flip-flops brought a stop back at the same point of the cycle, 1.365 ns after the edge, where the read clock latch holds RCK on its own loop after a set pulse that is narrowest at ff and 0 C. Its nodes RS and RCKB and its set node SETB carry their local wire, 1 fF each, and the flip-flops hold through an inverter and a transmission gate, so no node of their loops floats. The stop inside an input edge came back on the shielded column; the flip-flops' master and slave nodes now carry their local wire as well (doc/failures/ff_cold_stop.rst).
+     - Part 1 at ff, 1.32 V, 0 C, outside CI: on the shielded column it stopped again at reltol 1e-3, 0.2 ns into an input edge with CLK low, where the flip-flops' masters followed the edge. With 1 fF of local wire on the flip-flops' M, MB and S and on the sense and output latch nodes it ran through on commit 7758cff and read all 416 bits right (1.628 pJ, doc/failures/ff_cold_stop.rst).
    * - R26
      - serious
      - The model's runs would cost two to three times their budget: every run of its rows is a mismatch die, which trims on the full slice (190 to 235 CPU s), then reads the slice's access at reltol 1e-4, then runs block decks at two conditions.

@@ -2,6 +2,7 @@ import pytest
 
 from topsram8 import column
 from topsram8.stimulus import Cycle
+from topsram8.trim import Trim
 from topsram8.waves import Waves
 
 NAMES = ["clk", "dout3", "xdut.xper.strobe", "xdut.xcore.xcol15.xs_sn", "xdut.ssl", "xdut.pcb3",
@@ -67,3 +68,10 @@ def test_sequences_check_both_values_of_the_farthest_cell():
     access = column.access_cycles()
     assert [cycle.expect for cycle in access if cycle.expect is not None] == [0xF, 0x0, 0xF, 0x0]
     assert access[3].write is not None and access[2].read & 3 != access[3].read & 3
+
+
+def test_slowest_trip_is_the_latest_cell_and_needs_one():
+    found = Trim(code=5, first_passing=4, predicted=5, trip_ns={0: 3.2, 1: None, 2: 3.9}, close_ns={})
+    assert column.slowest_trip_ns(found) == 3.9
+    with pytest.raises(ValueError):
+        column.slowest_trip_ns(Trim(code=7, first_passing=None, predicted=7, trip_ns={0: None}, close_ns={}))

@@ -65,6 +65,15 @@ def read_timing(waves, index, period_ns, vdd):
             "latch_hold_ns": (restore - closed) * 1e9}
 
 
+def slowest_trip_ns(found):
+    """The die's slowest cell, RCK to its sense output starting to fall, from the trim's pass at
+    code 7: an analog figure beside the bench's counts, so that mismatch shows from die to die."""
+    trips = [value for value in found.trip_ns.values() if value is not None]
+    if not trips:
+        raise ValueError("no discharging cell tripped in the trim's pass at code 7")
+    return max(trips)
+
+
 def main():
     run = bench.from_environment()
     lines, figures = wiring.report(run.netlist)
@@ -73,6 +82,7 @@ def main():
         print(f"{name} = {value:.3g}")
     found = trim.production_trim(run)
     trim.report(found, run)
+    print(f"slowest_trip_ns = {slowest_trip_ns(found):.4g}")
     initial = trim.checkerboard(run.vdd)
 
     if run.vdd >= 1.08 - 1e-9:
