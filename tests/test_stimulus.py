@@ -1,6 +1,6 @@
 import pytest
 
-from topsram8.pattern import STEP_SHARE
+from topsram8.pattern import STEP_SHARE, step_share
 from topsram8.smoke import read_words
 from topsram8.stimulus import Cycle, control, edge_ns, pin_levels, sample_ns, waveforms
 
@@ -112,3 +112,8 @@ def test_every_latch_of_each_top_starts_set():
 @pytest.mark.parametrize("period_ns, step", [(10, "0.25n"), (40, "0.25n")])
 def test_pattern_steps_a_fortieth_of_the_period_up_to_the_cap(period_ns, step):
     assert f"tran {step} 1000n 0 {step}\n" in control(1000, period_ns, "", "out.txt", share=STEP_SHARE)
+
+
+@pytest.mark.parametrize("process, step", [("tt", "0.25n"), ("ss", "0.25n"), ("ff", "0.1n")])
+def test_pattern_keeps_a_hundredth_at_ff_only(process, step):
+    assert f"tran {step} 1000n 0 {step}\n" in control(1000, 10, "", "out.txt", share=step_share(process))

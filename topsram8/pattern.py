@@ -36,8 +36,16 @@ def pixel_lines(path=PIXELS):
 LAG = 8
 # tmax a fortieth of the period (0.25 ns at 100 MHz, and the 0.25 ns cap at 25 MHz), since the sense
 # and output latch nodes carry their wire; without it a closed sense latch of a few fC flipped in one
-# 133 ps step at ff (doc/failures/pattern_function.rst), and a hundredth was needed
+# 133 ps step at ff (doc/failures/pattern_function.rst). At ff the energy misses R2's 1% against
+# reltol 1e-4 at every step tried, so ff keeps the hundredth it had (doc/cpu.rst).
 STEP_SHARE = 40
+STEP_SHARES = {"ff": 100}
+
+
+def step_share(process):
+    return STEP_SHARES.get(process, STEP_SHARE)
+
+
 LINE_B_WORDS = 16
 STROBE = "v(xdut.xper.strobe)"
 
@@ -152,7 +160,7 @@ def main():
     cycles, energy_cycles = sequence(run.part, pixel_lines())
     saves = [f"v({name})" for name in OUTPUTS] + ["v(clk)", STROBE, "i(vdd)"]
     waves, log = bench.simulate(run, "topsram8", cycles, found.code, saves, "pattern",
-                                initial=initial_state(run.vdd), share=STEP_SHARE)
+                                initial=initial_state(run.vdd), share=step_share(run.process))
     errors, reads = errors_and_reads(waves, cycles, run.period_ns, run.vdd)
     print(f"errors = {errors}")
     print(f"reads = {reads}")
