@@ -351,3 +351,225 @@ The ss part 1 at 25 MHz, whose deck at reltol 1e-3 ran through above, stopped at
 R2's references at reltol 1e-4, run the same way (ngspice straight on the decks, 5,421 and 5,652 s of CPU, 193,637 and 201,442 Newton iterations), read the same data, with tt part 1 at 1.246 pJ and 2.301 ns and ff part 1 at 1.662 pJ and 1.824 ns.
 Against them reltol 1e-3 is within R2's check (tt -0.2% in energy and +1.1% in CLK to STROBE, ff +0.8% and +1.4%), and reltol 3e-3 is not: its ff energy is 3.1% high (tt +0.4% and +1.5%, ff strobe +1.0%).
 So reltol 3e-3 is not kept at 100 MHz either; the sf and fs references had not finished.
+
+Runs of the wired latches, with steps of a fortieth at 100 MHz
+---------------------------------------------------------------
+
+The sense stage, the output latch and the flip-flops carry their nodes' wire since commit 723b057 (doc/failures/pattern_lowv_stop.rst), and the pattern then stepped at a fortieth of the period at 100 MHz, 0.25 ns (commit 7758cff); column 14 of the macro lost the loads it carried twice in commit b637de8 (doc/failures/neighbour_track_loads.rst), and mismatch dies trim on the read path since the merge ea3775b (doc/draw_check.rst).
+Each part was run by ``signoff sim signoff/topsram8.toml pattern --corner C --at vdd=V --at period_ns=P --at part=N -j 1``, eight to ten runs side by side.
+CPU is the bench's own figure, its trim included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (commit)
+     - Result
+     - CPU (trim), Newton iterations, time points
+   * - tt, 1.2 V, 100 MHz, part 1 (7758cff)
+     - 0 errors in 104 reads, 1.261 pJ, CLK to STROBE 2.324 ns (largest 2.333), code 4
+     - 2,599 s (134 s), 87,853, 17,330
+   * - ff, 1.32 V, 85 C, 100 MHz, part 1 (7758cff)
+     - 0 errors, 1.709 pJ, 1.847 ns (1.855), code 4
+     - 2,636 s (117 s), 91,756, 17,915
+   * - ss, 1.08 V, 0 C, 100 MHz, part 1 (7758cff)
+     - 0 errors, 0.975 pJ, 3.620 ns (3.646), code 5
+     - 2,280 s (132 s), 76,734, 15,579
+   * - sf, 1.08 V, 0 C, 100 MHz, part 1 (7758cff)
+     - 0 errors, 1.000 pJ, 2.969 ns (2.988), code 5
+     - 2,186 s (117 s), 80,342, 15,782
+   * - fs, 1.08 V, 85 C, 100 MHz, part 2 (b637de8)
+     - 0 errors, 0.994 pJ, 3.068 ns (3.082), code 4
+     - 1,955 s (82 s), 77,906, 15,986
+   * - ss, 1.0 V, 0 C, 25 MHz, part 1 (b637de8)
+     - 0 errors, 0.829 pJ, 4.425 ns (4.461), code 5
+     - 3,032 s (108 s), 119,669, 29,317
+   * - ss, 1.0 V, 0 C, 25 MHz, part 2 (b637de8)
+     - 0 errors, 0.802 pJ, 4.425 ns (4.461), code 5
+     - 3,031 s (107 s), 119,770, 29,377
+   * - ff, 1.32 V, 0 C, 100 MHz, part 1 (7758cff, outside CI)
+     - 0 errors, 1.628 pJ, 1.623 ns (1.628), code 4
+     - 2,976 s (111 s), 103,869, 19,767
+
+At 100 MHz the fortieth cost 9 to 18% less CPU than the hundredth had on commit 8d4e9dd (tt 2,599 against 2,870 s with the trim, fs 1,955 against 2,389 s), since the truncation error, not tmax, sets most steps.
+The 25 MHz parts keep their 0.25 ns steps and cost 3,032 s, where part 2 had stopped after 3,508 s and 238,348 iterations; part 2 now takes the same 119,800 iterations as part 1.
+
+R2's check of the fortieth, against reltol 1e-4 with steps of 0.1 ns on the same decks (ngspice straight on the decks of the tt and ff runs above, commit 7758cff, 4,917 and 5,117 s of CPU, 190,192 and 198,666 Newton iterations):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Read data
+     - Energy, reference and fortieth
+     - CLK to STROBE, reference and fortieth
+   * - tt, part 1
+     - the same, 0 errors
+     - 1.267 and 1.261 pJ, -0.5%
+     - 2.302 and 2.324 ns, +1.0%
+   * - ff, part 1
+     - the same, 0 errors
+     - 1.687 and 1.709 pJ, +1.26%
+     - 1.824 and 1.847 ns, +1.2%
+
+The fortieth holds R2's check at tt and misses its 1% on energy at ff by 0.3%.
+
+Finer steps at ff, straight on the same deck of commit 7758cff at reltol 1e-3, did not close the gap, so the fortieth's share of it is small and the rest comes from reltol 1e-3 at ff on this design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, step
+     - Energy against reltol 1e-4
+     - CLK to STROBE against reltol 1e-4
+     - Newton iterations, time points
+   * - tt, part 1, a fiftieth (0.2 ns)
+     - 1.264 pJ, -0.3%
+     - 2.326 ns, +1.0%
+     - 87,566, 17,719
+   * - ff, part 1, a fortieth (0.25 ns)
+     - 1.709 pJ, +1.26%
+     - 1.847 ns, +1.2%
+     - 91,756, 17,915
+   * - ff, part 1, a fiftieth (0.2 ns)
+     - 1.705 pJ, +1.06%
+     - 1.848 ns, +1.3%
+     - 93,804, 18,705
+   * - ff, part 1, a sixtieth (0.167 ns)
+     - 1.705 pJ, +1.04%
+     - 1.849 ns, +1.4%
+     - 95,045, 19,195
+   * - ff, part 1, a hundredth (0.1 ns), the step before
+     - 1.706 pJ, +1.08%
+     - 1.850 ns, +1.4%
+     - 96,580, 21,323
+
+Every run read the same 104 words right.
+
+The other benches on the merged design (commit ea3775b), each by ``signoff sim signoff/topsram8.toml BENCH`` at its rows' conditions, with six to ten runs on the machine.
+For the deck benches the CPU is ngspice's analysis time; for the column bench it is each run's time from start to end, since it runs one process a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, condition
+     - Runs in CI
+     - CPU a run
+     - CPU minutes
+   * - droop, each corner
+     - 5
+     - 124 to 162 s, mean 147 s
+     - 12.3
+   * - droop, its planted fault
+     - 5
+     - 147 s (the same deck)
+     - 12.3
+   * - hold, each corner and sample
+     - 10
+     - 46 s (two ngspice runs of 23 s)
+     - 7.7
+   * - write, each corner and sample
+     - 10
+     - 103 to 147 s, mean 121 s
+     - 20.2
+   * - leakage, ff
+     - 1
+     - 103 s
+     - 1.7
+   * - readphase, ss
+     - 1
+     - 30 s
+     - 0.5
+   * - pulses, ff, 0 and 85 C
+     - 2
+     - 13 s
+     - 0.4
+   * - column: access, ss, 1.08 V, 0 and 85 C
+     - 2
+     - 170 and 184 s
+     - 5.9
+   * - column: farthest cell, ss, 1.0 V, 16 samples (trim on the read path)
+     - 16
+     - 123 to 168 s, mean 141 s
+     - 37.6
+   * - column: 0.9 V (stretch), 8 samples
+     - 8
+     - 157 to 194 s, mean 174 s
+     - 23.2
+   * - drawn column (signoff/column.toml)
+     - 1
+     - 40 s, not run again (the table of the earlier landing above)
+     - 0.7
+   * - Total
+     -
+     -
+     - 122.5
+
+So at ff no step tried meets R2's 1% on energy at reltol 1e-3 on this design, the hundredth it had included, and the fortieth adds 0.2% to the hundredth's error.
+The pattern keeps the hundredth at ff and takes the fortieth only where R2's check holds (commit b2117da).
+The references at the other corners, reltol 1e-4 with 0.1 ns steps on the decks of the runs above (ss part 1 and sf part 1 of commit 7758cff, fs part 2 of commit b637de8):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Read data
+     - Energy, reference and fortieth
+     - CLK to STROBE, reference and fortieth
+   * - ss, 1.08 V, part 1
+     - the same, 0 errors
+     - 0.979 and 0.975 pJ, -0.4%
+     - 3.573 and 3.620 ns, +1.3%
+   * - sf, 1.08 V, part 1
+     - the same, 0 errors
+     - 1.007 and 1.000 pJ, -0.6%
+     - 2.936 and 2.969 ns, +1.1%
+   * - fs, 1.08 V, part 2
+     - the same, 0 errors
+     - 0.998 and 0.994 pJ, -0.4%
+     - 3.030 and 3.068 ns, +1.3%
+
+With tt, ss, sf and fs the fortieth holds R2's check at every corner where it is kept.
+The reference runs cost 4,048 to 5,117 s of CPU each (ss 4,049, sf 4,150, fs 3,767, tt 4,917, ff 5,117).
+
+The prediction for this design
+------------------------------
+
+The parts not in the table above were run on commits 5a7e65d and b2117da, with six to eight runs on the machine, by the same command: tt part 2 read all 104 words right at 1.220 pJ for 2,074 s, ss part 2 at 1.08 V for 1,802 s, sf part 2 for 1,901 s and fs part 1 for 1,794 s, all without an error.
+The same parts cost up to 20% more with nine or ten runs on the machine (ss part 1 took 2,280 s for as many Newton iterations as part 2), so a condition's two parts are taken at their mean.
+The ff parts at a hundredth are taken at part 1's 2,636 s at a fortieth scaled by the Newton iterations of the two steps (96,580 against 91,756), 2,775 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+   * - pattern, tt, 100 MHz (2,599 and 2,074 s)
+     - 2
+     - 77.9
+   * - pattern, ff, 100 MHz (2,775 s)
+     - 2
+     - 92.5
+   * - pattern, ss, 100 MHz (2,280 and 1,802 s)
+     - 2
+     - 68.0
+   * - pattern, sf, 100 MHz (2,186 and 1,901 s)
+     - 2
+     - 68.1
+   * - pattern, fs, 100 MHz (1,794 and 1,955 s)
+     - 2
+     - 62.5
+   * - pattern, ss, 1.0 V, 25 MHz (3,032 and 3,031 s)
+     - 2
+     - 101.1
+   * - the other benches (table above)
+     - 61
+     - 122.5
+   * - Total
+     -
+     - 592.6
+
+CI is predicted at 592.6 x 1.2 / 8 + 3, about 92 minutes, under 100 but over the 70 that R27 asks for.
+The two 25 MHz parts start first and take about 51 minutes each, so they do not set CI's length.
+No CI has run on this design.
+With the rest of the specification, the model bench's 10 runs at 3 CPU minutes and as many again for its planted fault and about 10 CPU minutes for the controller's bench and its flow on one core, the sum would be about 663 CPU minutes and CI about 102 minutes, so the pattern still needs room before the model and the controller join it.

@@ -193,12 +193,12 @@ Findings whose test comes with a later part say so.
      - serious
      - The model's runs would cost two to three times their budget: every run of its rows is a mismatch die, which trims on the full slice (190 to 235 CPU s), then reads the slice's access at reltol 1e-4, then runs block decks at two conditions.
      - One model run is timed with eight side by side before the rest; the slice is loaded once for the trim and the access; each condition's block instances share one deck; the datasheet's sweeps run outside CI; mismatch dies trim on the read path once it draws the slice's die.
-     - In part: the model is not built (error_model in signoff/pending). The slice lists the read path's devices first and in its order, so all 812 of them draw the same values on both netlists for two samples at every corner (doc/draw_check.rst, tests/test_draws.py), and mismatch dies trim on the read path. Its codes match the slice's for 9 of those 10 samples and at three of five process corners; the others differ by one code where the slowest trip falls within 46 ps of a code's close (doc/trim_check.rst).
+     - In part: the model is not built (error_model in signoff/pending). The slice lists the read path's devices first and in its order, so all 812 of them draw the same values on both netlists for two samples at every corner (doc/draw_check.rst, tests/test_draws.py), and mismatch dies trim on the read path. Its codes match the slice's for 9 of those 10 samples and at three of five process corners; the others differ by one code where the slowest trip falls within 46 ps of a code's close (doc/trim_check.rst). On the merged design (commit ea3775b) the farthest-cell row read right in all 16 samples at ss, 1.0 V, with the trim on the read path, at 123 to 168 s a run against 223 to 260 s with the trim on the slice (doc/cpu.rst).
    * - R27
      - serious
      - The CI of commit 0ae0798 took 101 minutes, and the rest of the specification adds about 100 CPU minutes; the two 25 MHz parts started about 40 minutes in and set CI's length.
-     - The 25 MHz parts start first (the lock's row order). Tried: steps of a hundredth of the period at 25 MHz, which stop in the control block's delay chain at either reltol (doc/failures/pattern_cut_steps.rst), and reltol 3e-3, whose ff energy is 3.1% off reltol 1e-4, outside R2's 1% (doc/cpu.rst).
-     - Not yet: on the shielded column CI is predicted at about 116 minutes (doc/cpu.rst), and no cut is kept.
+     - The 25 MHz parts start first (the lock's row order). Tried: steps of a hundredth of the period at 25 MHz, which stopped in three runs (doc/failures/pattern_cut_steps.rst); reltol 3e-3, whose ff energy is 3.1% off reltol 1e-4, outside R2's 1%; steps of a fortieth at 100 MHz once the sense, output latch and flip-flop nodes carry their wire, kept at tt, ss, sf and fs, where R2's check holds, while ff keeps the hundredth (no step tried there meets the 1% on energy); mismatch dies trim on the read path (R26) (doc/cpu.rst).
+     - Not yet: CI is predicted at about 92 minutes on commit b2117da (doc/cpu.rst), inside 100 but over the 70 wanted, and no CI has run on this design.
    * - R28
      - serious
      - The model's access leaves out the periphery (about 2.7 ns of the 4.56 ns at ss, 1.08 V), and the planted fault of the plan sits in a block the model must measure, so it could not fail its row.

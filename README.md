@@ -36,27 +36,26 @@ In standby every SL is grounded.
 Each figure names the run that made it and says whether it comes from the schematic or the drawn column's extraction.
 In every run of signoff/topsram8.toml column 15 is the drawn column's extraction (`signoff extract`), with its neighbours' tracks tied to column 14 and VSS in the macro and to write drivers of the neighbouring column groups on both sides in the slice; the other fifteen columns are schematic with the drawn column's extracted wire loads (since commit 8f93fea).
 The hold and write margins are taken on the schematic bit cell.
-The pattern figures below are from the pattern runs of commit 9ba5c70 (doc/pattern.rst), and the CI of commit 0ae0798 gave the same bits, codes and energies; the farthest-cell, read-phase, pulse, margin and leakage figures are from the CI of commit 5961e22, with the input pins driven through 2 kOhm (doc/failures/input_drive.rst), and the CI of commit 0ae0798 gave the same.
-Those runs predate the 4.4 um column and the extracted loads on the schematic columns (commits 7d8b80d and 8f93fea), and so do the pattern and strobe figures. The access, the droop and the drawn column's own figures were run again on commit e731d5d, and the trim check on commit 5cf9cc0.
-On the shielded column with the cure of doc/failures/ff_cold_stop.rst, development runs at the CI's conditions (doc/cpu.rst, commit 8d4e9dd) read every word right in tt and ff part 1, sf part 1, fs part 2 and ss part 1 at 25 MHz, with tt energy of 1.243 pJ, and the ss part 2 at 25 MHz stopped with 'timestep too small' (doc/failures/pattern_lowv_stop.rst); no CI has run on this design.
+doc/pattern.rst is the pattern record of commit 9ba5c70, and doc/strobe.rst the strobe table of the same commit, both on the 4.0 um column before the extracted loads on the schematic columns (commits 7d8b80d and 8f93fea). The drawn column's own figures were run on commit e731d5d, and the trim check on commit 5cf9cc0.
+On the shielded column, with wire on the sense, output latch and flip-flop nodes and the pattern's 100 MHz steps at a fortieth of the period, development runs at the CI's conditions read every word right: tt, ff, ss and sf part 1 and fs part 2 at 100 MHz (commits 7758cff and b637de8), both parts at ss, 1.0 V, 25 MHz, whose part 2 had stopped before (commit b637de8, doc/failures/pattern_lowv_stop.rst), and part 1 at ff, 1.32 V, 0 C outside CI (commit 7758cff). Their figures are in doc/cpu.rst. The column, droop, hold, write, leakage, read-phase and pulse benches were run on commit ea3775b, with the runs named in the table. No CI has run on this design.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Pattern errors, tt, 1.2 V, 100 MHz, both parts (104 reads each), extracted column | 0 of 416 bits in each part | 0 | pattern runs of commit 9ba5c70 (doc/pattern.rst), CI of commit 0ae0798 |
-| Pattern errors, ss, ff, sf and fs, 100 MHz, extracted column | 0 of 416 bits in each part at every corner (steps of at most 0.1 ns; doc/failures/pattern_function.rst) | 0 | as above |
-| Pattern errors, ss, 1.0 V, 25 MHz, extracted column | 0 of 416 bits in each part | 0 | as above |
-| Pattern errors, ff, 1.32 V, 0 C, 100 MHz, part 1 (outside CI), extracted column | 0 of 416 bits, 1.542 pJ on commit c5b530d at reltol 3e-3; on the shielded column at reltol 1e-3 the part stops at 347.7 ns, so fast and cold stays open (R25) | 0 | development runs of commits c5b530d and 8d4e9dd (doc/failures/ff_cold_stop.rst) |
-| Energy of one read and one write (line A read while line B is written), tt, 1.2 V, extracted column | 1.168 pJ (part 1), 1.121 pJ (part 2) | 3 pJ | as above |
+| Pattern errors, tt, 1.2 V, 100 MHz, both parts (104 reads each), extracted column | 0 of 416 bits in part 1 on this design; part 2 was last run in the CI of commit 0ae0798 (0 of 416) | 0 | development run of commit 7758cff (doc/cpu.rst) |
+| Pattern errors, ss, ff, sf and fs, 100 MHz, extracted column | 0 of 416 bits in ss, ff and sf part 1 and fs part 2 (steps of a fortieth of the period); the other parts were last run in the CI of commit 0ae0798 | 0 | development runs of commits 7758cff and b637de8 (doc/cpu.rst) |
+| Pattern errors, ss, 1.0 V, 25 MHz, extracted column | 0 of 416 bits in each part, code 5 | 0 | development runs of commit b637de8 (doc/cpu.rst) |
+| Pattern errors, ff, 1.32 V, 0 C, 100 MHz, part 1 (outside CI), extracted column | 0 of 416 bits, 1.628 pJ | 0 | `signoff sim signoff/topsram8.toml pattern --corner ff --at vdd=1.32 --at period_ns=10 --at part=1 --at temp=0 -j 1`, commit 7758cff (doc/failures/ff_cold_stop.rst) |
+| Energy of one read and one write (line A read while line B is written), tt, 1.2 V, extracted column | 1.261 pJ (part 1) | 3 pJ | development run of commit 7758cff (doc/cpu.rst); 1.267 pJ at reltol 1e-4 |
 | Trimmed code (first passing code + 1) at 1.0 V, 25 MHz, 25 C, extracted column | 4 at tt, ff and fs, 5 at ss and sf on the read path; the slice finds one code more at tt and ss, where the slowest trip falls within 46 ps of a code's close | 1 to 7 | `make trim-check`, commit 5cf9cc0 (doc/trim_check.rst) |
-| Read access, ss, 1.08 V, 0 C and 85 C, extracted column | 4.56 and 4.98 ns at the trimmed code 5 | 6 ns | `signoff sim signoff/topsram8.toml column --corner ss --at temp=0,85 --samples 0 -j 1`, commit e731d5d |
-| Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples, extracted column | 0 errors in all 16 samples (codes 6 and 7) | 0 | CI of commit 5961e22 |
-| Farthest cell at 0.9 V, 10 MHz, ss, 8 samples (stretch), extracted column | 1 bit wrong in 6 of 8 samples (doc/failures/column_0v9.rst) | 0 | CI of commit 5961e22 |
-| RBL droop, worst case, every corner, extracted column | 53.2 mV (sf) to 87.5 mV (ff), set by the dip at the column change of a stay-high read; 4.6 to 6.8 mV in the unselected cases (doc/droop.rst) | 150 mV | `signoff sim signoff/topsram8.toml droop --corner X`, one run a corner, commit e731d5d |
-| Hold noise margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | 323 mV at worst (ff) | 100 mV | CI of commit 5961e22 |
-| Write margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | 132 mV at worst (sf) | 100 mV | CI of commit 5961e22 |
-| Read with 40% clock high, ss, 1.08 V, code 7, extracted column | 0 errors | 0 | CI of commit 5961e22 |
-| Narrowest latch-setting pulse, ff, 1.32 V, 0 and 85 C (schematic periphery) | 8.3 FO4 at worst (RCK set pulse, 0 C) | 3 FO4 | CI of commit 5961e22 |
-| Standby leakage, ff, 1.32 V, 85 C (stretch) | 5.20 nA a bit (doc/failures/standby_leakage.rst) | 1 nA | CI of commit 5961e22 |
+| Read access, ss, 1.08 V, 0 C and 85 C, extracted column | 4.741 and 5.199 ns at the trimmed code 5 (strobe margin 0.21 and 0.55 ns) | 6 ns | `signoff sim signoff/topsram8.toml column --corner ss --at vdd=1.08 --at period_ns=10 --at temp=0,85 --samples 0 -j 2`, commit ea3775b |
+| Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples, extracted column | 0 errors in all 16 samples, each at code 6 from its trim on the read path | 0 | `signoff sim signoff/topsram8.toml column --corner ss --at vdd=1.0 --at period_ns=40 --samples 16 -j 3`, commit ea3775b |
+| Farthest cell at 0.9 V, 10 MHz, ss, 8 samples (stretch), extracted column | 1 bit wrong in 5 of 8 samples (doc/failures/column_0v9.rst) | 0 | `signoff sim signoff/topsram8.toml column --corner ss --at vdd=0.9 --at period_ns=100 --samples 8 -j 3`, commit ea3775b |
+| RBL droop, worst case, every corner, extracted column | 52.6 to 86.9 mV (ff), set by the dip at the column change of a stay-high read; about 6 mV in the unselected cases at fs (doc/droop.rst) | 150 mV | `signoff sim signoff/topsram8.toml droop -j 2`, commit ea3775b |
+| Hold noise margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | 323 mV at worst (ff) | 100 mV | `signoff sim signoff/topsram8.toml hold -j 1`, commit ea3775b |
+| Write margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | 132 mV at worst (sf) | 100 mV | `signoff sim signoff/topsram8.toml write -j 1`, commit ea3775b |
+| Read with 40% clock high, ss, 1.08 V, code 7, extracted column | 0 errors | 0 | `signoff sim signoff/topsram8.toml readphase -j 1`, commit ea3775b |
+| Narrowest latch-setting pulse, ff, 1.32 V, 0 and 85 C (schematic periphery) | 8.2 FO4 at worst (RCK set pulse, 0 C) | 3 FO4 | `signoff sim signoff/topsram8.toml pulses -j 1`, commit ea3775b |
+| Standby leakage, ff, 1.32 V, 85 C (stretch) | 5.25 nA a bit (doc/failures/standby_leakage.rst) | 1 nA | `signoff sim signoff/topsram8.toml leakage -j 1`, commit ea3775b |
 | Strobe delay, codes 0 to 7, 20 conditions, extracted column | steps 11.2 to 14.1% | 10 to 15% a step | `make strobe` of commit 9ba5c70 (doc/strobe.rst) |
 | Lowest passing code at 1.0 V, 25 MHz, 25 C, extracted column | 3 (tt, ff, fs), 4 (ss, sf); 5 for the 3-sigma slowest cell at ss and sf; the code plus its guard passes at 0 and 85 C, also for the slowest cell | 1 to 6 | `make strobe` of commit 9ba5c70 (doc/strobe.rst) |
 | Farthest cell's RBL discharge to the sense trip, ss, 1.08 V, extracted column | 0.90 ns | 1.5 ns (plan) | `signoff run signoff/column.toml`, commit e731d5d |
@@ -148,6 +147,6 @@ make setup test      # the tests
 ```
 
 `.ci/run` builds the netlists from the schematics, runs the tests, draws the critical column, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
-The pattern bench is the first bench of signoff/topsram8.toml, so CI runs its twelve parts: a part costs 32 to 43 CPU minutes at 100 MHz and 53 at 25 MHz with its trim, eight side by side (doc/cpu.rst). `make pattern` runs the tt parts and `make pattern-all` all twelve.
-CI is predicted at about 92 minutes by DEVELOPERS.md's rule: 466 CPU minutes of pattern measured eight side by side and the other benches' 164 CPU minutes, each scaled by today's `make smoke` (15.1 s a cycle, against the 14.7 s and 22.1 s recorded with them) to 479 and 112, times 1.2 over 8 cores, with 3 minutes of set-up (doc/cpu.rst). The CI of commit 0ae0798, with the pattern, on a fresh clone with an empty HOME took 101 minutes against the 92 predicted, and ended in SIGNOFF OPEN for topsram8 (only the rows of parts not built yet open) and SIGNOFF PASS for the drawn column.
-The whole specification, with the model and controller at the plan's budgets, comes to about 101 minutes on this machine at today's speed (doc/cpu.rst), against the plan's 90.
+The pattern bench is the first bench of signoff/topsram8.toml, so CI runs its twelve parts, the two 25 MHz parts first: a part costs 30 to 46 CPU minutes at 100 MHz and 51 at 25 MHz with its trim (doc/cpu.rst). `make pattern` runs the tt parts and `make pattern-all` all twelve.
+CI is predicted at about 92 minutes: each bench's runs times its CPU a run measured on this machine with six to ten runs side by side, 593 CPU minutes in all, times 1.2 over 8 cores, with 3 minutes of set-up (doc/cpu.rst). No CI has run on this design; the CI of commit 0ae0798, before the shielded column, took 101 minutes against the 92 predicted then.
+The whole specification, with the model and controller at the plan's budgets, would come to about 102 minutes on this machine (doc/cpu.rst), against the plan's 90.
