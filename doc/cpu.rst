@@ -537,6 +537,7 @@ The prediction for this design
 The parts not in the table above were run on commits 5a7e65d and b2117da, with six to eight runs on the machine, by the same command: tt part 2 read all 104 words right at 1.220 pJ for 2,074 s, ss part 2 at 1.08 V for 1,802 s, sf part 2 for 1,901 s and fs part 1 for 1,794 s, all without an error.
 The same parts cost up to 20% more with nine or ten runs on the machine (ss part 1 took 2,280 s for as many Newton iterations as part 2), so a condition's two parts are taken at their mean.
 The ff parts at a hundredth are taken at part 1's 2,636 s at a fortieth scaled by the Newton iterations of the two steps (96,580 against 91,756), 2,775 s.
+ff part 2 at a hundredth, run on commit b2117da with one or two runs on the machine, read all 104 words right at 1.658 pJ for 2,502 s and 96,671 Newton iterations; the estimate is kept, since that run had the machine nearly to itself.
 
 .. list-table::
    :header-rows: 1
