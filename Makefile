@@ -14,21 +14,22 @@ LVS_NETLISTS = $(LVS_DIR)/sense.spice
 netlists: $(NETLISTS) $(LVS_NETLISTS)
 
 # xschem wants a writable config directory under HOME
-$(NETLIST_DIR)/%.spice: xschem/%.sch
-	@mkdir -p $(HOME)/.xschem $(NETLIST_DIR)
+# $(1): folder, $(2): more Tcl settings
+define xschem_netlist
+	@mkdir -p $(HOME)/.xschem $(1)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-		--tcl 'set top_is_subckt 1; set undo_type memory' \
-		-o $(CURDIR)/$(NETLIST_DIR) $<
+		--tcl 'set top_is_subckt 1; set undo_type memory$(2)' \
+		-o $(CURDIR)/$(1) $<
 	@test -s $@ || { echo "$@: empty netlist"; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $* line"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbol"; rm -f $@; exit 1; }
+endef
+
+$(NETLIST_DIR)/%.spice: xschem/%.sch
+	$(call xschem_netlist,$(NETLIST_DIR),)
 
 $(LVS_DIR)/%.spice: xschem/%.sch
-	@mkdir -p $(HOME)/.xschem $(LVS_DIR)
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-		--tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' \
-		-o $(CURDIR)/$(LVS_DIR) $<
-	@test -s $@ || { echo "$@: empty netlist"; rm -f $@; exit 1; }
+	$(call xschem_netlist,$(LVS_DIR),; set lvs_ignore 1)
 	@! grep -q '^C' $@ || { echo "$@: a capacitor left in the LVS netlist"; rm -f $@; exit 1; }
 
 setup:
