@@ -1,4 +1,4 @@
-* topsram8 read phase at a 40% clock high time, slice, code 7
+* topsram8 back-to-back reads at a 40% clock high time, slice, code 7
 * written by benches/readphase.py, do not edit
 
 .include $ROOT/spice/slicecore.spice
@@ -9,30 +9,30 @@
 VDD VDD 0 {vdd}
 
 * inputs, each through a buffer's output resistance, with the pin's wire
-VCLK CLK_S 0 PWL(0.0000n 0 10.0000n 0 10.3000n {vdd} 14.0000n {vdd} 14.3000n 0 20.0000n 0 20.3000n {vdd} 24.0000n {vdd} 24.3000n 0 30.0000n 0 30.3000n {vdd} 34.0000n {vdd} 34.3000n 0 40.0000n 0 40.3000n {vdd} 44.0000n {vdd} 44.3000n 0 50.0000n 0 50.3000n {vdd} 54.0000n {vdd} 54.3000n 0)
+VCLK CLK_S 0 PWL(0.0000n 0 10.0000n 0 10.3000n {vdd} 14.0000n {vdd} 14.3000n 0 20.0000n 0 20.3000n {vdd} 24.0000n {vdd} 24.3000n 0 30.0000n 0 30.3000n {vdd} 34.0000n {vdd} 34.3000n 0 40.0000n 0 40.3000n {vdd} 44.0000n {vdd} 44.3000n 0 50.0000n 0 50.3000n {vdd} 54.0000n {vdd} 54.3000n 0 60.0000n 0 60.3000n {vdd} 64.0000n {vdd} 64.3000n 0 70.0000n 0 70.3000n {vdd} 74.0000n {vdd} 74.3000n 0 80.0000n 0 80.3000n {vdd} 84.0000n {vdd} 84.3000n 0 90.0000n 0 90.3000n {vdd} 94.0000n {vdd} 94.3000n 0 100.0000n 0 100.3000n {vdd} 104.0000n {vdd} 104.3000n 0)
 RCLK CLK_S CLK 2000
-VRE RE_S 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+VRE RE_S 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 97.5000n {vdd} 97.8000n 0)
 RRE RE_S RE 2000
 CWRE RE 0 10f
 VWE WE_S 0 PWL(0.0000n 0)
 RWE WE_S WE 2000
 CWWE WE 0 10f
-VRA0 RA0_S 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+VRA0 RA0_S 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 97.5000n {vdd} 97.8000n 0)
 RRA0 RA0_S RA0 2000
 CWRA0 RA0 0 10f
-VRA1 RA1_S 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+VRA1 RA1_S 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 97.5000n {vdd} 97.8000n 0)
 RRA1 RA1_S RA1 2000
 CWRA1 RA1 0 10f
-VRA2 RA2_S 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 27.5000n {vdd} 27.8000n 0 37.5000n 0 37.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+VRA2 RA2_S 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 27.5000n {vdd} 27.8000n 0 37.5000n 0 37.8000n {vdd} 47.5000n {vdd} 47.8000n 0 57.5000n 0 57.8000n {vdd} 67.5000n {vdd} 67.8000n 0 77.5000n 0 77.8000n {vdd} 87.5000n {vdd} 87.8000n 0)
 RRA2 RA2_S RA2 2000
 CWRA2 RA2 0 10f
-VRA3 RA3_S 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+VRA3 RA3_S 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 37.5000n {vdd} 37.8000n 0 57.5000n 0 57.8000n {vdd} 77.5000n {vdd} 77.8000n 0)
 RRA3 RA3_S RA3 2000
 CWRA3 RA3 0 10f
-VRA4 RA4_S 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+VRA4 RA4_S 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 57.5000n {vdd} 57.8000n 0)
 RRA4 RA4_S RA4 2000
 CWRA4 RA4 0 10f
-VRA5 RA5_S 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 47.5000n {vdd} 47.8000n 0)
+VRA5 RA5_S 0 PWL(0.0000n 0 17.5000n 0 17.8000n {vdd} 97.5000n {vdd} 97.8000n 0)
 RRA5 RA5_S RA5 2000
 CWRA5 RA5 0 10f
 VWA0 WA0_S 0 PWL(0.0000n 0)
@@ -134,44 +134,51 @@ CDOUT3 DOUT3 0 20f
 .ic v(xdut.xcore.xwn16.x)={vdd}
 .ic v(xdut.xcore.xcol15.q0)={vdd}
 .ic v(xdut.xcore.xcol15.qb0)=0
-.ic v(xdut.xcore.xcol15.q1)={vdd}
-.ic v(xdut.xcore.xcol15.qb1)=0
+.ic v(xdut.xcore.xcol15.q1)=0
+.ic v(xdut.xcore.xcol15.qb1)={vdd}
 .ic v(xdut.xcore.xcol15.q2)={vdd}
 .ic v(xdut.xcore.xcol15.qb2)=0
-.ic v(xdut.xcore.xcol15.q3)={vdd}
-.ic v(xdut.xcore.xcol15.qb3)=0
+.ic v(xdut.xcore.xcol15.q3)=0
+.ic v(xdut.xcore.xcol15.qb3)={vdd}
 .ic v(xdut.xcore.xcol15.q4)={vdd}
 .ic v(xdut.xcore.xcol15.qb4)=0
-.ic v(xdut.xcore.xcol15.q5)={vdd}
-.ic v(xdut.xcore.xcol15.qb5)=0
+.ic v(xdut.xcore.xcol15.q5)=0
+.ic v(xdut.xcore.xcol15.qb5)={vdd}
 .ic v(xdut.xcore.xcol15.q6)={vdd}
 .ic v(xdut.xcore.xcol15.qb6)=0
-.ic v(xdut.xcore.xcol15.q7)={vdd}
-.ic v(xdut.xcore.xcol15.qb7)=0
+.ic v(xdut.xcore.xcol15.q7)=0
+.ic v(xdut.xcore.xcol15.qb7)={vdd}
 .ic v(xdut.xcore.xcol15.q8)={vdd}
 .ic v(xdut.xcore.xcol15.qb8)=0
-.ic v(xdut.xcore.xcol15.q9)={vdd}
-.ic v(xdut.xcore.xcol15.qb9)=0
+.ic v(xdut.xcore.xcol15.q9)=0
+.ic v(xdut.xcore.xcol15.qb9)={vdd}
 .ic v(xdut.xcore.xcol15.q10)={vdd}
 .ic v(xdut.xcore.xcol15.qb10)=0
-.ic v(xdut.xcore.xcol15.q11)={vdd}
-.ic v(xdut.xcore.xcol15.qb11)=0
+.ic v(xdut.xcore.xcol15.q11)=0
+.ic v(xdut.xcore.xcol15.qb11)={vdd}
 .ic v(xdut.xcore.xcol15.q12)={vdd}
 .ic v(xdut.xcore.xcol15.qb12)=0
-.ic v(xdut.xcore.xcol15.q13)={vdd}
-.ic v(xdut.xcore.xcol15.qb13)=0
+.ic v(xdut.xcore.xcol15.q13)=0
+.ic v(xdut.xcore.xcol15.qb13)={vdd}
 .ic v(xdut.xcore.xcol15.q14)={vdd}
 .ic v(xdut.xcore.xcol15.qb14)=0
 .ic v(xdut.xcore.xcol15.q15)=0
 .ic v(xdut.xcore.xcol15.qb15)={vdd}
 
 
-.save v(dout3)
+.save v(dout3) v(xdut.xper.xctrl.clkd) v(xdut.xper.xctrl.strd)
 
 .option method=gear reltol=1e-3 klu
-.tran 0.125n 60n 0 0.125n
+.tran 0.125n 110n 0 0.125n
 .meas tran dout_1 find v(dout3) at=29.9n
 .meas tran dout_2 find v(dout3) at=39.9n
 .meas tran dout_3 find v(dout3) at=49.9n
-.meas tran errors param='(dout_1 > vdd/2 ? 1 : 0) + (dout_2 < vdd/2 ? 1 : 0) + (dout_3 > vdd/2 ? 1 : 0)'
+.meas tran dout_4 find v(dout3) at=59.9n
+.meas tran dout_5 find v(dout3) at=69.9n
+.meas tran dout_6 find v(dout3) at=79.9n
+.meas tran dout_7 find v(dout3) at=89.9n
+.meas tran dout_8 find v(dout3) at=99.9n
+.meas tran phase trig v(xdut.xper.xctrl.clkd) val={vdd/2} rise=2 targ v(xdut.xper.xctrl.strd) val={vdd/2} fall=1
+.meas tran phase_ns param='1e9 * phase'
+.meas tran errors param='(dout_1 > vdd/2 ? 1 : 0) + (dout_2 < vdd/2 ? 1 : 0) + (dout_3 > vdd/2 ? 1 : 0) + (dout_4 < vdd/2 ? 1 : 0) + (dout_5 > vdd/2 ? 1 : 0) + (dout_6 < vdd/2 ? 1 : 0) + (dout_7 > vdd/2 ? 1 : 0) + (dout_8 < vdd/2 ? 1 : 0)'
 .end
