@@ -107,6 +107,7 @@ C {lab_pin.sym} 2400 190 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 2400 160 0 1 {name=l72 lab=VSS}
 T {drives RCK to delay line} 2340 202 0 0 0.2 0.2 {}
 T {strobe copy} 220 540 0 0 0.35 0.35 {}
+T {Only the rise of STRD is slow. Its fall re-arms the read clock latch, which must be free before the next read's set pulse.} 220 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 640 0 0 {name=MS1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 670 0 1 {name=l73 lab=STROBEB}
 C {lab_pin.sym} 280 640 0 0 {name=l74 lab=STROBE}
@@ -119,42 +120,42 @@ C {lab_pin.sym} 280 800 0 0 {name=l78 lab=STROBE}
 C {lab_pin.sym} 320 830 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 320 800 0 1 {name=l80 lab=VSS}
 T {local STROBEB, minimum} 260 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 640 0 0 {name=MS2P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 640 0 0 {name=MS2P l=1.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 670 0 1 {name=l81 lab=S2}
 C {lab_pin.sym} 540 640 0 0 {name=l82 lab=STROBEB}
 C {lab_pin.sym} 580 610 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 580 640 0 1 {name=l84 lab=VDD}
-T {L=1u, output latch window} 520 682 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 800 0 0 {name=MS2N l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=1.25u, output latch window} 520 682 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 800 0 0 {name=MS2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 770 0 1 {name=l85 lab=S2}
 C {lab_pin.sym} 540 800 0 0 {name=l86 lab=STROBEB}
 C {lab_pin.sym} 580 830 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 580 800 0 1 {name=l88 lab=VSS}
-T {L=1u, output latch window} 520 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 640 0 0 {name=MS3P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {short, fast STRD fall} 520 842 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 640 0 0 {name=MS3P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 670 0 1 {name=l89 lab=S3}
 C {lab_pin.sym} 800 640 0 0 {name=l90 lab=S2}
 C {lab_pin.sym} 840 610 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} 840 640 0 1 {name=l92 lab=VDD}
-T {L=1u, output latch window} 780 682 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 800 0 0 {name=MS3N l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {short, fast STRD fall} 780 682 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 800 0 0 {name=MS3N l=1.25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 770 0 1 {name=l93 lab=S3}
 C {lab_pin.sym} 800 800 0 0 {name=l94 lab=S2}
 C {lab_pin.sym} 840 830 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 840 800 0 1 {name=l96 lab=VSS}
-T {L=1u, output latch window} 780 842 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 640 0 0 {name=MS4P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L=1.25u, output latch window} 780 842 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 640 0 0 {name=MS4P l=1.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 670 0 1 {name=l97 lab=STRD}
 C {lab_pin.sym} 1060 640 0 0 {name=l98 lab=S3}
 C {lab_pin.sym} 1100 610 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 1100 640 0 1 {name=l100 lab=VDD}
-T {L=1u, output latch window} 1040 682 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 800 0 0 {name=MS4N l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=1.25u, output latch window} 1040 682 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 800 0 0 {name=MS4N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 770 0 1 {name=l101 lab=STRD}
 C {lab_pin.sym} 1060 800 0 0 {name=l102 lab=S3}
 C {lab_pin.sym} 1100 830 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 1100 800 0 1 {name=l104 lab=VSS}
-T {L=1u, output latch window} 1040 842 0 0 0.2 0.2 {}
+T {short, fast STRD fall} 1040 842 0 0 0.2 0.2 {}
 T {read phase} 220 1020 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1120 0 0 {name=MP1P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1150 0 1 {name=l105 lab=P1K}

@@ -222,7 +222,7 @@ C {lab_pin.sym} 320 1430 0 1 {name=l536 lab=N1}
 C {lab_pin.sym} 280 1400 0 0 {name=l537 lab=IN}
 C {lab_pin.sym} 320 1370 0 1 {name=l538 lab=VDD}
 C {lab_pin.sym} 320 1400 0 1 {name=l539 lab=VDD}
-T {unstarved pull-up, fast reset edge} 260 1442 0 0 0.2 0.2 {}
+T {unstarved pull-up, reset from IN} 260 1442 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1560 0 0 {name=MS1N l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1590 0 1 {name=l540 lab=X1}
 C {lab_pin.sym} 280 1560 0 0 {name=l541 lab=IN}
@@ -301,7 +301,7 @@ C {lab_pin.sym} 320 2130 0 1 {name=l588 lab=N3}
 C {lab_pin.sym} 280 2100 0 0 {name=l589 lab=N2}
 C {lab_pin.sym} 320 2070 0 1 {name=l590 lab=VDD}
 C {lab_pin.sym} 320 2100 0 1 {name=l591 lab=VDD}
-T {unstarved pull-up, fast reset edge} 260 2142 0 0 0.2 0.2 {}
+T {unstarved pull-up} 260 2142 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2260 0 0 {name=MS2N l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2290 0 1 {name=l592 lab=X2}
 C {lab_pin.sym} 280 2260 0 0 {name=l593 lab=N2}
@@ -380,7 +380,7 @@ C {lab_pin.sym} 320 2830 0 1 {name=l640 lab=N5}
 C {lab_pin.sym} 280 2800 0 0 {name=l641 lab=N4}
 C {lab_pin.sym} 320 2770 0 1 {name=l642 lab=VDD}
 C {lab_pin.sym} 320 2800 0 1 {name=l643 lab=VDD}
-T {unstarved pull-up, fast reset edge} 260 2842 0 0 0.2 0.2 {}
+T {unstarved pull-up} 260 2842 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2960 0 0 {name=MS3N l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2990 0 1 {name=l644 lab=X3}
 C {lab_pin.sym} 280 2960 0 0 {name=l645 lab=N4}
@@ -459,7 +459,7 @@ C {lab_pin.sym} 320 3530 0 1 {name=l692 lab=N7}
 C {lab_pin.sym} 280 3500 0 0 {name=l693 lab=N6}
 C {lab_pin.sym} 320 3470 0 1 {name=l694 lab=VDD}
 C {lab_pin.sym} 320 3500 0 1 {name=l695 lab=VDD}
-T {unstarved pull-up, fast reset edge} 260 3542 0 0 0.2 0.2 {}
+T {unstarved pull-up} 260 3542 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 3660 0 0 {name=MS4N l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 3690 0 1 {name=l696 lab=X4}
 C {lab_pin.sym} 280 3660 0 0 {name=l697 lab=N6}
@@ -532,3 +532,22 @@ C {lab_pin.sym} 2680 3660 0 0 {name=l741 lab=N7}
 C {lab_pin.sym} 2720 3630 0 1 {name=l742 lab=OUT}
 C {lab_pin.sym} 2720 3660 0 1 {name=l743 lab=VSS}
 T {drives STROBE} 2660 3702 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 2100 0 0 {name=MS2R l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 2130 0 1 {name=l744 lab=N3}
+C {lab_pin.sym} 2940 2100 0 0 {name=l745 lab=IN}
+C {lab_pin.sym} 2980 2070 0 1 {name=l746 lab=VDD}
+C {lab_pin.sym} 2980 2100 0 1 {name=l747 lab=VDD}
+T {reset from IN, off while IN is high} 2920 2142 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 2800 0 0 {name=MS3R l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 2830 0 1 {name=l748 lab=N5}
+C {lab_pin.sym} 2940 2800 0 0 {name=l749 lab=IN}
+C {lab_pin.sym} 2980 2770 0 1 {name=l750 lab=VDD}
+C {lab_pin.sym} 2980 2800 0 1 {name=l751 lab=VDD}
+T {reset from IN, off while IN is high} 2920 2842 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 3500 0 0 {name=MS4R l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 3530 0 1 {name=l752 lab=N7}
+C {lab_pin.sym} 2940 3500 0 0 {name=l753 lab=IN}
+C {lab_pin.sym} 2980 3470 0 1 {name=l754 lab=VDD}
+C {lab_pin.sym} 2980 3500 0 1 {name=l755 lab=VDD}
+T {reset from IN, off while IN is high} 2920 3542 0 0 0.2 0.2 {}
+T {Stages 2 to 4 are also reset from IN, so the line recovers in one stage delay and the read clock latch is free again well inside the cycle.} 2900 1900 0 0 0.2 0.2 {}
