@@ -229,3 +229,8 @@ Findings whose test comes with a later part say so.
      - The drawn column's RBL riser ran 0.22 um from the right neighbour's WBL with nothing between them (3.37 fF, 17% of the RBL), and every netlist tied that WBL to VSS, so no bench moved it. Driven full swing at ff, 1.32 V, 85 C it gave 77 mV of droop against the reported 4.6 to 6.8 mV.
      - The column pitch went from 4.0 to 4.4 um for a VSS track between the riser and the next WBL, which leaves 0.19 fF of coupling (doc/failures/column_shield_pitch.rst). The schematic columns carry the drawn column's extracted loads and edge couplings, a group-0 write driver drives the right-hand tracks in the slice and read path, and the droop deck adds that WBL falling during an unselected read and during a stay-high read.
      - signoff/column.toml (DRC, LVS, the layout fault); droop at every corner: the neighbour case reads 4.6 to 6.8 mV and the stay-high read, whose column change sets the figure, 53 to 88 mV (doc/droop.rst, runs of commit e731d5d on the extracted column); access at ss, 1.08 V: 4.56 ns at 0 C and 4.98 ns at 85 C.
+   * - R34
+     - serious
+     - At ss, 1.08 V, 85 C the read phase at code 7 outlasted the cycle, and back-to-back reads were lost.
+     - Parallel delay line reset and a fast STRD fall.
+     - Row read_burst at ss, 0 and 85 C.

@@ -138,12 +138,29 @@ def test_checkerboard_alternates_in_both_directions():
     assert all(initial[name] + initial[name.replace(".q", ".qb")] == 1 for name in stored)
 
 
-def readphase_deck():
-    """The deck that benches/readphase.py writes."""
+def readphase_writer():
     spec = importlib.util.spec_from_file_location("readphase", ROOT / "benches/readphase.py")
     writer = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(writer)
-    return writer.deck()
+    return writer
+
+
+def readphase_deck():
+    """The deck that benches/readphase.py writes."""
+    return readphase_writer().deck()
+
+
+def test_readphase_reads_run_back_to_back_with_alternating_values():
+    writer = readphase_writer()
+    cycles = writer.CYCLES
+    assert cycles[0].read is None and cycles[-1].read is None
+    burst = cycles[1:-1]
+    assert len(burst) >= 6 and all(cycle.read is not None for cycle in burst)
+    values = [cycle.expect for cycle in burst]
+    assert all(first != second for first, second in zip(values, values[1:]))
+    for cycle in burst:
+        row, column = cycle.read >> 2, cycle.read & 3
+        assert column == 3 and writer.stored(row) == cycle.expect
 
 
 @pytest.mark.parametrize("name, write", [("droop", decks.droop_deck), ("leakage", decks.leakage_deck),

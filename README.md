@@ -36,7 +36,7 @@ In standby every SL is grounded.
 Each figure names the run that made it and says whether it comes from the schematic or the drawn column's extraction.
 In every run of signoff/topsram8.toml column 15 is the drawn column's extraction (`signoff extract`), with its neighbours' tracks tied to column 14 and VSS in the macro and to write drivers of the neighbouring column groups on both sides in the slice; the other fifteen columns are schematic with the drawn column's extracted wire loads (since commit 8f93fea).
 The hold and write margins are taken on the schematic bit cell.
-doc/pattern.rst is the pattern record of commit 9ba5c70, and doc/strobe.rst the strobe table of the same commit, both on the 4.0 um column before the extracted loads on the schematic columns (commits 7d8b80d and 8f93fea). The drawn column's own figures were run on commit e731d5d, and the trim check on commit 5cf9cc0.
+doc/pattern.rst is the pattern record of commit 9ba5c70, on the 4.0 um column before the extracted loads on the schematic columns (commits 7d8b80d and 8f93fea), and doc/strobe.rst is the strobe table of commit 62a646c. The drawn column's own figures were run on commit e731d5d, and the trim check on commit 5cf9cc0.
 On the shielded column, with wire on the sense, output latch and flip-flop nodes and the pattern's 100 MHz steps at a fortieth of the period, development runs at the CI's conditions read every word right: tt, ff, ss and sf part 1 and fs part 2 at 100 MHz (commits 7758cff and b637de8), both parts at ss, 1.0 V, 25 MHz, whose part 2 had stopped before (commit b637de8, doc/failures/pattern_lowv_stop.rst), and part 1 at ff, 1.32 V, 0 C outside CI (commit 7758cff). Their figures are in doc/cpu.rst. The column, droop, hold, write, leakage, read-phase and pulse benches were run on commit ea3775b, with the runs named in the table. No CI has run on this design.
 
 | Figure | Value | Limit | Run |
@@ -47,23 +47,23 @@ On the shielded column, with wire on the sense, output latch and flip-flop nodes
 | Pattern errors, ff, 1.32 V, 0 C, 100 MHz, part 1 (outside CI), extracted column | 0 of 416 bits, 1.628 pJ | 0 | `signoff sim signoff/topsram8.toml pattern --corner ff --at vdd=1.32 --at period_ns=10 --at part=1 --at temp=0 -j 1`, commit 7758cff (doc/failures/ff_cold_stop.rst) |
 | Energy of one read and one write (line A read while line B is written), tt, 1.2 V, extracted column | 1.261 pJ (part 1) | 3 pJ | development run of commit 7758cff (doc/cpu.rst); 1.267 pJ at reltol 1e-4 |
 | Trimmed code (first passing code + 1) at 1.0 V, 25 MHz, 25 C, extracted column | 4 at tt, ff and fs, 5 at ss and sf on the read path; the slice finds one code more at tt and ss, where the slowest trip falls within 46 ps of a code's close | 1 to 7 | `make trim-check`, commit 5cf9cc0 (doc/trim_check.rst) |
-| Read access, ss, 1.08 V, 0 C and 85 C, extracted column | 4.741 and 5.199 ns at the trimmed code 5 (strobe margin 0.21 and 0.55 ns) | 6 ns | `signoff sim signoff/topsram8.toml column --corner ss --at vdd=1.08 --at period_ns=10 --at temp=0,85 --samples 0 -j 2`, commit ea3775b |
-| Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples, extracted column | 0 errors in all 16 samples, each at code 6 from its trim on the read path | 0 | `signoff sim signoff/topsram8.toml column --corner ss --at vdd=1.0 --at period_ns=40 --samples 16 -j 3`, commit ea3775b |
+| Read access, ss, 1.08 V, 0 C and 85 C, extracted column | 4.791 and 5.167 ns at the trimmed code 5 (strobe margin 0.29 and 0.63 ns) | 6 ns | `signoff sim signoff/topsram8.toml column --corner ss --at vdd=1.08 --at period_ns=10 --at temp=0,85 --samples 0 -j 2`, commit 62a646c |
+| Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples, extracted column | 0 errors in all 16 samples, 14 at code 6 and 2 at code 5 from their trims on the read path | 0 | `signoff sim signoff/topsram8.toml column --corner ss --at vdd=1.0 --at period_ns=40 --samples 16 -j 2`, commit 62a646c |
 | Farthest cell at 0.9 V, 10 MHz, ss, 8 samples (stretch), extracted column | 1 bit wrong in 5 of 8 samples (doc/failures/column_0v9.rst) | 0 | `signoff sim signoff/topsram8.toml column --corner ss --at vdd=0.9 --at period_ns=100 --samples 8 -j 3`, commit ea3775b |
 | RBL droop, worst case, every corner, extracted column | 52.6 to 86.9 mV (ff), set by the dip at the column change of a stay-high read; about 6 mV in the unselected cases at fs (doc/droop.rst) | 150 mV | `signoff sim signoff/topsram8.toml droop -j 2`, commit ea3775b |
 | Hold noise margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | 323 mV at worst (ff) | 100 mV | `signoff sim signoff/topsram8.toml hold -j 1`, commit ea3775b |
 | Write margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | 132 mV at worst (sf) | 100 mV | `signoff sim signoff/topsram8.toml write -j 1`, commit ea3775b |
-| Read with 40% clock high, ss, 1.08 V, code 7, extracted column | 0 errors | 0 | `signoff sim signoff/topsram8.toml readphase -j 1`, commit ea3775b |
-| Narrowest latch-setting pulse, ff, 1.32 V, 0 and 85 C (schematic periphery) | 8.2 FO4 at worst (RCK set pulse, 0 C) | 3 FO4 | `signoff sim signoff/topsram8.toml pulses -j 1`, commit ea3775b |
+| Eight back-to-back reads with 40% clock high, ss, 1.08 V, 0 C and 85 C, code 7, extracted column | 0 errors; the first read's phase (CLKD rising to STRD falling) 6.99 and 7.65 ns of the 10 ns cycle | 0 | `signoff sim signoff/topsram8.toml readphase --corner ss --at temp=0,85 -j 2`, commit 62a646c (doc/failures/read_phase_back_to_back.rst) |
+| Narrowest latch-setting pulse, ff, 1.32 V, 0 and 85 C (schematic periphery) | 8.2 FO4 at worst (RCK set pulse, 0 C); the output latch window 1.29 ns at 0 C | 3 FO4 | `signoff sim signoff/topsram8.toml pulses -j 2`, commit 62a646c |
 | Standby leakage, ff, 1.32 V, 85 C (stretch) | 5.25 nA a bit (doc/failures/standby_leakage.rst) | 1 nA | `signoff sim signoff/topsram8.toml leakage -j 1`, commit ea3775b |
-| Strobe delay, codes 0 to 7, 20 conditions, extracted column | steps 11.2 to 14.1% | 10 to 15% a step | `make strobe` of commit 9ba5c70 (doc/strobe.rst) |
-| Lowest passing code at 1.0 V, 25 MHz, 25 C, extracted column | 3 (tt, ff, fs), 4 (ss, sf); 5 for the 3-sigma slowest cell at ss and sf; the code plus its guard passes at 0 and 85 C, also for the slowest cell | 1 to 6 | `make strobe` of commit 9ba5c70 (doc/strobe.rst) |
+| Strobe delay, codes 0 to 7, 20 conditions, extracted column | steps 11.2 to 14.2% | 10 to 15% a step | `make strobe` of commit 62a646c (doc/strobe.rst) |
+| Lowest passing code at 1.0 V, 25 MHz, 25 C, extracted column | 2 (ff), 3 (tt, sf, fs), 4 (ss), and one code more for the 3-sigma slowest cell; the code plus its guard passes at 0 and 85 C, also for the slowest cell, but at 0 C it leaves no guard at ss, ff and sf | 1 to 6 | `make strobe` of commit 62a646c (doc/strobe.rst) |
 | Farthest cell's RBL discharge to the sense trip, ss, 1.08 V, extracted column | 0.90 ns | 1.5 ns (plan) | `signoff run signoff/column.toml`, commit e731d5d |
 | Extracted loads of the drawn column, 4.4 um pitch with the RBL riser shielded | RBL 20.1 fF (0.19 fF of it from the right neighbour's WBL), SL 24.2 fF, WBL 21.0 fF, WBLB 23.1 fF | | `python3 -m topsram8.wiring` on the extraction of commit 7d8b80d (doc/column_layout.rst) |
 | Bit cell, drawn | 13.2 um2 (4.4 x 3.0 um) | 12 um2 (plan) | `make layout`, commit 7d8b80d (doc/failures/column_shield_pitch.rst) |
 | Critical column, drawn, its own area | 306.5 um2 (4.4 x 69.66 um) | 300 um2 (plan) | `make layout`, commit 7d8b80d |
 
-doc/strobe.rst comes from `make strobe` on the 4.0 um column (commit 9ba5c70, its 20 slice runs four side by side beside four pattern runs); its lowest passing codes at 1.0 V and 25 C, 3 and 4, are those that the trims of this design find (doc/trim_check.rst). The run before it, on an earlier testbench without the driven input pins, had found 5 at ss.
+doc/strobe.rst comes from `make strobe` of commit 62a646c, its 20 slice runs two side by side beside six other runs. At ss its lowest passing code at 1.0 V and 25 C, 4, is the one that the trims of the column and pattern benches find on the same commit (trimmed code 5). The trim check (doc/trim_check.rst) is of the older commit 5cf9cc0, found one code more than this table at ff and sf, and was not run again.
 
 The column has two areas.
 Its own area, pitch times height, is 306.5 um2 (4.4 um by 69.66 um: 16 cells of 13.2 um2 and 95.3 um2 of periphery), the figure that the array's 16 columns add up. The 0.4 um of pitch beyond the cell's devices hold the VSS track that shields the RBL riser from the next column's WBL (R33).
@@ -99,6 +99,8 @@ Each sense stage is a skewed inverter with its trip point above VDD/2, followed 
 A copy of STROBE delayed by three inverters (STRD) resets the RCK latch, so the wordline falls and the precharge returns only after the latches have closed.
 The read phase is therefore set by the clock's rise and the trim code alone, and a clock high time down to 40% of the period does not cut it short.
 The output latch is open from STROBE to STRD.
+Only the rise of STRD is slow.
+When RCK falls, every stage of the delay line is reset at once from its input, and STRD follows STROBE down through short devices, so the latch is free again well before the next read's edge: at code 7 the read phase ends 7.65 ns after CLKD at ss, 1.08 V, 85 C.
 
 A write drives the bitlines of the four selected columns full swing from the clock edge.
 The local write wordline of the row and column group then pulses for a self-timed width set by six long-channel inverters.
