@@ -519,9 +519,12 @@ C {lab_pin.sym} 6680 230 0 0 {name=l977 lab=VSS}
 C {capa.sym} 6840 200 0 0 {name=CW15 m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 6840 170 0 0 {name=l978 lab=RCKB}
 C {lab_pin.sym} 6840 230 0 0 {name=l979 lab=VSS}
-T {local wire of the read clock latch and its set node, about 5 um at 0.2 fF/um: without it the latch
-regenerated through device capacitance alone and Gear stopped as the set pulse ended at ff, 0 C
-(doc/failures/ff_cold_stop.rst)} 6480 60 0 0 0.25 0.25 {}
+C {capa.sym} 7000 200 0 0 {name=CW16 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 7000 170 0 0 {name=l980 lab=STRDB}
+C {lab_pin.sym} 7000 230 0 0 {name=l981 lab=VSS}
+T {local wire of the read clock latch, its set node and its reset input, about 5 um at 0.2 fF/um: without it
+the latch regenerated through device capacitance alone and Gear stopped as the set pulse ended at ff, 0 C,
+and as STRDB fell at tt (doc/failures/ff_cold_stop.rst, doc/failures/read_phase_back_to_back.rst)} 6480 60 0 0 0.25 0.25 {}
 T {read clock latch} 220 3100 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 3200 0 0 {name=MK1P l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 3230 0 1 {name=l400 lab=E1}
