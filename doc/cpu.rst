@@ -574,3 +574,91 @@ CI is predicted at 592.6 x 1.2 / 8 + 3, about 92 minutes, under 100 but over the
 The two 25 MHz parts start first and take about 51 minutes each, so they do not set CI's length.
 No CI has run on this design.
 With the rest of the specification, the model bench's 10 runs at 3 CPU minutes and as many again for its planted fault and about 10 CPU minutes for the controller's bench and its flow on one core, the sum would be about 663 CPU minutes and CI about 102 minutes, so the pattern still needs room before the model and the controller join it.
+
+The prediction for commit ea74b30
+---------------------------------
+
+The CI of commit 8fb9f91 passed in 84 minutes, against the 92 predicted above.
+The design of commits 62a646c and ea74b30 (the shorter read phase and STRDB's wire) was then measured again on the machine of this session, each bench by ``signoff sim signoff/topsram8.toml BENCH`` at its rows' conditions, with five to eight runs side by side.
+The pattern parts ran eight side by side, on commit 62a646c.
+`make smoke` cost 18.8 s a cycle with four other runs on the machine (104 time points a cycle).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU a run
+     - CPU minutes
+   * - pattern, tt, 100 MHz
+     - 2
+     - 2,617 s (part 2; part 1 stopped on commit 62a646c and is taken at part 2's cost)
+     - 87.2
+   * - pattern, ff, 100 MHz
+     - 2
+     - 2,737 and 2,790 s
+     - 92.1
+   * - pattern, sf, 100 MHz
+     - 2
+     - 2,399 and 2,439 s
+     - 80.6
+   * - pattern, fs, 100 MHz
+     - 2
+     - 2,319 and 2,338 s
+     - 77.6
+   * - pattern, ss, 1.08 V, 0 C, 100 MHz
+     - 2
+     - not run; the table above's 68.0 CPU minutes times 1.12, today's tt, ff, sf and fs parts against the same table
+     - 76.3
+   * - pattern, ss, 1.0 V, 25 MHz
+     - 2
+     - 3,467 and 3,403 s
+     - 114.5
+   * - droop and its planted fault
+     - 10
+     - 159 to 181 s, mean 172 s
+     - 28.7
+   * - hold
+     - 10
+     - 50 s (two analyses)
+     - 8.3
+   * - write
+     - 10
+     - 118 to 156 s, mean 137 s
+     - 22.9
+   * - leakage
+     - 1
+     - 116 s
+     - 1.9
+   * - readphase (read_phase, read_burst at 0 and 85 C)
+     - 3
+     - 53 s
+     - 2.7
+   * - pulses
+     - 2
+     - 15 s (the table above's 13 s times 1.12)
+     - 0.5
+   * - column: access
+     - 2
+     - 178 s
+     - 5.9
+   * - column: farthest cell, 16 samples
+     - 16
+     - 163 s
+     - 43.5
+   * - column: 0.9 V, 8 samples
+     - 8
+     - 195 s (the table above's 174 s times 1.12)
+     - 26.0
+   * - drawn column (signoff/column.toml)
+     - 1
+     - 45 s (the table above's 40 s times 1.12)
+     - 0.8
+   * - Total
+     -
+     -
+     - 669.4
+
+CI is predicted at 669.4 x 1.2 / 8 + 3, about 103 minutes, over the 100 that a prediction may reach.
+The same parts cost 0 to 24% more than in the table above (ff the same, fs 24% more), at the same Newton iterations to within 3%, so the difference is the machine's speed on the day and the load beside each run, not the design.
+Three cuts were tried on this machine and none was kept: the write deck's ramp at 2 mV/ns (500 ns) stopped with 'timestep too small' at fs, sample 1; the droop deck at reltol 1e-3 moved the ff figure from 87.0 to 78.6 mV; and the droop deck with 0.25 ns steps moved its figures by under 1% but took the same CPU (170 s a run), since its steps are set by the truncation error and not by the largest step.

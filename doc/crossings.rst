@@ -189,4 +189,5 @@ Its first read's phase:
      - 3.30 ns
      - 3.91 ns
 
-Code 7 is the slowest code, so the phase at ss, 85 C leaves 2.35 ns of the cycle at worst; the other codes were run at ss, 0 and 85 C outside sign-off (doc/failures/read_phase_back_to_back.rst).
+With the wire that commit ea74b30 adds on STRDB the phase at ss is 7.11 ns at 0 C and 7.77 ns at 85 C.
+Code 7 is the slowest code, so the phase at ss, 85 C leaves 2.2 ns of the cycle at worst; the other codes were run at ss, 0 and 85 C outside sign-off (doc/failures/read_phase_back_to_back.rst).

@@ -24,3 +24,17 @@ RCK to STROBE at code 7 moved from 2.76 to 2.78 ns at ss, 1.08 V, 85 C, and the 
 On commit 62a646c the readphase deck reads all 8 bits right at 0 and 85 C, with a first-read phase of 6.99 and 7.65 ns.
 Run outside sign-off with its TRIM sources set to each code (ngspice on the deck that sign-off wrote, nominal devices), every one of the eight reads sets RCK 0.57 to 0.60 ns after its own CLKD at every code, and the phase grows from 6.11 ns at code 0 to 6.99 ns at code 7 at 0 C and from 6.57 to 7.65 ns at 85 C, so the slowest code leaves 2.35 ns of the cycle.
 Codes 0 to 3 at 0 C and codes 0 and 1 at 85 C read the stored 0s as 1s there, as they must at ss, since they strobe before the RBL has fallen to the trip point.
+
+Energy and a stop
+-----------------
+
+The parallel reset costs energy.
+While the reset pMOS of a stage pulls its node up, the stage's own input device is still on until the stage before it has recovered, so the starving legs conduct for a few hundred picoseconds.
+On the readphase deck at ss, 1.08 V, 0 C, code 7, the supply delivered 5.62 pC over the eight reads against 5.05 pC with the STRD change alone, about 0.07 pJ a read (ngspice on the deck that sign-off wrote, outside sign-off).
+The pattern's energy of a read and a write rose by the same amount, 8% at tt (1.363 pJ in part 1 against 1.261 pJ on commit 7758cff), still well inside the specification's 3 pJ.
+A 1.2 um pull-up in stage 1 cut the extra charge by a third in the same runs, but was not taken, since it would have moved the strobe table again.
+
+The tt part 1 of the pattern on commit 62a646c stopped with 'timestep too small' at 294.3 ns, 4.3 ns after a rising edge, where STRD rose and STRDB fell to reset the latch while the write pulse ended (``signoff sim signoff/topsram8.toml pattern --corner tt --at vdd=1.2 --at period_ns=10 --at part=1,2 -j 2``, eight runs side by side; ngspice straight on its deck with every node saved stopped at the same point).
+STRDB had only its devices' capacitance, as the latch's own nodes had before they were given their wire (ff_cold_stop.rst).
+With 1 fF of local wire on STRDB (commit ea74b30) the same deck runs through and reads all 104 words right, and part 2 reads all of its words right at 1.322 pJ.
+The wire delays the latch's reset and re-arm a little: the readphase deck's first-read phase is 7.11 ns at 0 C and 7.77 ns at 85 C on that commit, still with 0 errors.
