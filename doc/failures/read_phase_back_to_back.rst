@@ -30,9 +30,9 @@ Energy and a stop
 
 The parallel reset costs energy.
 While the reset pMOS of a stage pulls its node up, the stage's own input device is still on until the stage before it has recovered, so the starving legs conduct for a few hundred picoseconds.
-On the readphase deck at ss, 1.08 V, 0 C, code 7, the supply delivered 5.62 pC over the eight reads against 5.05 pC with the STRD change alone, about 0.07 pJ a read (ngspice on the deck that sign-off wrote, outside sign-off).
+On the readphase deck at ss, 1.08 V, 0 C, code 7, the supply delivered 5.62 pC over the eight reads against 5.05 pC with the STRD change alone, about 0.08 pJ a read (ngspice on the deck that sign-off wrote, outside sign-off).
 The pattern's energy of a read and a write rose by the same amount, 8% at tt (1.363 pJ in part 1 against 1.261 pJ on commit 7758cff), still well inside the specification's 3 pJ.
-A 1.2 um pull-up in stage 1 cut the extra charge by a third in the same runs, but was not taken, since it would have moved the strobe table again.
+A 1.2 um pull-up in stage 1 cut the extra charge by 30% in the same runs, but was not taken, since it would have moved the strobe table again.
 
 The tt part 1 of the pattern on commit 62a646c stopped with 'timestep too small' at 294.3 ns, 4.3 ns after a rising edge, where STRD rose and STRDB fell to reset the latch while the write pulse ended (``signoff sim signoff/topsram8.toml pattern --corner tt --at vdd=1.2 --at period_ns=10 --at part=1,2 -j 2``, eight runs side by side; ngspice straight on its deck with every node saved stopped at the same point).
 STRDB had only its devices' capacitance, as the latch's own nodes had before they were given their wire (ff_cold_stop.rst).

@@ -100,7 +100,7 @@ A copy of STROBE delayed by three inverters (STRD) resets the RCK latch, so the 
 The read phase is therefore set by the clock's rise and the trim code alone, and a clock high time down to 40% of the period does not cut it short.
 The output latch is open from STROBE to STRD.
 Only the rise of STRD is slow.
-When RCK falls, every stage of the delay line is reset at once from its input, and STRD follows STROBE down through short devices, so the latch is free again well before the next read's edge: at code 7 the read phase ends 7.77 ns after CLKD at ss, 1.08 V, 85 C.
+When RCK falls, every stage of the delay line is reset at once from the line's input, and STRD follows STROBE down through short devices, so the latch is free again well before the next read's edge: at code 7 the read phase ends 7.77 ns after CLKD at ss, 1.08 V, 85 C.
 
 A write drives the bitlines of the four selected columns full swing from the clock edge.
 The local write wordline of the row and column group then pulses for a self-timed width set by six long-channel inverters.
