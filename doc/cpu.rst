@@ -662,3 +662,7 @@ The pattern parts ran eight side by side, on commit 62a646c.
 CI is predicted at 669.4 x 1.2 / 8 + 3, about 103 minutes, over the 100 that a prediction may reach.
 The same parts cost 0 to 24% more than in the table above (ff the same, fs 24% more), at the same Newton iterations to within 3%, so the difference is the machine's speed on the day and the load beside each run, not the design.
 Three cuts were tried on this machine and none was kept: the write deck's ramp at 2 mV/ns (500 ns) stopped with 'timestep too small' at fs, sample 1; the droop deck at reltol 1e-3 moved the ff figure from 87.0 to 78.6 mV; and the droop deck with 0.25 ns steps moved its figures by under 1% but took the same CPU (170 s a run), since its steps are set by the truncation error and not by the largest step.
+
+The CI of commit 5ce5c9c ran on the same machine, on a fresh clone with an empty HOME, alone, and took 89 minutes (23:44 to 01:13) and 685 CPU minutes, against the 103 minutes and 669 CPU minutes predicted.
+Its pattern parts cost 2,210 to 2,651 s at 100 MHz (tt 2,426 and 2,416 s, ss 2,210 and 2,211 s) and 3,302 and 3,270 s at 25 MHz, and sign-off's spec check took 5,104 s.
+It ended in SIGNOFF PASS for the drawn column and SIGNOFF OPEN for topsram8, whose only failed items are the seven rows of parts not built yet.

@@ -37,25 +37,25 @@ Each figure names the run that made it and says whether it comes from the schema
 In every run of signoff/topsram8.toml column 15 is the drawn column's extraction (`signoff extract`), with its neighbours' tracks tied to column 14 and VSS in the macro and to write drivers of the neighbouring column groups on both sides in the slice; the other fifteen columns are schematic with the drawn column's extracted wire loads (since commit 8f93fea).
 The hold and write margins are taken on the schematic bit cell.
 doc/pattern.rst is the pattern record of commit 9ba5c70, on the 4.0 um column before the extracted loads on the schematic columns (commits 7d8b80d and 8f93fea), and doc/strobe.rst is the strobe table of commit 62a646c. The drawn column's own figures were run on commit e731d5d, and the trim check on commit 5cf9cc0.
-The CI of commit 8fb9f91 passed in 84 minutes. Commit 62a646c shortened the read phase (doc/failures/read_phase_back_to_back.rst), and commit ea74b30 gave STRDB its wire. On them, development runs at the CI's conditions read every word right in both parts at tt (part 1 by ngspice on the sign-off deck with the wire of ea74b30), ff, sf and fs at 100 MHz and at ss, 1.0 V, 25 MHz, and in both parts at ss, 1.08 V, 85 C outside CI (doc/crossings.rst); ss at 1.08 V, 0 C was last run in the CI of commit 8fb9f91. Their CPU is in doc/cpu.rst. The droop, hold, write and leakage benches were run on commit 62a646c and the column, read-phase and pulse benches as the table names.
+Commit 62a646c shortened the read phase (doc/failures/read_phase_back_to_back.rst), and commit ea74b30 gave STRDB its wire. The CI of commit 5ce5c9c, on a fresh clone with an empty HOME, took 89 minutes; it ended in SIGNOFF PASS for the drawn column and SIGNOFF OPEN for topsram8, whose only failed items are the seven rows of parts not built yet, and every one of its twelve pattern parts read every word right. The rows marked CI come from it, and the others name their runs. The pattern at ss, 1.08 V, 85 C, outside CI, is in doc/crossings.rst.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Pattern errors, tt, 1.2 V, 100 MHz, both parts (104 reads each), extracted column | 0 of 416 bits in each part | 0 | development runs of commits 62a646c (part 2) and ea74b30 (part 1) (doc/cpu.rst) |
-| Pattern errors, ss, ff, sf and fs, 100 MHz, extracted column | 0 of 416 bits in each part at ff, sf and fs; ss was last run in the CI of commit 8fb9f91 | 0 | development runs of commit 62a646c (doc/cpu.rst) |
-| Pattern errors, ss, 1.0 V, 25 MHz, extracted column | 0 of 416 bits in each part, code 5 | 0 | `signoff sim signoff/topsram8.toml pattern --corner ss --at vdd=1.0 --at period_ns=40 --at part=1,2 -j 2`, commit 62a646c |
+| Pattern errors, tt, 1.2 V, 100 MHz, both parts (104 reads each), extracted column | 0 of 416 bits in each part, code 4 | 0 | CI of commit 5ce5c9c |
+| Pattern errors, ss, ff, sf and fs, 100 MHz, extracted column | 0 of 416 bits in each part; code 5 at ss, 4 at sf and fs, 3 at ff | 0 | CI of commit 5ce5c9c |
+| Pattern errors, ss, 1.0 V, 25 MHz, extracted column | 0 of 416 bits in each part, code 5 | 0 | CI of commit 5ce5c9c |
 | Pattern errors, ff, 1.32 V, 0 C, 100 MHz, part 1 (outside CI), extracted column | 0 of 416 bits, 1.628 pJ | 0 | `signoff sim signoff/topsram8.toml pattern --corner ff --at vdd=1.32 --at period_ns=10 --at part=1 --at temp=0 -j 1`, commit 7758cff (doc/failures/ff_cold_stop.rst) |
-| Energy of one read and one write (line A read while line B is written), tt, 1.2 V, extracted column | 1.363 pJ (part 1) and 1.322 pJ (part 2), 8% above the 1.261 pJ of commit 7758cff from the delay line's parallel reset (doc/failures/read_phase_back_to_back.rst) | 3 pJ | ngspice on the sign-off decks of the tt parts with the wire of commit ea74b30 |
+| Energy of one read and one write (line A read while line B is written), tt, 1.2 V, extracted column | 1.363 pJ (part 1) and 1.322 pJ (part 2), 8% above the 1.261 pJ of commit 7758cff from the delay line's parallel reset (doc/failures/read_phase_back_to_back.rst) | 3 pJ | CI of commit 5ce5c9c |
 | Trimmed code (first passing code + 1) at 1.0 V, 25 MHz, 25 C, extracted column | 4 at tt, ff and fs, 5 at ss and sf on the read path; the slice finds one code more at tt and ss, where the slowest trip falls within 46 ps of a code's close | 1 to 7 | `make trim-check`, commit 5cf9cc0 (doc/trim_check.rst) |
 | Read access, ss, 1.08 V, 0 C and 85 C, extracted column | 4.790 and 5.166 ns at the trimmed code 5 (strobe margin 0.29 and 0.63 ns) | 6 ns | `signoff sim signoff/topsram8.toml column --corner ss --at vdd=1.08 --at period_ns=10 --at temp=0,85 --samples 0 -j 2`, commit ea74b30 |
 | Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples, extracted column | 0 errors in all 16 samples, 14 at code 6 and 2 at code 5 from their trims on the read path | 0 | `signoff sim signoff/topsram8.toml column --corner ss --at vdd=1.0 --at period_ns=40 --samples 16 -j 2`, commit 62a646c |
-| Farthest cell at 0.9 V, 10 MHz, ss, 8 samples (stretch), extracted column | 1 bit wrong in 5 of 8 samples (doc/failures/column_0v9.rst) | 0 | `signoff sim signoff/topsram8.toml column --corner ss --at vdd=0.9 --at period_ns=100 --samples 8 -j 3`, commit ea3775b |
-| RBL droop, worst case, every corner, extracted column | 52.6 to 86.9 mV (ff), set by the dip at the column change of a stay-high read; about 6 mV in the unselected cases at fs (doc/droop.rst) | 150 mV | `signoff sim signoff/topsram8.toml droop -j 2`, commit ea3775b |
-| Hold noise margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | 323 mV at worst (ff) | 100 mV | `signoff sim signoff/topsram8.toml hold -j 1`, commit ea3775b |
-| Write margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | 132 mV at worst (sf) | 100 mV | `signoff sim signoff/topsram8.toml write -j 1`, commit ea3775b |
+| Farthest cell at 0.9 V, 10 MHz, ss, 8 samples (stretch), extracted column | 1 bit wrong in 4 of 8 samples (doc/failures/column_0v9.rst) | 0 | CI of commit 5ce5c9c |
+| RBL droop, worst case, every corner, extracted column | 52.2 to 87.2 mV (ff), set by the dip at the column change of a stay-high read; about 6 mV in the unselected cases at fs (doc/droop.rst) | 150 mV | CI of commit 5ce5c9c |
+| Hold noise margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | 323 mV at worst (ff) | 100 mV | CI of commit 5ce5c9c |
+| Write margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | 132 mV at worst (sf) | 100 mV | CI of commit 5ce5c9c |
 | Eight back-to-back reads with 40% clock high, ss, 1.08 V, 0 C and 85 C, code 7, extracted column | 0 errors; the first read's phase (CLKD rising to STRD falling) 7.11 and 7.77 ns of the 10 ns cycle | 0 | `signoff sim signoff/topsram8.toml readphase --corner ss --at temp=0,85 -j 2`, commit ea74b30 (doc/failures/read_phase_back_to_back.rst) |
 | Narrowest latch-setting pulse, ff, 1.32 V, 0 and 85 C (schematic periphery) | 8.2 FO4 at worst (RCK set pulse, 0 C); the output latch window 1.28 ns at 0 C | 3 FO4 | `signoff sim signoff/topsram8.toml pulses -j 2`, commit ea74b30 |
-| Standby leakage, ff, 1.32 V, 85 C (stretch) | 5.25 nA a bit (doc/failures/standby_leakage.rst) | 1 nA | `signoff sim signoff/topsram8.toml leakage -j 1`, commit ea3775b |
+| Standby leakage, ff, 1.32 V, 85 C (stretch) | 5.24 nA a bit (doc/failures/standby_leakage.rst) | 1 nA | CI of commit 5ce5c9c |
 | Strobe delay, codes 0 to 7, 20 conditions, extracted column | steps 11.2 to 14.2% | 10 to 15% a step | `make strobe` of commit 62a646c (doc/strobe.rst) |
 | Lowest passing code at 1.0 V, 25 MHz, 25 C, extracted column | 2 (ff), 3 (tt, sf, fs), 4 (ss), and one code more for the 3-sigma slowest cell; the code plus its guard passes at 0 and 85 C, also for the slowest cell, but at 0 C it leaves no guard at ss, ff and sf | 1 to 6 | `make strobe` of commit 62a646c (doc/strobe.rst) |
 | Farthest cell's RBL discharge to the sense trip, ss, 1.08 V, extracted column | 0.90 ns | 1.5 ns (plan) | `signoff run signoff/column.toml`, commit e731d5d |
@@ -150,5 +150,5 @@ make setup test      # the tests
 
 `.ci/run` builds the netlists from the schematics, runs the tests, draws the critical column, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
 The pattern bench is the first bench of signoff/topsram8.toml, so CI runs its twelve parts, the two 25 MHz parts first: a part costs 30 to 46 CPU minutes at 100 MHz and 51 at 25 MHz with its trim (doc/cpu.rst). `make pattern` runs the tt parts and `make pattern-all` all twelve.
-CI is predicted at about 103 minutes on the machine that measured it: each bench's runs times its CPU a run measured there with five to eight runs side by side, 669 CPU minutes in all, times 1.2 over 8 cores, with 3 minutes of set-up (doc/cpu.rst). That is over the 100 minutes that a prediction may reach, and no cut tried there held (doc/cpu.rst). The CI of commit 8fb9f91, before the read phase change, took 84 minutes against the 92 predicted for it.
+CI was predicted at about 103 minutes on the machine that measured it: each bench's runs times its CPU a run measured there with five to eight runs side by side, 669 CPU minutes in all, times 1.2 over 8 cores, with 3 minutes of set-up (doc/cpu.rst). That is over the 100 minutes that a prediction may reach, and no cut tried there held (doc/cpu.rst). The CI of commit 5ce5c9c then took 89 minutes on the same machine, 685 CPU minutes, and the CI of commit 8fb9f91, before the read phase change, 84 minutes against the 92 predicted for it.
 The whole specification, with the model and controller at the plan's budgets (about 60 CPU minutes), would come to about 112 minutes on the same machine, against the plan's 90.
