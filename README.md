@@ -47,8 +47,8 @@ Commit 62a646c shortened the read phase (doc/failures/read_phase_back_to_back.rs
 | Pattern errors, ff, 1.32 V, 0 C, 100 MHz, part 1 (outside CI), extracted column | 0 of 416 bits, 1.628 pJ | 0 | `signoff sim signoff/topsram8.toml pattern --corner ff --at vdd=1.32 --at period_ns=10 --at part=1 --at temp=0 -j 1`, commit 7758cff (doc/failures/ff_cold_stop.rst) |
 | Energy of one read and one write (line A read while line B is written), tt, 1.2 V, extracted column | 1.363 pJ (part 1) and 1.322 pJ (part 2), 8% above the 1.261 pJ of commit 7758cff from the delay line's parallel reset (doc/failures/read_phase_back_to_back.rst) | 3 pJ | CI of commit 5ce5c9c |
 | Trimmed code (first passing code + 1) at 1.0 V, 25 MHz, 25 C, extracted column | 4 at tt, ff and fs, 5 at ss and sf on the read path; the slice finds one code more at tt and ss, where the slowest trip falls within 46 ps of a code's close | 1 to 7 | `make trim-check`, commit 5cf9cc0 (doc/trim_check.rst) |
-| Read access, ss, 1.08 V, 0 C and 85 C, extracted column | 4.790 and 5.166 ns at the trimmed code 5 (strobe margin 0.29 and 0.63 ns) | 6 ns | `signoff sim signoff/topsram8.toml column --corner ss --at vdd=1.08 --at period_ns=10 --at temp=0,85 --samples 0 -j 2`, commit ea74b30 |
-| Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples, extracted column | 0 errors in all 16 samples, 14 at code 6 and 2 at code 5 from their trims on the read path | 0 | `signoff sim signoff/topsram8.toml column --corner ss --at vdd=1.0 --at period_ns=40 --samples 16 -j 2`, commit 62a646c |
+| Read access, ss, 1.08 V, 0 C and 85 C, extracted column | 4.790 and 5.166 ns at the trimmed code 5 (strobe margin 0.29 and 0.63 ns) | 6 ns | CI of commit 5ce5c9c |
+| Farthest cell, write and read of both values, ss, 1.0 V, 25 MHz, 16 mismatch samples, extracted column | 0 errors in all 16 samples, 14 at code 6 and 2 at code 5 from their trims on the read path | 0 | CI of commit 5ce5c9c |
 | Farthest cell at 0.9 V, 10 MHz, ss, 8 samples (stretch), extracted column | 1 bit wrong in 4 of 8 samples (doc/failures/column_0v9.rst) | 0 | CI of commit 5ce5c9c |
 | RBL droop, worst case, every corner, extracted column | 52.2 to 87.2 mV (ff), set by the dip at the column change of a stay-high read; about 6 mV in the unselected cases at fs (doc/droop.rst) | 150 mV | CI of commit 5ce5c9c |
 | Hold noise margin, mean - 6 sigma, 1.0 V, every corner, schematic cell | 323 mV at worst (ff) | 100 mV | CI of commit 5ce5c9c |
@@ -149,6 +149,6 @@ make setup test      # the tests
 ```
 
 `.ci/run` builds the netlists from the schematics, runs the tests, draws the critical column, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
-The pattern bench is the first bench of signoff/topsram8.toml, so CI runs its twelve parts, the two 25 MHz parts first: a part costs 30 to 46 CPU minutes at 100 MHz and 51 at 25 MHz with its trim (doc/cpu.rst). `make pattern` runs the tt parts and `make pattern-all` all twelve.
+The pattern bench is the first bench of signoff/topsram8.toml, so CI runs its twelve parts, the two 25 MHz parts first: in the CI of commit 5ce5c9c a part cost 37 to 44 CPU minutes at 100 MHz and 55 at 25 MHz with its trim (doc/cpu.rst). `make pattern` runs the tt parts and `make pattern-all` all twelve.
 CI was predicted at about 103 minutes on the machine that measured it: each bench's runs times its CPU a run measured there with five to eight runs side by side, 669 CPU minutes in all, times 1.2 over 8 cores, with 3 minutes of set-up (doc/cpu.rst). That is over the 100 minutes that a prediction may reach, and no cut tried there held (doc/cpu.rst). The CI of commit 5ce5c9c then took 89 minutes on the same machine, 685 CPU minutes, and the CI of commit 8fb9f91, before the read phase change, 84 minutes against the 92 predicted for it.
 The whole specification, with the model and controller at the plan's budgets (about 60 CPU minutes), would come to about 112 minutes on the same machine, against the plan's 90.
